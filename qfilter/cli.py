@@ -1,0 +1,128 @@
+# =============================================================================
+# cli.py  --  python -m qfilter
+# =============================================================================
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import bench, cells, kits, postlayout, spiral
+
+SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2"}
+
+
+def write_atomic(path: str, text: str):
+    """Write through a temporary file so that a failure leaves nothing."""
+    out = Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, tmp = tempfile.mkstemp(dir=out.parent, prefix=".tmp_")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(tmp, out)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
+
+
+# -----------------------------------------------------------------------------
+# Commands
+# -----------------------------------------------------------------------------
+
+def cmd_spiral(args) -> int:
+    if args.cell:
+        cell = cells.load(args.cell)
+        kit_name, geo = cell.kit, cell.geometry
+    else:
+        kit_name = args.kit
+        record = {"shape": args.shape, "turns": args.turns, "width_um": args.width,
+                  "space_um": args.space, "d_out_um": args.d_out}
+        missing = [f"--{k.replace('_um', '').replace('_', '-')}"
+                   for k, v in record.items() if v is None]
+        if missing or kit_name is None:
+            raise spiral.SpiralError(f"missing {(['--kit'] if kit_name is None else []) + missing}"
+                                     " (or give --cell)")
+        geo = spiral.geometry(record)
+    mdl = spiral.model(kit_name, geo, q0=args.q0)
+    text = spiral.spice(mdl, args.form, args.name)
+    if args.output:
+        write_atomic(args.output, text)
+    s = mdl.summary()
+    print(f"kit {mdl.kit}, {geo.shape}, {geo.turns:g} turns, w {geo.width_um:g} um, "
+          f"s {geo.space_um:g} um, d_out {geo.d_out_um:g} um, d_in {geo.d_in_um:g} um")
+    print(f"L {s['l_nh']:.4f} nH (current sheet {s['l_sheet_nh']:.4f} nH)")
+    print(f"R {mdl.r0_ohm:.4f} ohm at Q0 {mdl.q0:g}, DC {mdl.r_dc_ohm:.4f} ohm (Q_dc {s['q_dc']:.2f})")
+    print(f"C {s['c_ff']:.2f} fF to substrate")
+    if not args.output:
+        sys.stdout.write(text)
+    return 0
+
+
+def cmd_schematic(args) -> int:
+    cell = cells.load(args.cell)
+    if cell.kit not in SCHEMATICS:
+        raise cells.CellError(f"no spiral schematic template for kit {cell.kit}")
+    kit = kits.get(cell.kit)
+    text = bench.render(SCHEMATICS[cell.kit], cell=cell.cell, kit=cell.kit,
+                        source=args.cell, marker_device=kit.marker_device,
+                        marker_w=cell.marker_w_um, marker_l=cell.marker_um)
+    write_atomic(args.output, text)
+    return 0
+
+
+def cmd_bench(args) -> int:
+    values = bench.spiral_bench(args.cell)
+    for name in bench.SPIRAL_FIGURES:
+        print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="python -m qfilter",
+                                  description="Sizing tool for Q-enhanced LC bandpass filters")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("spiral", help="lumped spiral model and its SPICE forms")
+    p.add_argument("--cell", help="spiral cell file (JSON) in place of the options below")
+    p.add_argument("--kit")
+    p.add_argument("--shape", default="square")
+    p.add_argument("--turns", type=float)
+    p.add_argument("--width", type=float, help="um")
+    p.add_argument("--space", type=float, help="um")
+    p.add_argument("--d-out", type=float, help="outer diameter, um")
+    p.add_argument("--q0", type=float, help="stated Q0 (default: the kit's)")
+    p.add_argument("--form", choices=["pre", "post"], default="pre")
+    p.add_argument("--name", help="subcircuit name")
+    p.add_argument("-o", "--output", help="SPICE file to write")
+    p.set_defaults(run=cmd_spiral)
+
+    p = sub.add_parser("schematic", help="schematic netlist of a spiral cell")
+    p.add_argument("cell")
+    p.add_argument("-o", "--output", required=True)
+    p.set_defaults(run=cmd_schematic)
+
+    p = sub.add_parser("bench", help="a command bench, run under signoff")
+    p.add_argument("name", choices=["spiral"])
+    p.add_argument("cell")
+    p.set_defaults(run=cmd_bench)
+    return top
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except (spiral.SpiralError, cells.CellError, kits.KitError) as err:
+        print(f"qfilter {args.command}: {err}", file=sys.stderr)
+        return 2
+    except (bench.BenchError, postlayout.NetlistError) as err:
+        print(f"qfilter {args.command}: {err}", file=sys.stderr)
+        return 1

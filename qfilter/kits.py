@@ -1,0 +1,139 @@
+# =============================================================================
+# kits.py  --  per-kit facts for the two processes
+# =============================================================================
+"""Device names, supplies, layers and spiral-metal data of each kit.
+
+Sheet resistances, temperature coefficients and capacitances are copied
+from the kit files named beside each value, so that the spiral model and
+the layout generators read one table.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+class KitError(ValueError):
+    """An unknown kit name or a kit fact that is not recorded yet."""
+
+
+# -----------------------------------------------------------------------------
+# Data classes
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SpiralMetal:
+    """Top metal used for spiral windings, with its underpass metal."""
+
+    layer: str                  # name in the kit's layer map
+    underpass: str
+    rsh_ohm: float              # typical sheet resistance, ohm/sq
+    rsh_corner_ohm: dict        # sheet resistance at each res corner
+    underpass_rsh_ohm: float
+    tc1: float | None           # 1/K, None where the kit gives no figure
+    tc2: float | None           # 1/K^2
+    area_cap_af_um2: float      # to substrate, per area
+    edge_cap_af_um: float       # to substrate, per length of edge
+    q0: float | None            # stated Q0 at the design frequency, 27 C
+    min_width_um: float
+    min_space_um: float
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    vdd: float
+    nmos: str
+    pmos: str
+    mim: str
+    spiral: SpiralMetal
+    layers: dict = field(default_factory=dict)
+    marker_device: str | None = None
+
+
+# -----------------------------------------------------------------------------
+# SKY130
+# -----------------------------------------------------------------------------
+
+# rsh, tc1, tc2: sky130_fd_pr__model__r+c.model.spice and r+c/res_*.spice
+# (rm5, tc1rm5, tc2rm5, rm4); caps: parameters/typical.spice (cm5f, cm5fsw).
+# Q0 7 is the stated figure for a met5 spiral at 2.44 GHz; it keeps the
+# series resistance above the DC winding resistance at every corner.
+SKY130 = Kit(
+    name="sky130",
+    vdd=1.8,
+    nmos="sky130_fd_pr__nfet_01v8",
+    pmos="sky130_fd_pr__pfet_01v8",
+    mim="sky130_fd_pr__cap_mim_m3_1",
+    spiral=SpiralMetal(
+        layer="met5",
+        underpass="met4",
+        rsh_ohm=0.0285,
+        rsh_corner_ohm={"low": 0.02339, "typical": 0.0285, "high": 0.0358},
+        underpass_rsh_ohm=0.047,
+        tc1=3.5e-3,
+        tc2=-7.5e-7,
+        area_cap_af_um2=6.48,
+        edge_cap_af_um=78.5,
+        q0=7.0,
+        min_width_um=1.6,
+        min_space_um=1.6,
+    ),
+    layers={
+        "met4": (71, 20),
+        "met4_label": (71, 5),
+        "via4": (71, 44),
+        "met5": (72, 20),
+        "met5_label": (72, 5),
+        "met5_res": (72, 13),
+    },
+    marker_device="sky130_fd_pr__res_generic_m5",
+)
+
+
+# -----------------------------------------------------------------------------
+# IHP SG13G2
+# -----------------------------------------------------------------------------
+
+# rsh: parasitics/itf/sg13g2_typ.itf (TopMetal2, TopMetal1); caps: the Magic
+# extraction deck (defaultareacap, defaultperimeter of metal7).  The kit
+# files read so far give no temperature coefficient for TopMetal2, so tc1,
+# tc2 and Q0 stay unset and the spiral model refuses this kit until they
+# are recorded.
+SG13G2 = Kit(
+    name="ihp-sg13g2",
+    vdd=1.2,
+    nmos="sg13_lv_nmos",
+    pmos="sg13_lv_pmos",
+    mim="cap_cmim",
+    spiral=SpiralMetal(
+        layer="TopMetal2",
+        underpass="TopMetal1",
+        rsh_ohm=0.011,
+        rsh_corner_ohm={"typical": 0.011},
+        underpass_rsh_ohm=0.018,
+        tc1=None,
+        tc2=None,
+        area_cap_af_um2=3.233,
+        edge_cap_af_um=31.175,
+        q0=None,
+        min_width_um=2.0,
+        min_space_um=2.0,
+    ),
+    layers={
+        "TopMetal1": (126, 0),
+        "TopVia2": (133, 0),
+        "TopMetal2": (134, 0),
+    },
+)
+
+
+KITS = {"sky130": SKY130, "ihp-sg13g2": SG13G2, "sg13g2": SG13G2}
+
+
+def get(name: str) -> Kit:
+    """Return the kit named `name`, or raise KitError naming it."""
+    if not isinstance(name, str) or name not in KITS:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit {name!r}; known kits: {known}")
+    return KITS[name]

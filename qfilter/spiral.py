@@ -1,0 +1,263 @@
+# =============================================================================
+# spiral.py  --  lumped model of an on-chip spiral inductor
+# =============================================================================
+"""Lumped spiral model: L from geometry, series R from a stated Q0, shunt C.
+
+L is the modified Wheeler formula of "Simple Accurate Expressions for
+Planar Spiral Inductances" (Mohan, Hershenson, Boyd, Lee), section II,
+with the coefficients of its Table I.  The current-sheet expression of
+section III of the same paper is kept as a second estimate.
+
+The series resistance is wL/Q0 at the design frequency and 27 C, scaled
+by the metal's temperature coefficient and the corner parameter
+spiral_rscale.  The shunt capacitance to substrate is the kit's per-area
+capacitance over the winding plus its per-length edge capacitance on the
+two edges that face no other turn (the outer edge of the outermost turn
+and the inner edge of the innermost); it is scaled by spiral_cscale.
+
+Two SPICE forms are written.  The before-layout form carries L, R and the
+shunt C split between the two ends.  The after-layout form carries L and R
+only, because extraction supplies the winding's capacitance; it adds
+(spiral_cscale - 1) times half the model's C at each end, so that the
+capacitance corner still acts on an extracted netlist.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+from . import kits
+
+MU0 = 4e-7 * math.pi
+F_DESIGN = 2.44e9
+T_REF_C = 27.0
+
+# Table I (modified Wheeler) and Table II (current sheet) of the paper
+WHEELER = {"square": (2.34, 2.75), "octagonal": (2.25, 3.55)}
+SHEET = {"square": (1.27, 2.07, 0.18, 0.13), "octagonal": (1.07, 2.29, 0.0, 0.19)}
+
+# perimeter of the outline over its width across flats
+PERIMETER = {"square": 4.0, "octagonal": 8.0 * math.tan(math.pi / 8.0)}
+
+FIELDS = ("shape", "turns", "width_um", "space_um", "d_out_um")
+
+
+class SpiralError(ValueError):
+    """A geometry or model request that cannot be served."""
+
+
+# -----------------------------------------------------------------------------
+# Geometry
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Geometry:
+    shape: str
+    turns: float
+    width_um: float
+    space_um: float
+    d_out_um: float
+
+    @property
+    def d_in_um(self) -> float:
+        n, w, s = self.turns, self.width_um, self.space_um
+        return self.d_out_um - 2.0 * n * w - 2.0 * (n - 1.0) * s
+
+    @property
+    def d_avg_um(self) -> float:
+        return 0.5 * (self.d_out_um + self.d_in_um)
+
+    @property
+    def fill_ratio(self) -> float:
+        return (self.d_out_um - self.d_in_um) / (self.d_out_um + self.d_in_um)
+
+    @property
+    def length_um(self) -> float:
+        """Centre-line length of the winding, leads excluded."""
+        return PERIMETER[self.shape] * self.turns * self.d_avg_um
+
+
+def _number(record: dict, key: str) -> float:
+    value = record[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpiralError(f"{key} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value) or value <= 0.0:
+        raise SpiralError(f"{key} must be positive and finite, got {value!r}")
+    return value
+
+
+def geometry(record: dict) -> Geometry:
+    """Build a Geometry from a mapping, naming the first bad field."""
+    if not isinstance(record, dict):
+        raise SpiralError(f"geometry must be a mapping, got {type(record).__name__}")
+    for key in FIELDS:
+        if key not in record:
+            raise SpiralError(f"geometry field {key} is missing")
+    unknown = sorted(set(record) - set(FIELDS))
+    if unknown:
+        raise SpiralError(f"unknown geometry field {unknown[0]}")
+    shape = record["shape"]
+    if shape not in WHEELER:
+        raise SpiralError(f"shape must be square or octagonal, got {shape!r}")
+    turns = _number(record, "turns")
+    if turns < 1.0 or abs(turns * 4.0 - round(turns * 4.0)) > 1e-9:
+        raise SpiralError(f"turns must be a multiple of 0.25 and at least 1, got {turns!r}")
+    geo = Geometry(shape, turns, _number(record, "width_um"),
+                   _number(record, "space_um"), _number(record, "d_out_um"))
+    if geo.d_in_um <= 0.0:
+        raise SpiralError(f"d_out_um {geo.d_out_um:g} is too small for {turns:g} turns "
+                          f"of width {geo.width_um:g} and space {geo.space_um:g}")
+    return geo
+
+
+def load_geometry(path: str | Path) -> Geometry:
+    """Read a geometry from a JSON file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SpiralError(f"cannot read geometry file {path}: {err.strerror}") from None
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as err:
+        raise SpiralError(f"geometry file {path} is not JSON: {err.msg} at line {err.lineno}") from None
+    if isinstance(record, dict) and "spiral" in record:
+        record = record["spiral"]
+    return geometry(record)
+
+
+# -----------------------------------------------------------------------------
+# Inductance
+# -----------------------------------------------------------------------------
+
+def inductance_wheeler(geo: Geometry) -> float:
+    """Modified Wheeler formula, henry."""
+    k1, k2 = WHEELER[geo.shape]
+    return k1 * MU0 * geo.turns ** 2 * geo.d_avg_um * 1e-6 / (1.0 + k2 * geo.fill_ratio)
+
+
+def inductance_sheet(geo: Geometry) -> float:
+    """Current-sheet expression, henry."""
+    c1, c2, c3, c4 = SHEET[geo.shape]
+    rho = geo.fill_ratio
+    return (MU0 * geo.turns ** 2 * geo.d_avg_um * 1e-6 * c1 / 2.0
+            * (math.log(c2 / rho) + c3 * rho + c4 * rho ** 2))
+
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Model:
+    kit: str
+    geometry: Geometry
+    l_h: float                  # inductance
+    r0_ohm: float               # series R at 27 C, spiral_rscale 1
+    c_f: float                  # shunt C to substrate, both ends together
+    r_dc_ohm: float             # DC resistance of winding and underpass
+    q0: float
+    tc1: float
+    tc2: float
+    f_hz: float
+
+    def r_ohm(self, temp_c: float = T_REF_C, rscale: float = 1.0) -> float:
+        dt = temp_c - T_REF_C
+        return self.r0_ohm * rscale * (1.0 + self.tc1 * dt + self.tc2 * dt * dt)
+
+    def r_dc_at(self, temp_c: float = T_REF_C, res_corner: str = "typical") -> float:
+        metal = kits.get(self.kit).spiral
+        if res_corner not in metal.rsh_corner_ohm:
+            raise SpiralError(f"kit {self.kit} has no sheet resistance for corner {res_corner!r}")
+        dt = temp_c - T_REF_C
+        scale = metal.rsh_corner_ohm[res_corner] / metal.rsh_ohm
+        return self.r_dc_ohm * scale * (1.0 + self.tc1 * dt + self.tc2 * dt * dt)
+
+    def q(self, temp_c: float = T_REF_C, rscale: float = 1.0) -> float:
+        return 2.0 * math.pi * self.f_hz * self.l_h / self.r_ohm(temp_c, rscale)
+
+    def summary(self) -> dict:
+        record = asdict(self)
+        record["geometry"] = asdict(self.geometry)
+        record["l_nh"] = self.l_h * 1e9
+        record["l_sheet_nh"] = inductance_sheet(self.geometry) * 1e9
+        record["c_ff"] = self.c_f * 1e15
+        record["q_dc"] = 2.0 * math.pi * self.f_hz * self.l_h / self.r_dc_ohm
+        return record
+
+
+def model(kit_name: str, geo: Geometry, q0: float | None = None,
+          f_hz: float = F_DESIGN) -> Model:
+    """Lumped model of `geo` drawn in the spiral metal of `kit_name`."""
+    kit = kits.get(kit_name)
+    metal = kit.spiral
+    if metal.tc1 is None or metal.tc2 is None:
+        raise SpiralError(f"kit {kit.name} has no temperature coefficient recorded "
+                          f"for {metal.layer}")
+    if q0 is None:
+        q0 = metal.q0
+    if q0 is None:
+        raise SpiralError(f"kit {kit.name} has no stated Q0 for {metal.layer}")
+    if isinstance(q0, bool) or not isinstance(q0, (int, float)) or not q0 > 0.0 \
+            or not math.isfinite(q0):
+        raise SpiralError(f"Q0 must be positive and finite, got {q0!r}")
+    if not f_hz > 0.0:
+        raise SpiralError(f"frequency must be positive, got {f_hz!r}")
+    if geo.width_um < metal.min_width_um:
+        raise SpiralError(f"width_um {geo.width_um:g} is under the {metal.layer} "
+                          f"minimum of {metal.min_width_um:g}")
+    if geo.space_um < metal.min_space_um:
+        raise SpiralError(f"space_um {geo.space_um:g} is under the {metal.layer} "
+                          f"minimum of {metal.min_space_um:g}")
+
+    l_h = inductance_wheeler(geo)
+    r0 = 2.0 * math.pi * f_hz * l_h / q0
+    length = geo.length_um
+    underpass = 0.5 * (geo.d_out_um - geo.d_in_um) + geo.width_um
+    r_dc = (metal.rsh_ohm * length + metal.underpass_rsh_ohm * underpass) / geo.width_um
+
+    # two open edges: outer edge of the first turn, inner edge of the last
+    open_edges = PERIMETER[geo.shape] * (geo.d_out_um + geo.d_in_um)
+    c_f = (metal.area_cap_af_um2 * geo.width_um * length
+           + metal.edge_cap_af_um * open_edges) * 1e-18
+    return Model(kit.name, geo, l_h, r0, c_f, r_dc, float(q0), metal.tc1, metal.tc2, f_hz)
+
+
+# -----------------------------------------------------------------------------
+# SPICE forms
+# -----------------------------------------------------------------------------
+
+def spice(m: Model, form: str, name: str | None = None) -> str:
+    """SPICE subcircuit of the model, form 'pre' or 'post' layout."""
+    if form not in ("pre", "post"):
+        raise SpiralError(f"form must be pre or post, got {form!r}")
+    name = name or f"spiral_{form}"
+    half_c = 0.5 * m.c_f
+    lines = [
+        f"* {name}, generated by qfilter.spiral (python -m qfilter spiral); do not edit",
+        f"* {m.kit} spiral, {m.geometry.turns:g} turns, {m.geometry.shape}, "
+        f"w {m.geometry.width_um:g} um, s {m.geometry.space_um:g} um, "
+        f"d_out {m.geometry.d_out_um:g} um",
+        f"* L {m.l_h * 1e9:.4f} nH, Q0 {m.q0:g} at {m.f_hz / 1e9:g} GHz and 27 C, "
+        f"R0 {m.r0_ohm:.4f} ohm, C {m.c_f * 1e15:.2f} fF",
+        f".subckt {name} a b sub",
+        f"Ls a mid {m.l_h:.6e}",
+        f".model {name}_metal r tc1={m.tc1:.4e} tc2={m.tc2:.4e} tnom={T_REF_C:g}",
+        f"Rs mid b {name}_metal r={{{m.r0_ohm:.6e}*spiral_rscale}}",
+    ]
+    if form == "pre":
+        lines += [
+            f"Ca a sub c={{{half_c:.6e}*spiral_cscale}}",
+            f"Cb b sub c={{{half_c:.6e}*spiral_cscale}}",
+        ]
+    else:
+        lines += [
+            "* extraction owns the winding capacitance; only its corner shift is added",
+            f"Ca a sub c={{{half_c:.6e}*(spiral_cscale-1)}}",
+            f"Cb b sub c={{{half_c:.6e}*(spiral_cscale-1)}}",
+        ]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
