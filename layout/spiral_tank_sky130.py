@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import klayout.db as db                                   # noqa: E402
 
-from qfilter import cells, kits                          # noqa: E402
+from qfilter import cells, kits, spiral                  # noqa: E402
 
 DBU = 0.001
 GRID = 0.01                      # half of it stays on the 5 nm grid
@@ -83,12 +83,10 @@ def check(cell: cells.SpiralCell):
                         ("marker_um", cell.marker_um)):
         if abs(value / GRID - round(value / GRID)) > 1e-6:
             raise LayoutError(f"{name} {value:g} is off the {GRID:g} um grid")
-    if geo.width_um < metal.min_width_um:
-        raise LayoutError(f"width_um {geo.width_um:g} is under the met5 minimum "
-                          f"of {metal.min_width_um:g}")
-    if geo.space_um < metal.min_space_um:
-        raise LayoutError(f"space_um {geo.space_um:g} is under the met5 minimum "
-                          f"of {metal.min_space_um:g}")
+    try:
+        spiral.model(cell.kit, geo)
+    except spiral.SpiralError as err:
+        raise LayoutError(str(err)) from None
     if cell.lead_um < geo.width_um + 2 * geo.space_um:
         raise LayoutError(f"lead_um {cell.lead_um:g} leaves no room for the underpass pad")
     if cell.marker_um < metal.min_width_um:

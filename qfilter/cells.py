@@ -8,7 +8,6 @@ generator, the schematic and the spiral model all read it through here."""
 from __future__ import annotations
 
 import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,24 +33,9 @@ class SpiralCell:
         return self.geometry.width_um
 
 
-def _length(record: dict, key: str) -> float:
-    value = record[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value) or value <= 0.0:
-        raise CellError(f"{key} must be a positive number, got {value!r}")
-    return float(value)
-
-
 def spiral_cell(record: dict) -> SpiralCell:
     """Validate a spiral cell record, naming the first bad field."""
-    if not isinstance(record, dict):
-        raise CellError(f"cell file must hold a mapping, got {type(record).__name__}")
-    for key in CELL_FIELDS:
-        if key not in record:
-            raise CellError(f"cell field {key} is missing")
-    unknown = sorted(set(record) - set(CELL_FIELDS))
-    if unknown:
-        raise CellError(f"unknown cell field {unknown[0]}")
+    spiral.require_fields(record, CELL_FIELDS, "cell", CellError)
     try:
         kit = kits.get(record["kit"]).name
     except kits.KitError as err:
@@ -63,7 +47,8 @@ def spiral_cell(record: dict) -> SpiralCell:
         geo = spiral.geometry(record["spiral"])
     except spiral.SpiralError as err:
         raise CellError(str(err)) from None
-    return SpiralCell(kit, cell, geo, _length(record, "lead_um"), _length(record, "marker_um"))
+    return SpiralCell(kit, cell, geo, spiral.positive(record, "lead_um", CellError),
+                      spiral.positive(record, "marker_um", CellError))
 
 
 def load(path: str | Path) -> SpiralCell:

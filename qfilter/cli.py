@@ -41,11 +41,11 @@ def cmd_spiral(args) -> int:
         kit_name = args.kit
         record = {"shape": args.shape, "turns": args.turns, "width_um": args.width,
                   "space_um": args.space, "d_out_um": args.d_out}
-        missing = [f"--{k.replace('_um', '').replace('_', '-')}"
-                   for k, v in record.items() if v is None]
-        if missing or kit_name is None:
-            raise spiral.SpiralError(f"missing {(['--kit'] if kit_name is None else []) + missing}"
-                                     " (or give --cell)")
+        missing = ["--kit"] if kit_name is None else []
+        missing += [f"--{k.replace('_um', '').replace('_', '-')}"
+                    for k, v in record.items() if v is None]
+        if missing:
+            raise spiral.SpiralError(f"missing {', '.join(missing)} (or give --cell)")
         geo = spiral.geometry(record)
     mdl = spiral.model(kit_name, geo, q0=args.q0)
     text = spiral.spice(mdl, args.form, args.name)

@@ -24,10 +24,8 @@ capacitance corner still acts on an extracted netlist.
 
 from __future__ import annotations
 
-import json
 import math
 from dataclasses import dataclass, asdict
-from pathlib import Path
 
 from . import kits
 
@@ -80,53 +78,46 @@ class Geometry:
         return PERIMETER[self.shape] * self.turns * self.d_avg_um
 
 
-def _number(record: dict, key: str) -> float:
+def require_fields(record, names, what: str, error=None):
+    """Refuse a record that is no mapping, lacks a field or has a stray one."""
+    error = error or SpiralError
+    if not isinstance(record, dict):
+        raise error(f"{what} must be a mapping, got {type(record).__name__}")
+    for key in names:
+        if key not in record:
+            raise error(f"{what} field {key} is missing")
+    unknown = sorted(set(record) - set(names))
+    if unknown:
+        raise error(f"unknown {what} field {unknown[0]}")
+
+
+def positive(record: dict, key: str, error=None) -> float:
+    """The field `key` as a positive finite number."""
+    error = error or SpiralError
     value = record[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SpiralError(f"{key} must be a number, got {value!r}")
+        raise error(f"{key} must be a number, got {value!r}")
     value = float(value)
     if not math.isfinite(value) or value <= 0.0:
-        raise SpiralError(f"{key} must be positive and finite, got {value!r}")
+        raise error(f"{key} must be positive and finite, got {value!r}")
     return value
 
 
 def geometry(record: dict) -> Geometry:
     """Build a Geometry from a mapping, naming the first bad field."""
-    if not isinstance(record, dict):
-        raise SpiralError(f"geometry must be a mapping, got {type(record).__name__}")
-    for key in FIELDS:
-        if key not in record:
-            raise SpiralError(f"geometry field {key} is missing")
-    unknown = sorted(set(record) - set(FIELDS))
-    if unknown:
-        raise SpiralError(f"unknown geometry field {unknown[0]}")
+    require_fields(record, FIELDS, "geometry")
     shape = record["shape"]
     if shape not in WHEELER:
         raise SpiralError(f"shape must be square or octagonal, got {shape!r}")
-    turns = _number(record, "turns")
+    turns = positive(record, "turns")
     if turns < 1.0 or abs(turns * 4.0 - round(turns * 4.0)) > 1e-9:
         raise SpiralError(f"turns must be a multiple of 0.25 and at least 1, got {turns!r}")
-    geo = Geometry(shape, turns, _number(record, "width_um"),
-                   _number(record, "space_um"), _number(record, "d_out_um"))
+    geo = Geometry(shape, turns, positive(record, "width_um"),
+                   positive(record, "space_um"), positive(record, "d_out_um"))
     if geo.d_in_um <= 0.0:
         raise SpiralError(f"d_out_um {geo.d_out_um:g} is too small for {turns:g} turns "
                           f"of width {geo.width_um:g} and space {geo.space_um:g}")
     return geo
-
-
-def load_geometry(path: str | Path) -> Geometry:
-    """Read a geometry from a JSON file."""
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise SpiralError(f"cannot read geometry file {path}: {err.strerror}") from None
-    try:
-        record = json.loads(text)
-    except json.JSONDecodeError as err:
-        raise SpiralError(f"geometry file {path} is not JSON: {err.msg} at line {err.lineno}") from None
-    if isinstance(record, dict) and "spiral" in record:
-        record = record["spiral"]
-    return geometry(record)
 
 
 # -----------------------------------------------------------------------------
