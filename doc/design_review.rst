@@ -43,4 +43,4 @@ State: not built yet. Everything except the spiral windings goes into a child ce
 
 After layout the spiral model held only L and R, and the winding capacitance came from extraction as fixed capacitors, so spiral_cscale acted on nothing in the binding rows.
 
-State: fixed. The post-layout model adds (spiral_cscale - 1) times half of its own winding capacitance at each end, on both kits. The lone SKY130 spiral shows it in the rows spiral_c_tt, spiral_c_ss_hot and spiral_c_ff_cold of ``signoff/qfilter_sky130.toml``: the shunt capacitance reads 240.1, 266.5 and 213.6 fF at tt, ss_hot and ff_cold (sign-off run of 2026-12-21), where a lost corner would read 240.1 fF at all three. The tests ``test_forms_in_ngspice`` and ``test_scaled_figures`` hold the same shift in ngspice. The filter's centre frequency is checked against the corner once the tune bench runs on the extracted filter.
+State: fixed. The post-layout model adds (spiral_cscale - 1) times half of its own winding capacitance at each end, on both kits. The lone spirals show it in the rows spiral_c_tt, spiral_c_ss_hot and spiral_c_ff_cold of both configurations: the shunt capacitance reads 240.1, 266.5 and 213.6 fF on SKY130 and 44.2, 51.3 and 37.1 fF on SG13G2 at tt, ss_hot and ff_cold (sign-off runs of 2026-12-21), where a lost corner would read the typical figure at all three. The tests ``test_forms_in_ngspice`` and ``test_scaled_figures`` hold the same shift in ngspice. The filter's centre frequency is checked against the corner once the tune bench runs on the extracted filter.

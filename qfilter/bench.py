@@ -59,6 +59,16 @@ def ngspice(deck: Path, workdir: Path) -> str:
     return log
 
 
+def spiral_deck(cell_file: str) -> str:
+    """Plain spiral deck for a kit whose extracted netlist holds the spiral
+    model already; signoff supplies the models and the cell."""
+    cell = cells.load(cell_file)
+    if kits.get(cell.kit).marker_device is not None:
+        raise BenchError(f"kit {cell.kit} runs the spiral bench as a command")
+    return render("bench_spiral_ac.spice.j2", cell=cell.cell, f_hz=spiral.F_DESIGN,
+                  header="", model="", netlist="", extra_ports="0 ")
+
+
 def spiral_bench(cell_file: str) -> dict[str, float]:
     env = environment(["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"])
     cell = cells.load(cell_file)
@@ -84,5 +94,5 @@ def spiral_bench(cell_file: str) -> dict[str, float]:
     deck = workdir / "spiral_ac.spice"
     deck.write_text(render("bench_spiral_ac.spice.j2", cell=cell.cell, f_hz=spiral.F_DESIGN,
                            header=env["SIGNOFF_HEADER"], model=model_file.name,
-                           netlist=dut.name))
+                           netlist=dut.name, extra_ports=""))
     return postlayout.figures(ngspice(deck, workdir), SPIRAL_FIGURES)

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from . import bench, cells, kits, postlayout, spiral
 
-SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2"}
+SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
+              "ihp-sg13g2": "spiral_tank_sg13g2.spice.j2"}
 
 
 def write_atomic(path: str, text: str):
@@ -67,10 +68,24 @@ def cmd_schematic(args) -> int:
     if cell.kit not in SCHEMATICS:
         raise cells.CellError(f"no spiral schematic template for kit {cell.kit}")
     kit = kits.get(cell.kit)
+    if isinstance(cell, cells.InductorCell):
+        values = cell.pcell()
+    else:
+        values = dict(marker_device=kit.marker_device, marker_w=cell.marker_w_um,
+                      marker_l=cell.marker_um)
     text = bench.render(SCHEMATICS[cell.kit], cell=cell.cell, kit=cell.kit,
-                        source=args.cell, marker_device=kit.marker_device,
-                        marker_w=cell.marker_w_um, marker_l=cell.marker_um)
+                        source=args.cell, **values)
     write_atomic(args.output, text)
+    return 0
+
+
+def cmd_model(args) -> int:
+    write_atomic(args.output, spiral.inductor2_spice(args.kit))
+    return 0
+
+
+def cmd_deck(args) -> int:
+    write_atomic(args.output, bench.spiral_deck(args.cell))
     return 0
 
 
@@ -108,6 +123,18 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("cell")
     p.add_argument("-o", "--output", required=True)
     p.set_defaults(run=cmd_schematic)
+
+    p = sub.add_parser("model", help="parametric SPICE model of a kit's spiral device")
+    p.add_argument("device", choices=["inductor2"])
+    p.add_argument("--kit", default="ihp-sg13g2")
+    p.add_argument("-o", "--output", required=True)
+    p.set_defaults(run=cmd_model)
+
+    p = sub.add_parser("deck", help="plain bench deck, for a kit that signoff simulates directly")
+    p.add_argument("name", choices=["spiral"])
+    p.add_argument("cell")
+    p.add_argument("-o", "--output", required=True)
+    p.set_defaults(run=cmd_deck)
 
     p = sub.add_parser("bench", help="a command bench, run under signoff")
     p.add_argument("name", choices=["spiral"])

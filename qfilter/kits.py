@@ -95,11 +95,11 @@ SKY130 = Kit(
 # IHP SG13G2
 # -----------------------------------------------------------------------------
 
-# rsh: parasitics/itf/sg13g2_typ.itf (TopMetal2, TopMetal1); caps: the Magic
-# extraction deck (defaultareacap, defaultperimeter of metal7).  The kit
-# files read so far give no temperature coefficient for TopMetal2, so tc1,
-# tc2 and Q0 stay unset and the spiral model refuses this kit until they
-# are recorded.
+# rsh and tc1: SG13G2 Process Specification, section 2.13 (RSTM2 7.5, 11 and
+# 14.5 mohm/sq; TC1RSTM2 3800 ppm/K; RSTM1 18 mohm/sq); no tc2 is given.
+# Caps: the kit's Magic extraction deck (defaultareacap and defaultperimeter
+# of metal7).  Width and space minima are those of the inductor2 PCell.
+# Q0 12 is the stated figure for a TopMetal2 spiral at 2.44 GHz.
 SG13G2 = Kit(
     name="ihp-sg13g2",
     vdd=1.2,
@@ -110,20 +110,26 @@ SG13G2 = Kit(
         layer="TopMetal2",
         underpass="TopMetal1",
         rsh_ohm=0.011,
-        rsh_corner_ohm={"typical": 0.011},
+        rsh_corner_ohm={"bcs": 0.0075, "typical": 0.011, "wcs": 0.0145},
         underpass_rsh_ohm=0.018,
-        tc1=None,
-        tc2=None,
+        tc1=3.8e-3,
+        tc2=0.0,
         area_cap_af_um2=3.233,
         edge_cap_af_um=31.175,
-        q0=None,
+        q0=12.0,
         min_width_um=2.0,
-        min_space_um=2.0,
+        min_space_um=2.1,
     ),
     layers={
+        "Activ": (1, 0),
+        "Metal1": (8, 0),
+        "Metal1_label": (8, 25),
         "TopMetal1": (126, 0),
+        "TopMetal1_pin": (126, 2),
+        "TopMetal1_label": (126, 25),
         "TopVia2": (133, 0),
         "TopMetal2": (134, 0),
+        "IND": (27, 0),
     },
 )
 

@@ -1,11 +1,11 @@
 * {{ cell }} spiral bench: series L, Q and shunt C at {{ '%g' % (f_hz / 1e9) }} GHz after extraction
-* rendered by python -m qfilter bench spiral; the two ports are driven in turn
-
+* rendered by python -m qfilter from templates/bench_spiral_ac.spice.j2; the two ports are driven in turn
+{% if header %}
 .include "{{ header }}"
 .include "{{ model }}"
 .include "{{ netlist }}"
-
-Xdut la lb {{ cell }}
+{% endif %}
+Xdut la lb {{ extra_ports }}{{ cell }}
 Vla la 0 dc 0 ac 1
 Vlb lb 0 dc 0 ac 0
 

@@ -2,6 +2,7 @@
 # test_spiral.py  --  spiral model against hand figures and bad input
 # =============================================================================
 
+import dataclasses
 import math
 import os
 import subprocess
@@ -195,9 +196,11 @@ def test_unknown_kit():
         spiral.model("nokit", spiral.geometry(TANK))
 
 
-def test_kit_without_recorded_tc():
+def test_kit_without_recorded_tc(monkeypatch):
+    bare = dataclasses.replace(kits.SKY130, spiral=dataclasses.replace(kits.SKY130.spiral, tc1=None))
+    monkeypatch.setitem(kits.KITS, "sky130", bare)
     with pytest.raises(spiral.SpiralError, match="temperature coefficient"):
-        spiral.model("ihp-sg13g2", spiral.geometry(TANK))
+        spiral.model("sky130", spiral.geometry(TANK))
 
 
 @pytest.mark.parametrize("q0", [0.0, -7.0, float("inf")])

@@ -5,7 +5,7 @@ The architecture was reviewed once from three sides: ordinary operation (O), lim
 | tag | finding | shown by |
 |---|---|---|
 | O1 | SKY130 rows can be judged by signoff with command benches | Lone spiral: bench `spiral` (command, cell spiral_tank) in `signoff/qfilter_sky130.toml` puts the spiral model beside the marker resistor of the extracted netlist, and the rows spiral_l, spiral_q_tt, spiral_q_ss_hot and spiral_q_ff_cold are judged at tt, ss_hot and ff_cold (run 1 below). The filter's benches follow in step 9. |
-| O2 | each parasitic has one owner | The after-layout model holds no winding capacitance (`tests/test_spiral.py`, test_post_form_holds_only_the_corner_shift_of_c and test_forms_in_ngspice). The SKY130 marker lies at the winding's midpoint (`tests/test_layout.py`, test_marker_across_winding_at_midpoint), and Magic puts 120.0 fF on la and 119.9 fF on lb (run 1). The SG13G2 own extraction is built in step 2. |
+| O2 | each parasitic has one owner | The after-layout model holds no winding capacitance (`tests/test_spiral.py`, test_post_form_holds_only_the_corner_shift_of_c and test_forms_in_ngspice). The SKY130 marker lies at the winding's midpoint (`tests/test_layout.py`, test_marker_across_winding_at_midpoint), and Magic puts 120.0 fF on la and 119.9 fF on lb (run 1). On SG13G2 the own extraction cuts the winding at its midpoint and puts the after-layout inductor2 between the halves: 22.1 fF on each end, and signoff accepts the netlist with 112 % of Magic's capacitance (run 2; `tests/test_ownpex.py`). |
 | O3 | CI over 60 minutes on two cores | See B2. |
 | O4 | calibration with the tone on | Step 5 and 6: the wake bench starts from trrandom sources with rfin terminated. |
 | O5 | healthy osc_mv refused for its unit | Step 6: as_printed on the wake and dc benches, each unit compared once with a hand calculation. |
@@ -15,7 +15,7 @@ The architecture was reviewed once from three sides: ordinary operation (O), lim
 | L4 | calibration absorbs cross_half | Step 6 and 9: the fault cross_half against spec:nf_q. |
 | L5 | signoff's unit check | See O5. |
 | B1 | a wake run over 2 core-minutes | Step 5: the timed wake run on the schematic filter. |
-| B2 | the run count misses 60 minutes on two cores | `make signoff` gives each configuration an explicit -j, half of `nproc` each. Run 1 took 9 s for SKY130 and 2 s for SG13G2 on 8 cores. The budget table is filled once the benches exist (step 5 and 6). |
+| B2 | the run count misses 60 minutes on two cores | `make signoff` gives each configuration an explicit -j, half of `nproc` each. Run 2 took 9 s for SKY130 and 21 s for SG13G2 on 8 cores, both together. The budget table is filled once the benches exist (step 5 and 6). |
 | B3 | SKY130 simulated twice | See O1: there is no own post-layout runner. |
 | B4 | the fault check as a serial tail | Step 6 and 9: cross_half on an AC row, backoff_sense the only fault on the wake bench. The spiral bench writes no raw file, and `.gitignore` hides raw files. |
 | B5 | issues too large | The skeleton with the SKY130 spiral, the SG13G2 spiral with its own extraction and each kit's sign-off are separate steps. |
@@ -26,4 +26,5 @@ The runs named above are listed below.
 
 | run | command | result |
 |---|---|---|
-| 1 | `make check` on 2026-12-21 (8 cores), with `signoff run signoff/qfilter_sky130.toml -j 4` inside it | spiral_tank passes drc, lvs (1 device and 2 ports match) and pex (295.9 fF of wiring); L 2.303 nH, Q 6.79, 4.91 and 10.48, shunt C 240.1, 266.5 and 213.6 fF at tt, ss_hot and ff_cold |
+| 1 | `make check` on 2026-12-21 (8 cores), with `signoff run signoff/qfilter_sky130.toml -j 4` inside it | SKY130 spiral_tank passes drc, lvs (1 device and 2 ports match) and pex (295.9 fF of wiring); L 2.303 nH, Q 6.79, 4.91 and 10.48, shunt C 240.1, 266.5 and 213.6 fF at tt, ss_hot and ff_cold |
+| 2 | `make check` on 2026-12-21 (8 cores), with `signoff run signoff/qfilter_sg13g2.toml -j 4` inside it | SG13G2 spiral_tank passes drc, lvs with the kit's KLayout deck (1 device and 3 ports match) and pex (own netlist, 49.4 fF); L 2.365 nH, Q 11.97, 8.53 and 18.89, shunt C 44.2, 51.3 and 37.1 fF at tt, ss_hot and ff_cold |

@@ -1,4 +1,4 @@
-# Spiral model and the lone SKY130 tank spiral
+# Spiral model and the lone tank spirals
 
 ## 1 Model
 
@@ -30,7 +30,16 @@ The SKY130 figures are taken from the kit's ngspice files and are listed below. 
 | edge capacitance | 78.5 aF/um | cm5fsw |
 | stated Q0 | 7 | |
 
-The SG13G2 figures of TopMetal2 are recorded for sheet resistance and capacitance only. Its temperature coefficient and Q0 are not recorded yet, so the model refuses that kit until the SG13G2 spiral is built.
+The SG13G2 figures of TopMetal2 are listed below. The sheet resistances and the temperature coefficient are those of *SG13G2 Process Specification*, section 2.13, which gives no second-order coefficient. The capacitances are those of the kit's Magic extraction deck, because the process specification gives none from TopMetal2 to substrate.
+
+| figure | value | source |
+|---|---|---|
+| TopMetal2 sheet resistance | 11 mohm/sq (7.5 bcs, 14.5 wcs) | RSTM2 |
+| TopMetal1 sheet resistance | 18 mohm/sq | RSTM1 |
+| tc1 | 3.8e-3 /K | TC1RSTM2 |
+| area capacitance | 3.233 aF/um2 | defaultareacap of metal7 |
+| edge capacitance | 31.175 aF/um | defaultperimeter of metal7 |
+| stated Q0 | 12 | |
 
 ## 3 Lone SKY130 spiral
 
@@ -58,3 +67,30 @@ The results of the sign-off run on 2026-12-21 (`make check`, run 1 of the review
 | ff_cold | 2.304 | 10.48 | 10.81 | 213.6 |
 
 The measured L is 2.9 % above the model, and Q 3 % below it, because Magic finds 55.5 fF between the two halves of the winding, which lies across the inductor.
+
+## 5 Lone SG13G2 spiral
+
+The SG13G2 cell spiral_tank holds the kit's inductor2 PCell, drawn in KLayout with w 8 um, s 2.1 um, d 125 um (the inner diameter across flats) and 3 turns, which is 181.4 um across TopMetal2. A 2 um ptap1 beside the IND marker ties the substrate to vss. LA and LB are labelled on the PCell's TopMetal1 pins and vss on the tap's Metal1 pin. The PCell raises d silently to its minimum for the given w, s and turns (150.1 um for w 10 um), so the generator compares the drawn width with the asked one and refuses the cell where they differ. The schematic is the inductor2 element with the same four parameters and the substrate on vss, which the kit's KLayout deck matches.
+
+The project's model of inductor2 (`models/inductor2.spice`, written by `python -m qfilter model inductor2`) evaluates the same modified Wheeler formula from the instance's w, s, d and nr_r, so LVS and simulation read the same numbers. Its parameter post selects the form: 0 before layout, 1 after layout. LVS compares only the geometry. The model gives the figures below for the cell.
+
+| figure | value |
+|---|---|
+| L | 2.3578 nH |
+| R0 at Q0 12 | 3.012 ohm |
+| DC resistance, winding and underpass | 2.176 ohm (Q 16.6 if only DC loss) |
+| shunt C | 71.0 fF |
+
+## 6 SG13G2 own extraction
+
+Magic does not extract inductor2, so `pex/ownpex.py` builds the netlist that signoff simulates. The generator marks the winding's electrical midpoint with a spiral_mid text on TEXT (63/0): the PCell runs both halves from the innermost turn and joins them on the outermost turn, at the top for an odd number of turns. The flow flattens a copy of the layout, cuts the TopMetal2 trace there with a 2.2 um gap, extracts it with Magic (`pex/extract.tcl`, capacitance only) and puts the inductor2 instance, after-layout form, between LA and LB. The flow stops without a netlist when a port label or the split point is missing, when the split point is off the winding, or when LA and LB are still one net after the cut.
+
+The results of the sign-off run on 2026-12-21 (run 2 of the review table) are listed below. The own netlist holds 49.4 fF of wiring capacitance (22.1 fF from each end to vss and 5.2 fF between the halves), where signoff's Magic extraction of the uncut layout finds 44.2 fF, so it holds 112 % of Magic's capacitance.
+
+| corner | L (nH) | Q | model Q | C (fF) |
+|---|---|---|---|---|
+| tt | 2.365 | 11.97 | 12.00 | 44.2 |
+| ss_hot | 2.364 | 8.53 | 8.55 | 51.3 |
+| ff_cold | 2.365 | 18.89 | 18.94 | 37.1 |
+
+The model's shunt C (71.0 fF) lies 61 % above Magic's 44.2 fF on SG13G2, against 10 % on SKY130, because Magic shields most of the edge capacitance between adjacent turns. The corner shift that the after-layout form adds is therefore 7.1 fF at ss_hot, where a shift of Magic's capacitance would be 4.4 fF. The difference is 6 % of the winding capacitance and 0.15 % of a 1.8 pF tank.
