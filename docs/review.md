@@ -15,7 +15,7 @@ The architecture was reviewed once from three sides: ordinary operation (O), lim
 | L4 | calibration absorbs cross_half | Step 6 and 9: the fault cross_half against spec:nf_q. |
 | L5 | signoff's unit check | See O5. |
 | B1 | a wake run over 2 core-minutes | Step 5: the timed wake run on the schematic filter. |
-| B2 | the run count misses 60 minutes on two cores | `make signoff` gives each configuration an explicit -j, half of `nproc` each. Run 2 took 9 s for SKY130 and 21 s for SG13G2 on 8 cores, both together. The budget table is filled once the benches exist (step 5 and 6). |
+| B2 | the run count misses 60 minutes on two cores | `make signoff` gives each configuration an explicit -j, half of `nproc` each. A full run took 9 s for SKY130 and 20 s for SG13G2, each alone with -j 4 on 8 cores (2026-12-21). The budget table is filled once the benches exist (step 5 and 6). |
 | B3 | SKY130 simulated twice | See O1: there is no own post-layout runner. |
 | B4 | the fault check as a serial tail | Step 6 and 9: cross_half on an AC row, backoff_sense the only fault on the wake bench. The spiral bench writes no raw file, and `.gitignore` hides raw files. |
 | B5 | issues too large | The skeleton with the SKY130 spiral, the SG13G2 spiral with its own extraction and each kit's sign-off are separate steps. |
