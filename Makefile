@@ -80,6 +80,7 @@ build/benches/spiral_sg13g2.spice: templates/bench_spiral_ac.spice.j2 $(SPIRAL_S
 # -----------------------------------------------------------------------------
 
 test: all
+	$(PY) -m qfilter proof --workdir build/proof
 	$(PY) -m pytest -q
 
 signoff: all

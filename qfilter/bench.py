@@ -40,9 +40,9 @@ def render(template: str, **values) -> str:
     return env.get_template(template).render(**values)
 
 
-def ngspice(deck: Path, workdir: Path) -> str:
+def ngspice(deck: Path, workdir: Path, extra_env: dict | None = None) -> str:
     """Run one batch ngspice job on one thread and return its output."""
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", **(extra_env or {}))
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
                              capture_output=True, text=True, check=False)

@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import bench, cells, kits, postlayout, spiral
+from . import bench, cells, equations, kits, postlayout, proof, spiral
 
 SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
               "ihp-sg13g2": "spiral_tank_sg13g2.spice.j2"}
@@ -89,6 +89,10 @@ def cmd_deck(args) -> int:
     return 0
 
 
+def cmd_proof(args) -> int:
+    return proof.report(Path(args.workdir))
+
+
 def cmd_bench(args) -> int:
     values = bench.spiral_bench(args.cell)
     for name in bench.SPIRAL_FIGURES:
@@ -136,6 +140,10 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("-o", "--output", required=True)
     p.set_defaults(run=cmd_deck)
 
+    p = sub.add_parser("proof", help="the equation core against independent numbers")
+    p.add_argument("--workdir", default="build/proof", help="run folders of ngspice")
+    p.set_defaults(run=cmd_proof)
+
     p = sub.add_parser("bench", help="a command bench, run under signoff")
     p.add_argument("name", choices=["spiral"])
     p.add_argument("cell")
@@ -147,9 +155,9 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (spiral.SpiralError, cells.CellError, kits.KitError) as err:
+    except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 2
-    except (bench.BenchError, postlayout.NetlistError) as err:
+    except (bench.BenchError, postlayout.NetlistError, proof.ProofError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 1

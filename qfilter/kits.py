@@ -49,6 +49,9 @@ class Kit:
     spiral: SpiralMetal
     layers: dict = field(default_factory=dict)
     marker_device: str | None = None
+    spice_lib: str = ""                 # typical transistor models, {pdk_root} filled in
+    spiceinit: str | None = None        # the kit's .spiceinit, beside every deck
+    spice_env: dict = field(default_factory=dict)
 
 
 # -----------------------------------------------------------------------------
@@ -88,6 +91,7 @@ SKY130 = Kit(
         "met5_res": (72, 13),
     },
     marker_device="sky130_fd_pr__res_generic_m5",
+    spice_lib=".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
 )
 
 
@@ -131,6 +135,9 @@ SG13G2 = Kit(
         "TopMetal2": (134, 0),
         "IND": (27, 0),
     },
+    spice_lib=".lib cornerMOSlv.lib mos_tt",
+    spiceinit="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+    spice_env={"PDK": "ihp-sg13g2"},
 )
 
 
