@@ -35,11 +35,6 @@ def _logical_lines(text: str) -> list[str]:
     return lines
 
 
-def subckt_names(text: str) -> list[str]:
-    return [line.split()[1].lower() for line in _logical_lines(text)
-            if line.lower().startswith(".subckt") and len(line.split()) > 1]
-
-
 def insert_spirals(text: str, cell: str, device: str, markers: list[Marker]) -> str:
     """Return the netlist with each marker resistor in series with its model.
 
