@@ -5,7 +5,6 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -rd cell_file=CELL.json -rd out=OUT.gds -r layout/spiral_tank_sg13g2.py
 
-import math
 import os
 import sys
 
@@ -16,7 +15,6 @@ sys.path.insert(0, os.getcwd())
 from qfilter import cells, kits                          # noqa: E402
 
 TAP_GAP = 5.0                   # tap edge to the IND marker, um
-SPLIT_TEXT = "spiral_mid"
 
 
 class LayoutError(ValueError):
@@ -84,7 +82,8 @@ def draw(cell):
 
     # electrical midpoint of the winding, for the project's extraction
     point = midpoint(layout, top, kit, cell.nr_r)
-    top.shapes(layout.layer(63, 0)).insert(pya.Text(SPLIT_TEXT, pya.Trans(point)))
+    top.shapes(layout.layer(*kit.layers["TEXT"])).insert(
+        pya.Text(cells.SPLIT_TEXT, pya.Trans(point)))
     return layout
 
 

@@ -21,8 +21,6 @@ sys.path.insert(0, str(ROOT))
 
 from qfilter import cells, kits                          # noqa: E402
 
-TEXT_LAYER = (63, 0)
-SPLIT_TEXT = "spiral_mid"
 CUT_UM = 2.2                    # gap across the winding, above the TopMetal2 space
 PORTS = ("LA", "LB", "vss")
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
@@ -69,9 +67,9 @@ def split(gds: Path, cell: cells.InductorCell, out: Path) -> db.Point:
         if port not in labels:
             raise PexError(f"port label {port} is missing from {cell.cell}")
 
-    marks = texts(layout, top, TEXT_LAYER).get(SPLIT_TEXT, [])
+    marks = texts(layout, top, kit.layers["TEXT"]).get(cells.SPLIT_TEXT, [])
     if len(marks) != 1:
-        raise PexError(f"{cell.cell} holds {len(marks)} {SPLIT_TEXT} texts, not one: "
+        raise PexError(f"{cell.cell} holds {len(marks)} {cells.SPLIT_TEXT} texts, not one: "
                        "the split point is missing or unclear")
     mid = marks[0]
 

@@ -18,6 +18,7 @@ from . import kits, spiral
 CELL_FIELDS = ("kit", "cell", "spiral", "lead_um", "marker_um")
 INDUCTOR_FIELDS = ("kit", "cell", "inductor2", "tap_um")
 PCELL_FIELDS = ("w_um", "s_um", "d_um", "nr_r")
+SPLIT_TEXT = "spiral_mid"             # winding midpoint, on the TEXT layer
 
 
 class CellError(ValueError):

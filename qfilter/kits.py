@@ -125,7 +125,6 @@ SG13G2 = Kit(
         min_space_um=2.1,
     ),
     layers={
-        "Activ": (1, 0),
         "Metal1": (8, 0),
         "Metal1_label": (8, 25),
         "TopMetal1": (126, 0),
@@ -134,6 +133,7 @@ SG13G2 = Kit(
         "TopVia2": (133, 0),
         "TopMetal2": (134, 0),
         "IND": (27, 0),
+        "TEXT": (63, 0),
     },
     spice_lib=".lib cornerMOSlv.lib mos_tt",
     spiceinit="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
