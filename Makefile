@@ -27,11 +27,23 @@ SG13G2_VIEWS := build/sg13g2/spiral_tank.gds \
                 build/sg13g2/models/inductor2.spice \
                 build/benches/spiral_sg13g2.spice
 
-PACKAGE := $(wildcard qfilter/*.py)
+PACKAGE   := $(wildcard qfilter/*.py)
+TEMPLATES := $(wildcard templates/*.j2)
 
-.PHONY: all test signoff check clean
+# filter design points, decks and gm/ID tables
+GMID_SKY130 := build/gmid/sky130/.done
+GMID_SG13G2 := build/gmid/ihp-sg13g2/.done
+BENCHES     := tune ac dc
+XSCHEM_NETS := $(BENCHES:%=build/benches/xschem/%.spice)
 
-all: $(SKY130_VIEWS) $(SG13G2_VIEWS)
+FILTER_SKY130 := build/design/sky130/sizes.json \
+                 $(BENCHES:%=build/benches/sky130/%.spice)
+FILTER_SG13G2 := build/design/sg13g2/sizes.json \
+                 $(BENCHES:%=build/benches/sg13g2/%.spice)
+
+.PHONY: all test signoff check clean design render-sky130 render-sg13g2
+
+all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2)
 
 # -----------------------------------------------------------------------------
 # Python packages, installed on first use
@@ -74,6 +86,58 @@ build/sg13g2/models/inductor2.spice: $(PACKAGE) $(STAMP)
 
 build/benches/spiral_sg13g2.spice: templates/bench_spiral_ac.spice.j2 $(SPIRAL_SG13G2) $(PACKAGE) $(STAMP)
 	$(PY) -m qfilter deck spiral $(SPIRAL_SG13G2) -o $@
+
+# -----------------------------------------------------------------------------
+# gm/ID tables, cached until gmid.py or the corners change
+# -----------------------------------------------------------------------------
+
+build/gmid/sky130/.done: qfilter/gmid.py signoff/qfilter_sky130.limits.toml $(STAMP)
+	rm -f build/gmid/sky130/*.tbl
+	$(PY) -m qfilter gmid --kit sky130 -o build/gmid/sky130 -j $(SKY_JOBS)
+	touch $@
+
+build/gmid/ihp-sg13g2/.done: qfilter/gmid.py signoff/qfilter_sg13g2.limits.toml $(STAMP)
+	rm -f build/gmid/ihp-sg13g2/*.tbl
+	$(PY) -m qfilter gmid --kit ihp-sg13g2 -o build/gmid/ihp-sg13g2 -j $(SG_JOBS)
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Design points: the sizer writes into build/design, and `make design`
+# copies a fresh point over the committed one
+# -----------------------------------------------------------------------------
+
+build/design/sky130/sizes.json: $(GMID_SKY130) $(PACKAGE) $(TEMPLATES)
+	$(PY) -m qfilter size --kit sky130 --tables build/gmid/sky130 -o build/design/sky130 \
+	    --workdir build/sizer/sky130 -j $(SKY_JOBS)
+
+build/design/sg13g2/sizes.json: $(GMID_SG13G2) $(PACKAGE) $(TEMPLATES)
+	$(PY) -m qfilter size --kit ihp-sg13g2 --tables build/gmid/ihp-sg13g2 -o build/design/sg13g2 \
+	    --workdir build/sizer/sg13g2 -j $(SG_JOBS)
+
+design: build/design/sky130/sizes.json build/design/sg13g2/sizes.json
+	cp build/design/sky130/sizes.json build/design/sky130/qfilter.spice \
+	   build/design/sky130/sizing.md design/sky130/
+	cp build/design/sg13g2/sizes.json build/design/sg13g2/qfilter.spice \
+	   build/design/sg13g2/sizing.md design/sg13g2/
+	$(PY) tests/faults/make_patches.py
+
+# the committed schematic from the committed design point; the faults run this
+render-%: $(STAMP)
+	$(PY) -m qfilter netlist design/$*/sizes.json -o design/$*/qfilter.spice
+
+# -----------------------------------------------------------------------------
+# Filter benches: xschem testbenches, then one deck per kit
+# -----------------------------------------------------------------------------
+
+build/benches/xschem/%.spice: xschem/%.sch xschem/qfilter.sym
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	xschem -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
+
+build/benches/sky130/%.spice: build/benches/xschem/%.spice design/sky130/sizes.json $(PACKAGE) $(STAMP)
+	$(PY) -m qfilter deck filter $* --design design/sky130/sizes.json --netlist $< -o $@
+
+build/benches/sg13g2/%.spice: build/benches/xschem/%.spice design/sg13g2/sizes.json $(PACKAGE) $(STAMP)
+	$(PY) -m qfilter deck filter $* --design design/sg13g2/sizes.json --netlist $< -o $@
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,46 +1,171 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-The cases below came from a second reading of the plan and the specification. Each held for the plan as written. The state of each is given with the test, run or pending row that carries it, and the rule that the unbuilt parts must follow is part of the block description (``docs/qfilter.md``).
+The plan of the filter was reviewed by reading, in three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. The pending row ``qfilter:review`` stays until every finding names a test or a run.
 
-1. Live tone during calibration
--------------------------------
+1 Findings
+----------
 
-The detector cannot tell a received tone from oscillation. A -30 dBm in-band tone (10 mV peak) reaches 100 mV on the tank at Q_eff 45, so det rises with no oscillation, and after the back-off the filter holds about Q_eff 24. The wake rows keep rfin silent, so none of them shows it.
+Severity is graded in three levels: high if the filter could fail on silicon or pass sign-off while missing the specification, medium if a figure is wrong, a row cannot be judged or a run exceeds its budget while sign-off still fails a faulty filter, and low if only cost, schedule or clarity suffer. The findings are listed below.
 
-State: not built yet. The input pair's gates are to be shorted together, at their DC bias, from en until the code is held, and the -30 dBm case is to run in CI. Pending row ``qfilter:crossings:live_tone``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-2. Ready on a failed calibration
---------------------------------
+   * - tag
+     - failing case
+     - severity
+     - fix or reason for none
+     - shown by
+   * - O1
+     - The SKY130 rows were parked as tool rows, so SKY130 could not be released and its faults could not be caught.
+     - medium
+     - The SKY130 benches are command benches that place the spiral model beside each marker resistor of signoff's extracted netlist.
+     - Run 1 for the lone spiral. Filter benches not built, pending ``qfilter:benches:sky130``.
+   * - O2
+     - The model's shunt C and the extracted winding capacitance both reached the tank, and the SG13G2 spiral had no extracted netlist.
+     - high
+     - Each parasitic has one owner, the SKY130 marker lies at the winding's midpoint and SG13G2 has its own extraction.
+     - ``tests/test_spiral.py::test_post_form_holds_only_the_corner_shift_of_c``, ``tests/test_layout.py::test_marker_across_winding_at_midpoint``, ``tests/test_ownpex.py::test_split_coil_gets_the_inductor``, runs 1 and 2.
+   * - O3
+     - CI takes over 60 minutes on two cores.
+     - medium
+     - The same finding as B2.
+     - As B2.
+   * - O4
+     - The wake bench calibrates with the tone on, so it holds a lower code than the chip would.
+     - high
+     - Calibration runs with rfin terminated from trrandom sources at the tank's thermal noise, and the tone is applied at ready.
+     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+   * - O5
+     - A healthy osc_mv in microvolts, or idd_off_ua below 1 nA, is refused by signoff's unit check.
+     - medium
+     - The wake bench sets as_printed for osc_mv and the dc bench for idd_off_ua, each checked once against a hand calculation.
+     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+   * - L1
+     - At ff_cold a start code above the threshold oscillates at once, and the controller backs off from it and leaves the tank oscillating.
+     - high
+     - The controller starts at code 0, saturates at both ends and raises fail at the top code without det and when code 0 oscillates.
+     - Not built, pending ``qfilter:controller``.
+   * - L2
+     - AC analysis shows a finite peak on an unstable tank, so nf and nf_q can pass on an oscillating setting.
+     - high
+     - The search runs upward from the weakest setting, takes the first crossing of 25 and confirms stability in the same run.
+     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+   * - L3
+     - The long transients do not fit 60 minutes.
+     - medium
+     - The same finding as B2.
+     - As B2.
+   * - L4
+     - The Q bank can absorb the halved cross-coupled pair at tt, so cross_half goes uncaught.
+     - medium
+     - cross_half is judged by spec:nf_q on the design point that schematic and layout share, and the Q bank is never trimmed to catch it.
+     - Not built, pending ``qfilter:fault:cross_half:sky130`` and ``qfilter:fault:cross_half:sg13g2``.
+   * - L5
+     - signoff's unit check refuses healthy figures.
+     - medium
+     - The same finding as O5.
+     - As O5.
+   * - B1
+     - A wake run of 70 to 100 devices over 6 us takes 3 to 4.5 minutes against a budget of 2 core-minutes.
+     - medium
+     - The banks use binary-weighted single devices, and each run ends once its figures are taken and writes no raw file.
+     - Not built, pending ``qfilter:controller`` for the timed wake run.
+   * - B2
+     - About 60 long transients need some 128 core-minutes even at 2 minutes a run, and 16 parallel runs may exhaust memory.
+     - medium
+     - Each signoff run gets an explicit core count, and the measured minutes go into a budget table per machine.
+     - ``make signoff`` gives each kit half of ``nproc``, run 3. Budget table not filled, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+   * - B3
+     - SKY130 was simulated twice.
+     - low
+     - The same finding as O1.
+     - As O1.
+   * - B4
+     - The fault reruns form a serial one-core tail, and raw files can push the project past 3 GB and signoff past its time-out.
+     - medium
+     - cross_half moves to an AC row, backoff_sense is the only fault on the wake bench, and no waveform is kept in the tree.
+     - ``.gitignore`` holds ``*.raw``. Faults not planted, pending ``qfilter:fault:cross_half:sky130``, ``qfilter:fault:cross_half:sg13g2``, ``qfilter:fault:backoff_sense:sky130`` and ``qfilter:fault:backoff_sense:sg13g2``.
+   * - B5
+     - The first work steps were too large to finish in three hours.
+     - low
+     - The skeleton, each spiral and each kit's sign-off were split into separate steps.
+     - None, because the split is a matter of planning.
+   * - C1
+     - Live tone during calibration. A -30 dBm in-band tone raises det with no oscillation and leaves Q_eff near 24.
+     - high
+     - The input pair's gates are shorted at their bias from en until the code is held, and the tone case runs in CI.
+     - Not built, pending ``qfilter:crossings:live_tone``.
+   * - C2
+     - Ready on a failed calibration. ready rises after fail, and a saturated or dead detector can pass the wake rows.
+     - high
+     - ready stays low while fail is high, and the wake and linearity benches print nothing unless det rose.
+     - Not built, pending ``qfilter:controller:ready_on_fail``.
+   * - C3
+     - Centre detuned by the Q code. A 40 fF Q step moves the centre by 34 MHz, so p1db reads about 6 dB high.
+     - high
+     - The benches retune and recalibrate until the centre lies within a tenth of the bandwidth of 2.44 GHz, or print nothing.
+     - Not built, pending ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
+   * - C4
+     - Retune after calibration. Rp rises by 6.8 % from 2.40 to 2.48 GHz, so a code held at gmn*Rp 0.95 oscillates.
+     - high
+     - fc, vt and vq may change only while en is low.
+     - Not built, pending ``qfilter:controller:retune``.
+   * - C5
+     - No wiring resistance. One ohm of wiring beside the winding turns a gmn*Rp of 1.10 in sign-off into 0.88 on silicon.
+     - high
+     - Everything except the spiral windings is placed in a child cell that is extracted with resistance and capacitance.
+     - Not built, pending ``qfilter:pex:sky130:wiring_r`` and ``qfilter:pex:sg13g2:wiring_r``.
+   * - C6
+     - Capacitance corner lost after layout. The winding capacitance came only from extraction, so spiral_cscale acted on nothing.
+     - high
+     - The post-layout model adds (spiral_cscale - 1) times half of its own winding capacitance at each end, on both kits.
+     - ``tests/test_spiral.py::test_forms_in_ngspice``, ``tests/test_bench.py::test_scaled_figures``, ``tests/test_inductor2.py::test_post_form_carries_only_the_corner_shift``, runs 1 and 2.
+   * - I1
+     - The SKY130 schematic rows saw no spiral shunt C, so the centre read 42 MHz high and f_high could pass.
+     - high
+     - The bench command inserts the before-layout form into the schematic netlist and the after-layout form into the extracted one.
+     - Not built, pending ``qfilter:benches:sky130``.
+   * - I2
+     - The tune bench could take code 0 as the worst case, so f_high passes at 2.50 GHz on a filter that reaches 2.31 GHz once calibrated.
+     - high
+     - The tune bench steps up to the highest stable code, prints it and must reach the highest code that calibration can hold.
+     - Not built, pending ``qfilter:sizer:sky130``, ``qfilter:sizer:sg13g2``, ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+   * - I3
+     - One Q step of 34 MHz against a 9.8 MHz tolerance lets re-centring loop, and t_ready from the second en rise hides the first calibration.
+     - high
+     - The sizer keeps one Q step under a tenth of the bandwidth, the benches re-centre at most once and t_ready counts from the first en rise.
+     - Not built, pending ``qfilter:sizer:sky130``, ``qfilter:sizer:sg13g2``, ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
+   * - I4
+     - A log decrement between successive peaks of abs(v(outp,outn)) doubles Q, so a Q_eff of 13 reads 26 and passes q_cal.
+     - high
+     - Periods are counted by zero crossings of the signed differential voltage, held once to the ideal tank of the proofs and once to the ac bench.
+     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+   * - I5
+     - At ss_hot the 50 ohm source runs at 358 K, so a true noise figure of 12.8 dB reads 11.94 dB and passes.
+     - high
+     - The source resistor is held at 290 K with dtemp, and the figure is compared once with a hand calculation at ss_hot.
+     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
 
-ready was defined as "code held", so it also rises after a calibration that raised fail. The wake rows read only Q_eff, oscillation and t_ready, and a saturated or dead detector can pass all three.
+2 Runs
+------
 
-State: not built yet. ready stays low while fail is high, and the wake and linearity benches print no figures unless ready is high, fail is low and det rose. Pending row ``qfilter:controller:ready_on_fail``.
+The runs named in the table are listed below.
 
-3. Centre detuned by the Q code
--------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
 
-Each Q code switches PMOS copies across the tank, so the centre moves with the code that calibration picks. A 40 fF step on a 1.4 pF tank moves it by 34 MHz, 5.9 dB down at 2.44 GHz for Q_eff 60, so p1db reads about 6 dB high and the ring-down Q_eff is taken off 2.44 GHz.
-
-State: not built yet. The benches measure the centre after ready and retune and recalibrate until it lies within a tenth of the bandwidth of 2.44 GHz, or print nothing. Pending rows ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
-
-4. Retune after calibration
----------------------------
-
-With winding loss dominant Rp rises with the square of frequency, 6.8 % from 2.40 to 2.48 GHz. A code held at gmn*Rp 0.95 at 2.40 GHz oscillates at 2.48 GHz, and a Q_eff of 26 at 2.48 GHz falls to about 23 at 2.40 GHz.
-
-State: not built yet. fc, vt and vq may change only while en is low, which the port table of the block description now states. The controller description and the datasheets are not written yet. Pending row ``qfilter:controller:retune``.
-
-5. No wiring resistance in the filter sign-off
-----------------------------------------------
-
-Cells holding spirals are extracted with capacitance only, and qfilter holds every spiral, so the resistance of leads, bank wiring, vias and supply routing never reaches a bench. One ohm beside a 3.8 ohm winding cuts Rp by 20 %, enough to turn a gmn*Rp of 1.10 in sign-off into 0.88 on silicon.
-
-State: not built yet. Everything except the spiral windings goes into a child cell extracted with resistance and capacitance. Pending rows ``qfilter:pex:sky130:wiring_r`` and ``qfilter:pex:sg13g2:wiring_r``.
-
-6. Capacitance corner lost after layout
----------------------------------------
-
-After layout the spiral model held only L and R, and the winding capacitance came from extraction as fixed capacitors, so spiral_cscale acted on nothing in the binding rows.
-
-State: fixed. The post-layout model adds (spiral_cscale - 1) times half of its own winding capacitance at each end, on both kits. The lone spirals show it in the rows spiral_c_tt, spiral_c_ss_hot and spiral_c_ff_cold of both configurations: the shunt capacitance reads 240.1, 266.5 and 213.6 fF on SKY130 and 44.2, 51.3 and 37.1 fF on SG13G2 at tt, ss_hot and ff_cold (sign-off runs of 2026-12-21), where a lost corner would read the typical figure at all three. The tests ``test_forms_in_ngspice`` and ``test_scaled_figures`` hold the same shift in ngspice. The filter's centre frequency is checked against the corner once the tune bench runs on the extracted filter.
+   * - run
+     - command
+     - result
+   * - 1
+     - ``make check`` on 2026-12-21 (8 cores), holding ``signoff run signoff/qfilter_sky130.toml -j 4``
+     - SKY130 spiral_tank passes drc, lvs (1 device and 2 ports match) and pex (295.9 fF of wiring). L is 2.303 nH, Q is 6.79, 4.91 and 10.48, and the shunt C is 240.1, 266.5 and 213.6 fF at tt, ss_hot and ff_cold.
+   * - 2
+     - ``make check`` on 2026-12-21 (8 cores), holding ``signoff run signoff/qfilter_sg13g2.toml -j 4``
+     - SG13G2 spiral_tank passes drc, lvs with the kit's KLayout deck (1 device and 3 ports match) and pex (own netlist, 49.4 fF). L is 2.365 nH, Q is 11.97, 8.53 and 18.89, and the shunt C is 44.2, 51.3 and 37.1 fF at tt, ss_hot and ff_cold.
+   * - 3
+     - ``signoff run signoff/qfilter_sky130.toml -j 4`` and ``signoff run signoff/qfilter_sg13g2.toml -j 4`` on 2026-12-21, each alone on 8 cores
+     - A full run took 9 s for SKY130 and 20 s for SG13G2.

@@ -10,7 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import bench, cells, equations, kits, postlayout, proof, spiral
+from . import (bench, cells, equations, filterbench, gmid, kits, netlist, postlayout, proof,
+               sizer, spiral)
 
 SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
               "ihp-sg13g2": "spiral_tank_sg13g2.spice.j2"}
@@ -85,6 +86,9 @@ def cmd_model(args) -> int:
 
 
 def cmd_deck(args) -> int:
+    if args.name == "filter":
+        return filterbench.deck_command(args.cell, args.design, args.netlist, args.output,
+                                        write_atomic)
     write_atomic(args.output, bench.spiral_deck(args.cell))
     return 0
 
@@ -93,7 +97,35 @@ def cmd_proof(args) -> int:
     return proof.report(Path(args.workdir))
 
 
+def cmd_gmid(args) -> int:
+    kit = kits.get(args.kit)
+    out = args.output or f"build/gmid/{kit.name}"
+    command = f" --kit {kit.name} -o {out} -j {args.jobs}"
+    command += "".join(f" --device {d}" for d in args.device or [])
+    command += "".join(f" --corner {c}" for c in args.corner or [])
+    gmid.build(kit.name, Path(out), jobs=args.jobs, devices=args.device, corners=args.corner,
+               command=command)
+    return 0
+
+
+def cmd_size(args) -> int:
+    kit = kits.get(args.kit)
+    tables = args.tables or f"build/gmid/{kit.name}"
+    out = Path(args.output or f"build/design/{kit.name}")
+    plan = sizer.size(kit.name, Path(tables), Path(args.workdir or f"build/sizer/{kit.name}"),
+                      jobs=args.jobs)
+    sizer.write(plan, out, f"python -m qfilter size --kit {kit.name}")
+    return 0
+
+
+def cmd_netlist(args) -> int:
+    write_atomic(args.output, netlist.render(netlist.load(args.design), "sizes.json"))
+    return 0
+
+
 def cmd_bench(args) -> int:
+    if args.name == "filter":
+        return filterbench.bench_command(args.cell, args.design)
     values = bench.spiral_bench(args.cell)
     for name in bench.SPIRAL_FIGURES:
         print(f"{name} = {values[name]:.6g}")
@@ -135,8 +167,11 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=cmd_model)
 
     p = sub.add_parser("deck", help="plain bench deck, for a kit that signoff simulates directly")
-    p.add_argument("name", choices=["spiral"])
-    p.add_argument("cell")
+    p.add_argument("name", choices=["spiral", "filter"])
+    p.add_argument("cell", metavar="CELL|BENCH", help="spiral cell file, or filter bench "
+                   "(tune, ac, dc)")
+    p.add_argument("--design", help="design point sizes.json (filter decks)")
+    p.add_argument("--netlist", help="xschem netlist of the bench (filter decks)")
     p.add_argument("-o", "--output", required=True)
     p.set_defaults(run=cmd_deck)
 
@@ -144,9 +179,32 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--workdir", default="build/proof", help="run folders of ngspice")
     p.set_defaults(run=cmd_proof)
 
+    p = sub.add_parser("gmid", help="gm/ID tables of the kit's transistors at its corners")
+    p.add_argument("--kit", required=True)
+    p.add_argument("-o", "--output", help="table folder (default: build/gmid/KIT)")
+    p.add_argument("-j", "--jobs", type=int, default=gmid.JOBS, help="ngspice runs at once")
+    p.add_argument("--device", action="append", help="one device only (repeatable)")
+    p.add_argument("--corner", action="append", help="one corner only (repeatable)")
+    p.set_defaults(run=cmd_gmid)
+
+    p = sub.add_parser("size", help="design point of the filter from the gm/ID tables")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--tables", help="gm/ID table folder (default: build/gmid/KIT)")
+    p.add_argument("-o", "--output", help="design folder (default: build/design/KIT)")
+    p.add_argument("--workdir", help="ngspice run folders (default: build/sizer/KIT)")
+    p.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
+    p.set_defaults(run=cmd_size)
+
+    p = sub.add_parser("netlist", help="the filter's schematic netlist of a design point")
+    p.add_argument("design")
+    p.add_argument("-o", "--output", required=True)
+    p.set_defaults(run=cmd_netlist)
+
     p = sub.add_parser("bench", help="a command bench, run under signoff")
-    p.add_argument("name", choices=["spiral"])
-    p.add_argument("cell")
+    p.add_argument("name", choices=["spiral", "filter"])
+    p.add_argument("cell", metavar="CELL|BENCH", help="spiral cell file, or filter bench "
+                   "(tune, ac, dc)")
+    p.add_argument("design", nargs="?", help="design point sizes.json (filter benches)")
     p.set_defaults(run=cmd_bench)
     return top
 
@@ -155,9 +213,11 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError) as err:
+    except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError,
+            gmid.GmidError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 2
-    except (bench.BenchError, postlayout.NetlistError, proof.ProofError) as err:
+    except (bench.BenchError, postlayout.NetlistError, proof.ProofError,
+            gmid.SweepError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 1

@@ -52,6 +52,24 @@ class Kit:
     spice_lib: str = ""                 # typical transistor models, {pdk_root} filled in
     spiceinit: str | None = None        # the kit's .spiceinit, beside every deck
     spice_env: dict = field(default_factory=dict)
+    filter: "FilterFacts | None" = None
+
+
+@dataclass(frozen=True)
+class FilterFacts:
+    """Devices and constants that the filter's sizer and schematic use."""
+
+    l_min_um: float             # shortest L of the RF devices
+    l_long_um: float            # fine-Q triode devices
+    finger_um: float            # target finger width of wide devices
+    avt_n_mv_um: float          # Pelgrom threshold coefficient, one device
+    avt_p_mv_um: float
+    mim_af_um2: float           # MIM density, typical
+    mim_scale: dict             # MIM density at each cap corner
+    mim_min_um: float           # smallest MIM side
+    res_ohm_sq: float           # bias resistor body, typical
+    res_width_um: float
+    res_scale: dict             # resistor at each corner's res setting and temperature
 
 
 # -----------------------------------------------------------------------------
@@ -92,6 +110,19 @@ SKY130 = Kit(
     },
     marker_device="sky130_fd_pr__res_generic_m5",
     spice_lib=".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+    # Fingers are 2 um wide, as in the gm/ID tables, because the kit bins its
+    # models by finger width.  avt: sw_mm_vth0 of models_global.spice; MIM: sw_cap_mim_ca of
+    # parameters_cap_*.spice; res_high_po: sw_sky130_fd_pr__res_high_po_rs.
+    # The corner scales were read off ngspice runs of a 10 x 10 um MIM and a
+    # 1.41 x 30 um res_high_po at each corner's setting and temperature.
+    filter=FilterFacts(
+        l_min_um=0.15, l_long_um=0.5, finger_um=2.0,
+        avt_n_mv_um=3.356, avt_p_mv_um=5.856,
+        mim_af_um2=2000.0, mim_scale={"nom": 1.0, "high": 1.136, "low": 0.873},
+        mim_min_um=2.0,
+        res_ohm_sq=325.0, res_width_um=1.41,
+        res_scale={"tt": 1.0, "ss_hot": 1.166, "ff_cold": 0.836},
+    ),
 )
 
 
@@ -138,6 +169,18 @@ SG13G2 = Kit(
     spice_lib=".lib cornerMOSlv.lib mos_tt",
     spiceinit="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
     spice_env={"PDK": "ihp-sg13g2"},
+    # avt: sg13g2_lv_*_delvto_mm of sg13g2_moslv_mismatch.lib; MIM:
+    # cap_carea of cornerCAP.lib; rppd: the kit's 260 ohm/sq.  The corner
+    # scales of rppd were read off ngspice runs at each corner's setting and
+    # temperature.
+    filter=FilterFacts(
+        l_min_um=0.13, l_long_um=0.5, finger_um=5.0,
+        avt_n_mv_um=3.9, avt_p_mv_um=2.2,
+        mim_af_um2=1500.0, mim_scale={"typ": 1.0, "wcs": 1.1, "bcs": 0.9},
+        mim_min_um=2.0,
+        res_ohm_sq=260.0, res_width_um=1.0,
+        res_scale={"tt": 1.0, "ss_hot": 1.107, "ff_cold": 0.897},
+    ),
 )
 
 

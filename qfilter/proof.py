@@ -3,7 +3,8 @@
 # =============================================================================
 """Three proofs: the paper's worked example, Q_eff against ngspice AC on an
 ideal tank, and the two noise-figure estimators against ngspice .noise on a
-single transistor of each kit.  Each ngspice run has its own folder."""
+single transistor of each kit, with gamma from the kit's gm/ID table.  Each
+ngspice run has its own folder."""
 
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, equations, kits, postlayout
+from . import bench, equations, gmid, kits, postlayout
 
 # worked example of section V of the Q-enhanced filter paper
 PAPER = dict(p1db_dbm=-6.6, gamma_p=1.0, q_eff=36.4, q0=20.0, pdc_w=15e-3,
@@ -94,14 +95,15 @@ def q_eff_sim(q0: float, q_target: float, workdir: Path) -> float:
 NF_F = 2.44e9
 NF_RS = 50.0
 NF_RP = 800.0                   # tank loss beside the drain
-NF_GAMMA = 1.0                  # short-channel end of 2/3 to 1, stated before any run
 NF_TOLERANCE = 0.30             # on the excess noise factor F - 1
 NF_TEMP_C = 27.0
+NF_CORNER = "tt"                # gm/ID table that gives gamma
+GMID_DIR = bench.ROOT / "build" / "gmid"
 
-# device, size and gate bias of each kit's case: 12 fingers of 8 um, near 25 mS
+# device, size, gate bias and L of each kit's case: 12 fingers of 8 um, near 25 mS
 NF_CASES = {
-    "sky130": ("sky130_fd_pr__nfet_01v8", "W=96 L=0.15 nf=12", 0.78),
-    "ihp-sg13g2": ("sg13_lv_nmos", "w=96u l=0.13u ng=12", 0.57),
+    "sky130": ("sky130_fd_pr__nfet_01v8", "W=96 L=0.15 nf=12", 0.78, 0.15),
+    "ihp-sg13g2": ("sg13_lv_nmos", "w=96u l=0.13u ng=12", 0.57, 0.13),
 }
 
 
@@ -113,6 +115,7 @@ class NfCase:
     f_sim: float
     f_tank: float
     f_transversal: float
+    gamma: float
 
     @staticmethod
     def error(f_est: float, f_sim: float) -> float:
@@ -128,12 +131,29 @@ class NfCase:
         return self.error(self.f_transversal, self.f_sim)
 
 
-def nf_case(kit_name: str, workdir: Path) -> NfCase:
+def nf_gamma(kit_name: str, tables: Path = GMID_DIR) -> float:
+    """gamma of the kit's case from its tt gm/ID table, at the case's VGS, L
+    and VDS = vdd; the table is swept first if it is not built yet."""
+    kit = kits.get(kit_name)
+    if kit.name not in NF_CASES:
+        raise ProofError(f"no single-transistor case for kit {kit.name}")
+    device, _, vgs, l_um = NF_CASES[kit.name]
+    folder = Path(tables) / kit.name
+    try:
+        gmid.build(kit.name, folder, devices=[device], corners=[NF_CORNER], log=lambda line: None)
+        table = gmid.table(folder, kit.name, device, NF_CORNER)
+        return table.point(l_um, vgs, table.vdd).gamma
+    except (gmid.GmidError, gmid.SweepError) as err:
+        raise ProofError(f"no gamma for {kit.name}: {err}") from None
+
+
+def nf_case(kit_name: str, workdir: Path, tables: Path = GMID_DIR) -> NfCase:
     """Simulate the kit's case and evaluate both estimators at its gm."""
     kit = kits.get(kit_name)
     if kit.name not in NF_CASES:
         raise ProofError(f"no single-transistor case for kit {kit.name}")
-    device, size, vgs = NF_CASES[kit.name]
+    device, size, vgs, _ = NF_CASES[kit.name]
+    gamma = nf_gamma(kit.name, tables)
     pdk_root = os.environ.get("PDK_ROOT", "")
     if not pdk_root:
         raise ProofError("PDK_ROOT is not set")
@@ -149,13 +169,14 @@ def nf_case(kit_name: str, workdir: Path) -> NfCase:
                                 ["id_ma", "f_sim", "gm_ms"])
     gm = values["gm_ms"] * 1e-3
     w0 = 2.0 * math.pi * NF_F
-    f_tank = equations.nf_tank(gm, NF_RS, NF_GAMMA, NF_RP, differential=False)
-    f_trans = equations.nf_transversal(gm, NF_RS, NF_GAMMA, w0, w0, w0 / 10.0)
-    return NfCase(kit.name, values["id_ma"], values["gm_ms"], values["f_sim"], f_tank, f_trans)
+    f_tank = equations.nf_tank(gm, NF_RS, gamma, NF_RP, differential=False)
+    f_trans = equations.nf_transversal(gm, NF_RS, gamma, w0, w0, w0 / 10.0)
+    return NfCase(kit.name, values["id_ma"], values["gm_ms"], values["f_sim"], f_tank, f_trans,
+                  gamma)
 
 
-# estimators known to miss, with the reason kept in docs/equations.md
-LISTED_MISSES = {("sky130", "tank"), ("sky130", "transversal")}
+# estimators known to miss, with the reason kept in doc/equations.md
+LISTED_MISSES: set[tuple[str, str]] = set()
 
 
 # -----------------------------------------------------------------------------
@@ -190,12 +211,12 @@ def report(workdir: Path, out=print) -> int:
             f"({'pass' if ok else 'MISS'}, tolerance {Q_TOLERANCE * 100:g} %)")
 
     out(f"Proof 3: noise figure estimators against ngspice .noise, {NF_RS:g} ohm source, "
-        f"{NF_F / 1e9:g} GHz, Rp {NF_RP:g} ohm, gamma {NF_GAMMA:g}")
+        f"{NF_F / 1e9:g} GHz, Rp {NF_RP:g} ohm, gamma from the {NF_CORNER} gm/ID table")
     out(f"  tolerance {NF_TOLERANCE * 100:g} % on F - 1")
     for kit_name in NF_CASES:
         case = nf_case(kit_name, workdir / f"nf_{kit_name}")
-        out(f"  {kit_name}: ID {case.id_ma:.3f} mA, gm {case.gm_ms:.3f} mS, .noise F "
-            f"{case.f_sim:.4f} (NF {equations.db(case.f_sim):.2f} dB)")
+        out(f"  {kit_name}: ID {case.id_ma:.3f} mA, gm {case.gm_ms:.3f} mS, gamma "
+            f"{case.gamma:.3f}, .noise F {case.f_sim:.4f} (NF {equations.db(case.f_sim):.2f} dB)")
         for name, value, error in (("tank", case.f_tank, case.tank_error),
                                    ("transversal", case.f_transversal, case.transversal_error)):
             ok = abs(error) <= NF_TOLERANCE

@@ -4,7 +4,7 @@
 
 import pytest
 
-from qfilter import kits, proof
+from qfilter import gmid, kits, proof
 
 
 # -----------------------------------------------------------------------------
@@ -33,8 +33,7 @@ def estimator_params():
             marks = []
             if (kit, name) in proof.LISTED_MISSES:
                 marks.append(pytest.mark.xfail(
-                    reason="listed miss: the kit's model adds flicker noise at 2.44 GHz and "
-                           "drain noise above gamma 1; see docs/equations.md", strict=False))
+                    reason="listed miss; see doc/equations.md", strict=False))
             params.append(pytest.param(kit, name, marks=marks, id=f"{kit}-{name}"))
     return params
 
@@ -52,6 +51,23 @@ def test_case_current_and_gm(cases):
         assert 20.0 < case.gm_ms < 30.0
         assert 1.0 < case.id_ma < 3.0
         assert case.f_sim > 1.0
+
+
+def test_gamma_from_the_tt_table(cases):
+    for kit, case in cases.items():
+        device, _, vgs, l_um = proof.NF_CASES[kit]
+        table = gmid.table(proof.GMID_DIR / kit, kit, device, proof.NF_CORNER)
+        assert case.gamma == pytest.approx(table.point(l_um, vgs, table.vdd).gamma, rel=1e-9)
+        assert 0.5 < case.gamma < 3.0
+
+
+def test_gamma_without_a_table(monkeypatch):
+    def build(*args, **kwargs):
+        raise gmid.SweepError("ngspice is not on PATH")
+
+    monkeypatch.setattr(gmid, "build", build)
+    with pytest.raises(proof.ProofError, match="no gamma for sky130: ngspice is not on PATH"):
+        proof.nf_gamma("sky130")
 
 
 def test_tolerance_catches_a_factor_of_two():
@@ -77,7 +93,7 @@ def test_kit_without_a_case(tmp_path, monkeypatch):
 
 def fake(monkeypatch, f_sim, f_tank, f_trans, q_sim=None):
     def nf_case(kit, workdir):
-        return proof.NfCase(kit, 2.5, 25.0, f_sim, f_tank, f_trans)
+        return proof.NfCase(kit, 2.5, 25.0, f_sim, f_tank, f_trans, 1.0)
 
     def q_eff_sim(q0, target, workdir):
         return target if q_sim is None else q_sim
@@ -88,6 +104,7 @@ def fake(monkeypatch, f_sim, f_tank, f_trans, q_sim=None):
 
 def test_report_passes_within_tolerance(tmp_path, monkeypatch):
     fake(monkeypatch, 1.80, 1.85, 1.75)
+    monkeypatch.setattr(proof, "LISTED_MISSES", {("sky130", "tank")})
     lines = []
     assert proof.report(tmp_path, lines.append) == 0
     assert any("listed miss now holds" in line for line in lines)
@@ -102,6 +119,7 @@ def test_report_fails_an_unlisted_miss(tmp_path, monkeypatch):
 def test_report_keeps_a_listed_miss(tmp_path, monkeypatch):
     fake(monkeypatch, 1.80, 2.80, 2.80)
     monkeypatch.setattr(proof, "NF_CASES", {"sky130": proof.NF_CASES["sky130"]})
+    monkeypatch.setattr(proof, "LISTED_MISSES", {("sky130", "tank"), ("sky130", "transversal")})
     lines = []
     assert proof.report(tmp_path, lines.append) == 0
     assert sum("listed miss" in line for line in lines) == 2

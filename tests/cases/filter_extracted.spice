@@ -1,0 +1,8 @@
+* filter_extracted.spice: qfilter as Magic extracts it, marker and winding capacitance (100 fF and 140 fF)
+.subckt qfilter vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort
+R0 outn outp sky130_fd_pr__res_generic_m5 w=14 l=2
+C0 outp vss 1.0e-13
+C1 outn vss 1.4e-13
+R1 outp vss 1e9
+R2 outn vss 1e9
+.ends qfilter

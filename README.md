@@ -47,7 +47,7 @@ The other commands are listed below. A bad geometry, a missing field or an unkno
 | `python -m qfilter deck spiral CELL -o FILE` | the plain SG13G2 spiral bench deck |
 | `python -m qfilter bench spiral CELL` | nothing: the SKY130 spiral bench that `signoff` runs on the extracted cell, printing L, Q and C |
 | `python pex/ownpex.py CELL GDS -o FILE` | the SG13G2 cell's own extracted netlist |
-| `python -m qfilter proof` | nothing: prints the equation core's three proofs (`docs/equations.md`) and fails on a miss that is not listed |
+| `python -m qfilter proof` | nothing: prints the equation core's three proofs (`doc/equations.md`) and fails on a miss that is not listed |
 
 ## 4 Tests
 
