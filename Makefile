@@ -122,7 +122,8 @@ design: build/design/sky130/sizes.json build/design/sg13g2/sizes.json
 	$(PY) tests/faults/make_patches.py
 
 # the committed schematic from the committed design point; the faults run this
-render-%: $(STAMP)
+# in signoff's copy of the project, where the venv is already built
+render-%:
 	$(PY) -m qfilter netlist design/$*/sizes.json -o design/$*/qfilter.spice
 
 # -----------------------------------------------------------------------------
@@ -131,7 +132,9 @@ render-%: $(STAMP)
 
 build/benches/xschem/%.spice: xschem/%.sch xschem/qfilter.sym
 	@mkdir -p $(@D) "$(HOME)/.xschem"
-	xschem -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
+	xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o $(@D) $<
+	@if grep -q 'IS MISSING' $@; then echo "xschem: $< names a missing symbol" >&2; rm -f $@; exit 1; fi
 
 build/benches/sky130/%.spice: build/benches/xschem/%.spice design/sky130/sizes.json $(PACKAGE) $(STAMP)
 	$(PY) -m qfilter deck filter $* --design design/sky130/sizes.json --netlist $< -o $@

@@ -214,10 +214,10 @@ def main(argv=None) -> int:
     try:
         return args.run(args)
     except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError,
-            gmid.GmidError) as err:
+            gmid.GmidError, netlist.DesignError, filterbench.DesignError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 2
     except (bench.BenchError, postlayout.NetlistError, proof.ProofError,
-            gmid.SweepError) as err:
+            gmid.SweepError, sizer.SizingError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 1

@@ -41,6 +41,11 @@ SLOTS = 4                       # corners the tune deck can match
 UNUSED_TEMP = -1000.0           # temperature of a slot that no corner fills
 TOP_CODE = 15                   # highest coarse Q code of the 4-bit bank
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# Operating-point options per kit.  Under gmin stepping the charge expression
+# of sky130_fd_pr__cap_var_lvt (log of cosh of its voltage) overflows on some
+# Q codes and ngspice prints an error; source stepping alone finds the same
+# operating point without it.
+OP_OPTIONS = {"sky130": [".option gminsteps=0"], "ihp-sg13g2": []}
 
 
 class DesignError(ValueError):
@@ -106,8 +111,8 @@ def _corner(record, index: int) -> Corner:
     name = _name(record, "name", where)
     where = f"corner {name}"
     held = _field(record, "held_code", where)
-    if isinstance(held, bool) or not isinstance(held, int) or held <= 0:
-        raise DesignError(f"{where} field held_code must be a positive whole number, "
+    if isinstance(held, bool) or not isinstance(held, int) or held < 0:
+        raise DesignError(f"{where} field held_code must be a whole number from 0, "
                           f"got {held!r}")
     if held > TOP_CODE:
         raise DesignError(f"{where} field held_code {held} is above the top code {TOP_CODE}")
@@ -167,7 +172,9 @@ def load_design(path) -> Design:
                               f"{c.temp:g} C and supply {c.vdd:g} V")
         seen[key] = c.name
 
-    vq_nom = _number(_field(record, "controls", where), "vq_nom", "controls")
+    vq_nom = _number(_field(record, "controls", where), "vq_nom", "controls", positive=False)
+    if vq_nom < 0:
+        raise DesignError(f"controls field vq_nom {vq_nom:g} V is under ground")
     low = min(corners, key=lambda c: c.vdd)
     if vq_nom >= low.vdd:
         raise DesignError(f"controls field vq_nom {vq_nom:g} V is not under the supply "
@@ -228,10 +235,12 @@ def deck(name: str, design: Design, netlist: str, source: str) -> str:
     return "\n".join([title] + parameters(design) + lines[1:]) + "\n"
 
 
-def compose(deck_text: str, includes: list[str]) -> str:
-    """A run deck: the kit deck with the given files included after its title."""
+def compose(deck_text: str, includes: list[str], options: list[str] = ()) -> str:
+    """A run deck: the kit deck with the given files included after its
+    title, and the given option lines after them."""
     lines = deck_text.splitlines()
-    return "\n".join(lines[:1] + [f'.include "{path}"' for path in includes] + lines[1:]) + "\n"
+    return "\n".join(lines[:1] + [f'.include "{path}"' for path in includes] + list(options)
+                     + lines[1:]) + "\n"
 
 
 # -----------------------------------------------------------------------------
@@ -341,7 +350,8 @@ def run(name: str, design_path) -> tuple[dict[str, float], list[str], list[str]]
     dut = workdir / "dut.spice"
     dut.write_text(placed)
     run_deck = workdir / f"{name}.spice"
-    run_deck.write_text(compose(deck_text, [env["SIGNOFF_HEADER"]] + models + [dut.name]))
+    run_deck.write_text(compose(deck_text, [env["SIGNOFF_HEADER"]] + models + [dut.name],
+                                OP_OPTIONS[design.kit]))
     print(f"{name}: {CELL} read as {form}, spiral models in their "
           f"{'before' if form == 'schematic' else 'after'}-layout form", file=sys.stderr)
 

@@ -111,8 +111,6 @@ DEVICES = {
     "sky130": (
         Device("sky130_fd_pr__nfet_01v8", "nmos", (0.15, 0.2, 0.3, 0.5, 1.0, 2.0), "bsim4"),
         Device("sky130_fd_pr__pfet_01v8", "pmos", (0.15, 0.2, 0.3, 0.5, 1.0, 2.0), "bsim4"),
-        # the kit bins this device from L 0.35 um only
-        Device("sky130_fd_pr__pfet_01v8_lvt", "pmos", (0.35, 0.5, 1.0, 2.0), "bsim4"),
     ),
     "ihp-sg13g2": (
         Device("sg13_lv_nmos", "nmos", (0.13, 0.2, 0.3, 0.5, 1.0, 2.0), "psp"),

@@ -23,7 +23,8 @@ KIT_MACROS = {"sky130": "kit_sky130.j2", "ihp-sg13g2": "kit_sg13g2.j2"}
 # diffusion length beside a contacted SKY130 finger, um
 SKY130_DIFF_UM = 0.29
 
-DEVICES = ("logic_p", "logic_n", "bias_switch", "start", "core", "core_wide", "bias_p",
+DEVICES = ("logic_p", "logic_n", "bias_switch", "bias_foot", "start", "core", "core_wide",
+           "bias_p",
            "bias_out", "ref", "ref_cascode", "input", "cascode", "cross", "fine_q",
            "varactor")
 RESISTORS = ("bias", "cas_top", "cas_bottom", "gate_bias")
@@ -81,6 +82,9 @@ def check(design: dict) -> dict:
         raise DesignError(str(err)) from None
     if design["kit"] not in KIT_MACROS:
         raise DesignError(f"no filter template for kit {design['kit']}")
+    for section in ("devices", "resistors", "caps"):
+        if not isinstance(design[section], dict):
+            raise DesignError(f"design point field {section} must be a mapping")
     for name in DEVICES:
         _device(design["devices"].get(name), f"device {name}")
     for name in RESISTORS:
@@ -92,6 +96,10 @@ def check(design: dict) -> dict:
     for bank in ("qbank", "fbank"):
         if not isinstance(design[bank], list) or len(design[bank]) != BITS:
             raise DesignError(f"{bank} must hold {BITS} bits")
+    for bank in ("qbank", "fbank"):
+        for k, bit in enumerate(design[bank]):
+            if not isinstance(bit, dict):
+                raise DesignError(f"{bank} bit {k} must be a mapping")
     for k, bit in enumerate(design["qbank"]):
         _device(bit.get("device"), f"qbank bit {k} device")
         _device(bit.get("switch"), f"qbank bit {k} switch")
@@ -102,8 +110,8 @@ def check(design: dict) -> dict:
             _plate(bit["cap"], f"fbank bit {k} capacitor")
         for part in ("switch", "pull_down", "pull_up"):
             _device(bit.get(part), f"fbank bit {k} {part}")
-    roles = [s.get("name") for s in design["spirals"]] if isinstance(design["spirals"], list) \
-        else None
+    roles = [s.get("name") if isinstance(s, dict) else None for s in design["spirals"]] \
+        if isinstance(design["spirals"], list) else None
     if roles is None or sorted(roles) != sorted(SPIRALS):
         raise DesignError(f"spirals must be {', '.join(SPIRALS)}, got {roles}")
     for coil in design["spirals"]:

@@ -27,6 +27,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -37,7 +38,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize
 
-from . import bench, equations, gmid, kits, netlist, postlayout, spiral
+from . import bench, equations, filterbench, gmid, kits, netlist, postlayout, spiral
 
 F0 = 2.44e9
 W0 = 2.0 * math.pi * F0
@@ -54,18 +55,31 @@ STABLE_MARGIN = 0.10             # code 0: G_active at most 0.90 G_loss, with mi
 MISMATCH_SIGMA = 4.0             # sigma count of the pair mismatch on code 0
 Q_TARGET = 25.0
 Q_WINDOW_LOW = Q_TARGET * (1.0 + MARGIN)
+# Bank rule tiers: the window's bottom, the top code's oscillation margin and
+# code B's stability margin.  Where the loss spreads too far over the corners
+# for the first tier, the bank rules take the first tier that works; the
+# sizer's report names it, and the margins of q_cal, stable_code0 and
+# oscillates_top read what was left.
+BANK_TIERS = ((Q_WINDOW_LOW, OSC_MARGIN, STABLE_MARGIN),
+              (Q_TARGET * 1.10, OSC_MARGIN, STABLE_MARGIN),
+              (Q_TARGET * 1.10, 0.05, 0.05),
+              (Q_TARGET * 1.05, 0.05, 0.05))
 DEGENERATION = 0.1               # gm R of the fine-Q devices at vq_nom
 START_TRICKLE_UM = (0.5, 20.0)   # start-up device, w and l
 
 # bias rules
 MIRROR_N = 10                    # input pair over reference diode
-MIRROR_P = 3                     # bias output over core mirror
+MIRROR_P = 6                     # bias output over core mirror
+BIAS_P_DENSITY = 2e-6            # A per um of the bias mirror's PMOS at L 0.5 um
+BIAS_FOOT_UM = 40.0              # width of the switch at the foot of Rbias
 CORE_K = 8                       # wide core device over narrow one
 CORE_GMID_FRACTION = 0.8         # core gm/ID against the table's weak-inversion peak
 
 SEARCH_STARTS = ((8.0, 14.0, 2.5), (10.0, 18.0, 3.0), (6.0, 12.0, 2.0))
 SEARCH_ITERATIONS = 60
 CHECK_ROUNDS = 2
+RESEARCH_TANKS = 2               # tank choices searched again after a check round
+TRIM_ROUNDS = 2                  # corrections and frequency plans on the final design
 
 
 class SizingError(RuntimeError):
@@ -180,6 +194,7 @@ class KitCorner:
     dc: float = 0.0              # correction of the model's C per side, F
     dg: float = 0.0              # correction of G_loss per side, S
     gscale: float = 1.0          # correction of the bank step
+    n_slope: float | None = None # weak-inversion slope factor of the core NMOS
 
 
 def tables(kit_name: str, folder: Path, corners: list[Corner]) -> dict[str, KitCorner]:
@@ -206,6 +221,7 @@ def _header(kit: kits.Kit, c: Corner) -> str:
     if kit.name == "ihp-sg13g2":
         base = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
         lines += [f".lib {base}/cornerRES.lib res_{c.res}", f".lib {base}/cornerCAP.lib cap_{c.cap}"]
+    lines += filterbench.OP_OPTIONS[kit.name]
     lines += [f".temp {c.temp_c:g}", f".param vdd={c.vdd:g}",
               f".param spiral_rscale={c.rscale:g}", f".param spiral_cscale={c.cscale:g}"]
     return "\n".join(lines) + "\n"
@@ -366,7 +382,7 @@ def synthesise(kit_name: str, kcs: dict[str, KitCorner], tanks: list[dict],
     return plan
 
 
-def bank_rules(g_loss: dict, spread: dict, l_half: float) -> tuple[int, float, float]:
+def bank_rules(g_loss: dict, spread: dict, l_half: float) -> tuple[int, float, float, int]:
     """Back-off count, bank step and the main pair's gm.
 
     The step is the largest that keeps the bottom of the Q_eff window at
@@ -375,28 +391,31 @@ def bank_rules(g_loss: dict, spread: dict, l_half: float) -> tuple[int, float, f
     back-off is the largest for which the top code still oscillates and code
     B stays stable at every corner, each with its margin, so that the
     back-off never runs under code 0.  spread holds, per corner, the main
-    pair's and the bank's gm over their design values."""
+    pair's and the bank's gm over their design values.  The last value
+    returned is the index of the tier of BANK_TIERS that was taken."""
     half = 0.5 * (CODES - 1)
     smax = max(b for _, b in spread.values())
 
-    def window(step, floor):
-        lo = max(((1.0 + OSC_MARGIN) * g_loss[c] - half * spread[c][1] * step) / spread[c][0]
+    def window(step, floor, osc, stable):
+        lo = max(((1.0 + osc) * g_loss[c] - half * spread[c][1] * step) / spread[c][0]
                  for c in g_loss)
-        hi = min(((1.0 - STABLE_MARGIN) * g_loss[c] + (half - floor) * spread[c][1] * step)
+        hi = min(((1.0 - stable) * g_loss[c] + (half - floor) * spread[c][1] * step)
                  / spread[c][0] for c in g_loss)
         return lo, hi
 
-    best = None
-    for backoff in range(2, CODES - 2):
-        step = 1.0 / (backoff * Q_WINDOW_LOW * smax * W0 * l_half)
-        lo, hi = window(step, backoff)
-        if lo <= hi:
-            best = (backoff, step, 0.5 * (lo + hi))
-    if best is None:
-        raise SizingError("no back-off lets the top code oscillate and the back-off stay above "
-                          "code 0 at every corner with a Q_eff window at or above "
-                          f"{Q_WINDOW_LOW:g}")
-    return best
+    for tier, (floor_q, osc, stable) in enumerate(BANK_TIERS):
+        best = None
+        for backoff in range(2, CODES - 2):
+            step = 1.0 / (backoff * floor_q * smax * W0 * l_half)
+            lo, hi = window(step, backoff, osc, stable)
+            if lo <= hi:
+                best = (backoff, step, 0.5 * (lo + hi), tier)
+        if best is not None:
+            return best
+    floor_q, osc, stable = BANK_TIERS[-1]
+    raise SizingError("no back-off lets the top code oscillate and the back-off stay above "
+                      f"code 0 at every corner with a Q_eff window at or above {floor_q:g}, "
+                      f"even with margins of {osc:.0%} and {stable:.0%}")
 
 
 def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choice: Choice,
@@ -416,7 +435,7 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
 
     # bank step, back-off and main pair from the oscillation, stability and
     # window rules
-    backoff, step, gm_main = bank_rules(g_loss, spread, l_half)
+    backoff, step, gm_main, tier = bank_rules(g_loss, spread, l_half)
     unit = 0.5 * step
 
     # fine-Q devices: fully on at vq_nom = 0, where they degenerate the pair
@@ -447,20 +466,28 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
     vgs_core = _vgs_for_gmid(tt.n, 1.0, None, CORE_GMID_FRACTION * peak)
     w_core = i_core / _pt(tt.n, 1.0, vgs_core, vgs_core).id
     vgs_wide = _vgs_at(tt.n, 1.0, 0.5, i_core / (CORE_K * w_core))
-    r_bias = (vgs_core - vgs_wide) / i_core
+    # the switch at Rbias's foot adds its channel resistance, so Rbias
+    # carries the rest
+    r_foot = 1.0 / (BIAS_FOOT_UM * _triode(tt.n, lmin, tt.corner.vdd))
+    r_bias = (vgs_core - vgs_wide) / (i_core * _slope_factor(tt)) - r_foot
+    if r_bias <= 0.1 * r_foot:
+        raise SizingError(f"Rbias of {r_bias:.0f} ohm is too small beside its switch")
     vgs2 = _vgs_at(tt.n, lmin, 0.3, i_side / w1)
     cas_ratio = (vds_x + vgs2) / tt.corner.vdd
     r_cas_total = tt.corner.vdd / 20e-6
-    w_bp = max(2.0, 4.0 * i_core / 2e-6 * 1e-2)
+    w_bp = max(2.0, i_core / BIAS_P_DENSITY)
 
     # balun: lattice of two spirals and two MIMs at the gates
     cgg1 = (op_n.cgg + 2.0 * op_n.cgd) * w1
-    l_bs_target = choice.n_balun * RS / W0
-    coil_s = nearest_spiral(baluns, l_bs_target)
+    # the step-up is held where the balun's capacitance still exceeds the
+    # gates' by a fifth, so that the search sees a flat cost past it
+    # instead of a point that cannot be evaluated
+    n_balun = min(choice.n_balun, 1.0 / (1.2 * W0 * RS * cgg1))
+    coil_s = nearest_spiral(baluns, n_balun * RS / W0)
     l_bs = coil_s["l_h"]
     c_total = 1.0 / (W0 ** 2 * l_bs)
-    if c_total < 1.2 * cgg1:
-        raise SizingError(f"balun step-up {choice.n_balun:.2f}: the gates' {cgg1 * 1e15:.0f} fF "
+    if c_total < 1.05 * cgg1:
+        raise SizingError(f"balun step-up {n_balun:.2f}: the gates' {cgg1 * 1e15:.0f} fF "
                           f"exceed the balun's {c_total * 1e15:.0f} fF")
     coil_sh = nearest_spiral(baluns, l_bs / (1.0 + W0 ** 2 * l_bs * cgg1))
     c_bsh = c_total - cgg1
@@ -478,6 +505,7 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
         "devices": {
             "logic_p": _dev(1.0, lmin, finger), "logic_n": _dev(0.5, lmin, finger),
             "bias_switch": _dev(4.0, lmin, finger),
+            "bias_foot": _dev(BIAS_FOOT_UM, lmin, finger),
             "start": {"w": START_TRICKLE_UM[0], "l": START_TRICKLE_UM[1], "nf": 1},
             "core": _dev(w_core, 1.0, finger), "core_wide": _dev(CORE_K * w_core, 1.0, finger),
             "bias_p": _dev(w_bp, 0.5, finger), "bias_out": _dev(MIRROR_P * w_bp, 0.5, finger),
@@ -515,10 +543,22 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             coil["net_a"], coil["net_b"] = netlist.SPIRALS[role]
     derived = dict(g_loss=dict(g_loss), step=step, unit=unit, gm_main=gm_main, gm_raw=gm_raw,
                    backoff=backoff, vq_nom=vq_nom, i_side=i_side, gm1=gm1, spread=dict(spread), l_half=l_half, cgg1=cgg1, l_bs=l_bs,
-                   vsg=vsg, degeneration=degeneration)
+                   vsg=vsg, degeneration=degeneration, bank_tier=tier, n_balun=n_balun)
     plan = Plan(design, choice, derived)
     _frequency_plan(kit, kcs, plan)
     return plan
+
+
+def _slope_factor(kc: KitCorner) -> float:
+    """Weak-inversion slope factor n of the core NMOS at L 1 um, from the
+    table's peak gm/ID (1/(n UT)).  The wide core device's source sits at
+    i*Rbias over the substrate, and its threshold rises by (n - 1) times
+    that, so the core's loop sees Rbias as n times larger."""
+    if kc.n_slope is None:
+        peak = max(_pt(kc.n, 1.0, v, v).gm_id for v in np.linspace(0.15, 0.55, 17))
+        ut = equations.K_B * (kc.corner.temp_c + 273.15) / 1.602176634e-19
+        kc.n_slope = 1.0 / (peak * ut)
+    return kc.n_slope
 
 
 def mismatch_rel(kit: kits.Kit, w1: float, gmid_n: float) -> float:
@@ -565,11 +605,14 @@ def operating(kit: kits.Kit, plan: Plan, kc: KitCorner, vq: float | None = None)
     # core: dVGS across the two core devices falls on Rbias
     res = plan.design["resistors"]["bias"]
     r_bias = res["l"] / res["w"] * facts.res_ohm_sq * facts.res_scale.get(c.name, 1.0)
+    r_bias += 1.0 / (d["bias_foot"]["w"] * _triode(kc.n, lmin, c.vdd))
     w_core, w_wide = d["core"]["w"], d["core_wide"]["w"]
+    n_body = _slope_factor(kc)
+
     def err(i):
         v1 = _vgs_at(kc.n, 1.0, None, i / w_core)
         v2 = _vgs_at(kc.n, 1.0, 0.5, i / w_wide)
-        return v1 - v2 - i * r_bias
+        return v1 - v2 - i * r_bias * n_body
     i_lo = 1.05 * w_wide * _pt(kc.n, 1.0, kc.n.vgs.start + 0.1, 0.5).id
     i_hi = 0.95 * w_core * _pt(kc.n, 1.0, kc.corner.vdd - 0.05, kc.corner.vdd - 0.05).id
     try:
@@ -970,18 +1013,24 @@ ESTIMATED = ("p1db",)
 
 
 def _score(m: dict) -> float:
-    """Smallest margin of the rows that the sizer holds, softened so that the
-    search sees every row; an estimated row pulls only while it is unmet."""
+    """Smallest margin of the rows that the sizer holds, up to MARGIN,
+    softened so that the search sees every row.  An estimated row pulls only
+    while it is unmet, and only as weakly as the softening, so that the
+    search never gives up a held row's margin for it."""
     held = np.array([v for k, v in m.items() if k not in ESTIMATED])
     worst = held.min()
     pull = sum(min(m[k], 0.0) for k in ESTIMATED)
-    return -(min(worst, MARGIN) + 0.05 * np.clip(held, -1, 1).mean() + pull)
+    return -(min(worst, MARGIN) + 0.05 * np.clip(held, -1, 1).mean() + 0.05 * pull)
 
 
 def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: list[dict],
-           extra_loss: dict | None = None, log=print) -> tuple[Plan, dict, dict]:
-    """Best plan over the tank choices, each searched from fixed starts."""
+           extra_loss: dict | None = None, log=print, only: list[int] | None = None
+           ) -> tuple[Plan, dict, dict]:
+    """Best plan over the tank choices (or the given ones), each searched
+    from fixed starts.  The best score of each tank choice is kept in the
+    plan's derived values as tank_scores."""
     best = None
+    scores = {}
     names = list(KNOB_BOUNDS)
 
     def unpack(x, tank):
@@ -999,7 +1048,7 @@ def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: li
             failures[str(err)] = failures.get(str(err), 0) + 1
             return None
 
-    for tank in tank_choices(tanks):
+    for tank in (only if only is not None else tank_choices(tanks)):
         for start in SEARCH_STARTS:
             def cost(x):
                 result = evaluate(unpack(x, tank))
@@ -1010,6 +1059,7 @@ def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: li
             if result is None:
                 continue
             score = _score(result[2])
+            scores[tank] = min(score, scores.get(tank, math.inf))
             if best is None or score < best[0]:
                 best = (score, result)
         if best is not None:
@@ -1019,6 +1069,7 @@ def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: li
     if best is None:
         common = max(failures, key=failures.get) if failures else "nothing was tried"
         raise SizingError(f"no design point could be evaluated; the commonest reason: {common}")
+    best[1][0].derived["tank_scores"] = scores
     return best[1]
 
 
@@ -1223,6 +1274,184 @@ def check_noise(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -
     return out
 
 
+SCAN_DECK = """\
+* sizer scan of the Q codes at {corner}, frequency code {fcode}, vt {vt}
+{header}
+{models}
+{netlist}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vq0 qc0 0 0
+Vq1 qc1 0 0
+Vq2 qc2 0 0
+Vq3 qc3 0 0
+{fsources}
+Vvq vq 0 {vq}
+Vvt vt 0 {vt}
+Vgs gshort 0 0
+Vrf rfin 0 0
+Rdet det 0 1meg
+Clp outp 0 {load}
+Cln outn 0 {load}
+Izp 0 outp dc 0 ac 1
+Izn outn 0 dc 0 ac 1
+.nodeset v(outp)={{vdd/2}} v(outn)={{vdd/2}}
+Xdut vdd 0 rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort qfilter
+.control
+set num_threads=1
+* state lives in the constants plot, where the first let puts it; each
+* analysis plot is destroyed once read
+let code = 0
+let v0 = 0
+let v1 = 0
+let v2 = 0
+let v3 = 0
+let found = 0
+let f_c = 0
+let r_c = 0
+while code lt 16
+  let const.v0 = {vdd} * (code - 2 * floor(code / 2))
+  let const.v1 = {vdd} * (floor(code / 2) - 2 * floor(code / 4))
+  let const.v2 = {vdd} * (floor(code / 4) - 2 * floor(code / 8))
+  let const.v3 = {vdd} * (floor(code / 8) - 2 * floor(code / 16))
+  alter vq0 dc = $&v0
+  alter vq1 dc = $&v1
+  alter vq2 dc = $&v2
+  alter vq3 dc = $&v3
+  ac lin 401 {start} {stop}
+  let zi = imag(v(outp) - v(outn))
+  let zre = real(v(outp) - v(outn))
+  let zm = mag(v(outp) - v(outn))
+  let ff = real(frequency)
+  let nf = length(ff)
+  let ix = vector(nf - 1)
+  let score = (zi[0,nf-2] gt 0) * (zi[1,nf-1] le 0) * zm[0,nf-2]
+  let const.found = vecmax(score) gt 0
+  if found gt 0
+    let ic = vecmax((score ge vecmax(score)) * ix)
+    let tx = zi[ic] / (zi[ic] - zi[ic+1])
+    let const.f_c = ff[ic] + tx * (ff[ic+1] - ff[ic])
+    let const.r_c = zre[ic] + tx * (zre[ic+1] - zre[ic])
+    echo scan: code $&code f $&f_c zr $&r_c
+  else
+    echo scan: code $&code none
+  end
+  destroy all
+  let const.code = code + 1
+end
+echo scan: done
+.endc
+.end
+"""
+SCAN_LINE = re.compile(r"^scan: code (\d+) (?:f (\S+) zr (\S+)|(none))\s*$")
+
+
+def scan(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
+    """ngspice stability scan of every Q code at the two ends of the tuning
+    range (frequency code 0 at the varactor's small-C end, code 15 at its
+    large-C end) and at frequency code 8, vt = 0.  Returns, per corner and
+    setting, the net differential resistance and centre of each code (None
+    where Im Z has no falling zero)."""
+    kit = kits.get(kit_name)
+    text, models = dut(plan.design)
+    vq = plan.design["controls"]["vq_nom"]
+    runs = []
+    for name, kc in kcs.items():
+        vdd = kc.corner.vdd
+        small_c = 0.0 if not kc.var_zero_high else vdd
+        large_c = vdd - small_c
+        for fcode, vt in ((0, small_c), (CODES - 1, large_c), (8, 0.0)):
+            runs.append((name, kc, fcode, vt))
+
+    def one(job):
+        name, kc, fcode, vt = job
+        deck = SCAN_DECK.format(
+            corner=name, fcode=fcode, vt=f"{vt:g}", header=_header(kit, kc.corner),
+            models=models, netlist=text, vq=vq, vdd=f"{kc.corner.vdd:g}",
+            fsources="\n".join(f"Vf{k} fc{k} 0 {{vdd*{(fcode >> k) & 1}}}" for k in range(BITS)),
+            load=f"{LOAD_F:g}", start=0.6 * F0, stop=1.4 * F0)
+        sub = folder / f"{name}_f{fcode}"
+        sub.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(Path(os.environ["PDK_ROOT"]) / gmid.SPICEINIT[kit.name],
+                        sub / ".spiceinit")
+        (sub / "deck.spice").write_text(deck)
+        log = bench.ngspice(sub / "deck.spice", sub, kit.spice_env)
+        codes = {}
+        for line in log.splitlines():
+            m = SCAN_LINE.match(line.strip())
+            if m:
+                code = int(m.group(1))
+                codes[code] = None if m.group(4) else (float(m.group(2)), float(m.group(3)))
+        if "scan: done" not in log or sorted(codes) != list(range(CODES)):
+            raise SizingError(f"the code scan at {name}, frequency code {fcode} printed "
+                              f"{len(codes)} of {CODES} codes")
+        return name, (fcode, vt), codes
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        results = list(pool.map(one, runs))
+    out = {}
+    for name, setting, codes in results:
+        out.setdefault(name, {})[setting] = codes
+    return out
+
+
+def first_unstable(codes: dict) -> int:
+    """The lowest code whose net resistance is not positive, or CODES."""
+    for code in range(CODES):
+        v = codes[code]
+        if v is None or v[1] <= 0:
+            return code
+    return CODES
+
+
+def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
+    """Back-off count and held codes from the simulated scan.  B is the
+    largest count, from 2, for which every corner and setting holds a code at
+    or above 0 with a Q_eff at or above the first tier that any count
+    reaches; the held code of a corner is its least over the settings."""
+    l_tank = plan.derived["tank_model"].l_h
+    first = {n: {s: first_unstable(c) for s, c in by.items()} for n, by in scanned.items()}
+    for n, by in first.items():
+        for s, k in by.items():
+            if k >= CODES:
+                raise SizingError(f"the specification cannot be met: row q_cal: at {n}, "
+                                  f"frequency code {s[0]}, vt {s[1]:g} V the top code does not "
+                                  "oscillate in ngspice, so calibration cannot find det")
+            if k == 0:
+                raise SizingError(f"the specification cannot be met: row q_cal: at {n}, "
+                                  f"frequency code {s[0]}, vt {s[1]:g} V code 0 is unstable in "
+                                  "ngspice")
+
+    def q_at(n, s, code):
+        f, zr = scanned[n][s][code]
+        return zr / (2.0 * math.pi * f * l_tank)
+
+    def q_held(backoff):
+        return {n: {s: (q_at(n, s, k - backoff) if k - backoff >= 0 else None)
+                    for s, k in by.items()} for n, by in first.items()}
+
+    chosen = None
+    for floor_q, _, _ in BANK_TIERS:
+        for backoff in range(CODES - 1, 1, -1):
+            qs = q_held(backoff)
+            if all(q is not None and q >= floor_q for by in qs.values() for q in by.values()):
+                chosen = (backoff, floor_q, qs)
+                break
+        if chosen:
+            break
+    if chosen is None:
+        qs = q_held(2)
+        worst = min((q if q is not None else -1.0, n, s) for n, by in qs.items()
+                    for s, q in by.items())
+        raise SizingError(f"the specification cannot be met: row q_cal: no back-off from 2 "
+                          f"holds Q_eff {Q_TARGET:g} at every corner and setting in ngspice; "
+                          f"with back-off 2 the least is {worst[0]:.1f} at {worst[1]}, "
+                          f"frequency code {worst[2][0]}")
+    backoff, floor_q, qs = chosen
+    held = {n: min(k - backoff for k in by.values()) for n, by in first.items()}
+    return dict(backoff=backoff, floor=floor_q, held=held, first=first, q_held=qs)
+
+
 # -----------------------------------------------------------------------------
 # Whole flow
 # -----------------------------------------------------------------------------
@@ -1242,8 +1471,12 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     extra = None
     history = []
     plan = None
+    only = None
     for round_ in range(CHECK_ROUNDS + 1):
-        plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log)
+        plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log, only=only)
+        # after the first round only the best tank choices are searched again
+        ranked = sorted(plan.derived["tank_scores"], key=plan.derived["tank_scores"].get)
+        only = ranked[:RESEARCH_TANKS]
         if round_ == CHECK_ROUNDS:
             break
         sim = check(kit.name, plan, kcs, workdir / f"check{round_}", jobs)
@@ -1259,6 +1492,19 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
             f"G0 {b['g0_sim'] * 1e3:.3f} mS (model {b['g0_model'] * 1e3:.3f})"
             for n, b in before.items()))
 
+    # the last search moved the design away from the point the corrections
+    # were taken at: correct again on this design and re-plan the MIM bank,
+    # the fixed capacitor and the varactor, which nothing else depends on
+    for trim in range(TRIM_ROUNDS):
+        sim = check(kit.name, plan, kcs, workdir / f"trim{trim}", jobs)
+        before = correct(kit.name, plan, kcs, sim)
+        _frequency_plan(kit, kcs, plan)
+        log(f"sizer: trim {trim + 1}: " + ", ".join(
+            f"{n} f {b['f_sim'] / 1e9:.4f} GHz (model {b['f_model'] / 1e9:.4f})"
+            for n, b in before.items()))
+    fig = figures(kit.name, plan, kcs)
+    marg = margins(fig, limits)
+
     held_rows = {k: v for k, v in marg.items() if k not in ESTIMATED}
     worst = min(held_rows, key=held_rows.get)
     for row in ESTIMATED:
@@ -1268,18 +1514,29 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
         raise SizingError(f"the specification cannot be met: row {worst} misses by "
                           f"{-marg[worst] * 100:.1f} % of its limit at the best design point "
                           f"found ({_describe(worst, fig)})")
+    # the back-off and the held codes come from ngspice's scan of every code
+    # at both ends of the tuning range; the model's figures are then taken
+    # again at that back-off
+    d = plan.design
+    cal = calibration_from_scan(plan, scan(kit.name, plan, kcs, workdir / "scan", jobs))
+    if cal["backoff"] != d["calibration"]["backoff"]:
+        log(f"sizer: ngspice's scan sets the back-off to {cal['backoff']} "
+            f"(the model's was {d['calibration']['backoff']})")
+    d["calibration"]["backoff"] = cal["backoff"]
+    fig = figures(kit.name, plan, kcs)
+    marg = margins(fig, limits)
     plan.derived["figures"] = fig
     plan.derived["margins"] = marg
     plan.derived["history"] = history
     plan.derived["limits"] = limits
+    plan.derived["scan"] = cal
     plan.derived["final_check"] = check(kit.name, plan, kcs, workdir / "final", jobs)
     plan.derived["noise_check"] = check_noise(kit.name, plan, kcs, workdir / "final", jobs)
     plan.derived["kcs"] = kcs
 
-    d = plan.design
     d["corners"] = [{"name": n, "temp": kcs[n].corner.temp_c, "vdd": kcs[n].corner.vdd,
-                     "held_code": fig[n]["held"]} for n in kcs]
-    d["calibration"]["held_code"] = {n: fig[n]["held"] for n in kcs}
+                     "held_code": cal["held"][n]} for n in kcs]
+    d["calibration"]["held_code"] = {n: cal["held"][n] for n in kcs}
     d["predicted"] = {n: {k: (round(v, 6) if isinstance(v, float) else v)
                           for k, v in fig[n].items() if k in PREDICTED}
                       for n in kcs}
@@ -1369,6 +1626,17 @@ def report(plan: Plan) -> str:
         ("gamma of input and PMOS devices", lambda v: f"{v['gamma_n']:.2f}, {v['gamma_p']:.2f}"),
     ]
     calibration = [dict(name=label, **{n: fn(fig[n]) for n in names}) for label, fn in cal]
+    sc = plan.derived["scan"]
+    ends = {n: sorted(sc["first"][n]) for n in names}
+    calibration += [
+        dict(name="first unstable code in ngspice, per setting (fc, vt)",
+             **{n: ", ".join(f"{sc['first'][n][s]} ({s[0]}, {s[1]:g})" for s in ends[n])
+                for n in names}),
+        dict(name="held code in ngspice, least over the settings",
+             **{n: str(sc["held"][n]) for n in names}),
+        dict(name="Q_eff at the held code in ngspice, per setting",
+             **{n: ", ".join(f"{sc['q_held'][n][s]:.1f}" for s in ends[n]) for n in names}),
+    ]
 
     history = []
     if plan.derived["history"]:
@@ -1393,10 +1661,12 @@ def report(plan: Plan) -> str:
     return bench.render(
         "sizing.md.j2", kit=kit, limits_file=Path(gmid.LIMITS[kit]).name,
         tank_l=plan.derived["tank_model"].l_h, tank_text=_coil_text(tank),
-        balun_text=_coil_text(balun), knobs=plan.knobs, i_side=plan.derived["i_side"],
+        balun_text=_coil_text(balun), knobs=plan.knobs, n_balun=plan.derived["n_balun"], i_side=plan.derived["i_side"],
         step=plan.derived["step"], backoff=d["calibration"]["backoff"],
         vq_nom=d["controls"]["vq_nom"], margin=MARGIN, rows=rows, calibration=calibration,
-        sigma=MISMATCH_SIGMA, history=history, compare=compare)
+        sigma=MISMATCH_SIGMA, history=history, compare=compare,
+        tier=plan.derived["bank_tier"], tiers=BANK_TIERS, p1db_unmet=marg["p1db"] < 0,
+        scan_floor=sc["floor"])
 
 
 def _coil_text(coil: dict) -> str:

@@ -208,8 +208,8 @@ def drop_vq_nom(r):
     del r["controls"]["vq_nom"]
 
 
-def zero_held(r):
-    r["corners"][1]["held_code"] = 0
+def negative_held(r):
+    r["corners"][1]["held_code"] = -1
 
 
 def negative_vdd(r):
@@ -234,7 +234,8 @@ def five_corners(r):
 
 @pytest.mark.parametrize("edit, word", [
     (drop_vq_nom, "controls field vq_nom is missing"),
-    (zero_held, "corner ss_hot field held_code must be a positive whole number, got 0"),
+    (lambda r: r["controls"].update(vq_nom=-0.01), "vq_nom -0.01 V is under ground"),
+    (negative_held, "corner ss_hot field held_code must be a whole number from 0, got -1"),
     (negative_vdd, "corner ff_cold field vdd must be positive"),
     (unknown_kit, "nokit"),
     (lost_geometry, "spiral tank: geometry field turns is missing"),

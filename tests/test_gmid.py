@@ -257,9 +257,13 @@ def test_unknown_device_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_model_missing_below_its_shortest_l(tmp_path):
+def test_model_missing_below_its_shortest_l(tmp_path, monkeypatch):
+    # the kit bins the low-threshold PMOS from L 0.35 um only; the filter does not use
+    # it, so it is put in the device list for this case alone
+    lvt = gmid.Device("sky130_fd_pr__pfet_01v8_lvt", "pmos", (0.15, 0.5), "bsim4")
+    monkeypatch.setitem(gmid.DEVICES, "sky130", gmid.DEVICES["sky130"] + (lvt,))
     with pytest.raises(gmid.SweepError, match="could not find a valid modelname"):
-        gmid.build("sky130", tmp_path, **{**SMALL, "devices": ["sky130_fd_pr__pfet_01v8_lvt"]})
+        gmid.build("sky130", tmp_path, **{**SMALL, "devices": [lvt.name]})
     assert not list(tmp_path.glob("*.tbl"))
 
 

@@ -1,0 +1,290 @@
+# =============================================================================
+# test_sizer.py  --  bad input of the sizer and of the design point
+# =============================================================================
+"""The sizer and the netlist stop on bad input with a message and write
+nothing: the kit name nokit, a missing gm/ID corner, an unreachable
+specification (named by its row), and a design point with a negative,
+missing or garbled size.  The search cases run on the gm/ID tables that
+make builds into build/gmid, with one tank choice, one start and a few
+iterations so that they take seconds."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from qfilter import gmid, netlist, sizer
+from qfilter.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "gmid" / "sky130"
+DESIGN = ROOT / "design" / "sky130" / "sizes.json"
+
+needs_tables = pytest.mark.skipif(not (TABLES / ".done").exists(),
+                                  reason="make builds the gm/ID tables first")
+
+
+def _design() -> dict:
+    return json.loads(DESIGN.read_text())
+
+
+# -----------------------------------------------------------------------------
+# Kit and tables
+# -----------------------------------------------------------------------------
+
+def test_nokit_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert main(["size", "--kit", "nokit", "-o", str(out), "--workdir",
+                 str(tmp_path / "w")]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@needs_tables
+def test_missing_corner_table_names_it(tmp_path):
+    # only the tt tables: the ss_hot table is missing
+    for path in TABLES.glob("*_tt.tbl"):
+        shutil.copy(path, tmp_path / path.name)
+    limits, corners = sizer.specification("sky130")
+    with pytest.raises(sizer.SizingError, match="ss_hot"):
+        sizer.tables("sky130", tmp_path, corners)
+
+
+@needs_tables
+def test_table_of_another_corner_is_refused(tmp_path):
+    # the tt table copied under the name of ss_hot: its header says tt
+    for path in TABLES.glob("*.tbl"):
+        shutil.copy(path, tmp_path / path.name)
+    for path in tmp_path.glob("*_tt.tbl"):
+        shutil.copy(path, tmp_path / path.name.replace("_tt.", "_ss_hot."))
+    limits, corners = sizer.specification("sky130")
+    with pytest.raises(sizer.SizingError, match="gm/ID table"):
+        sizer.tables("sky130", tmp_path, corners)
+
+
+# -----------------------------------------------------------------------------
+# Unreachable specification
+# -----------------------------------------------------------------------------
+
+def _small_search(monkeypatch, limits_patch: dict):
+    real = sizer.specification
+
+    def tight(kit_name):
+        limits, corners = real(kit_name)
+        return dict(limits, **limits_patch), corners
+    monkeypatch.setattr(sizer, "specification", tight)
+    monkeypatch.setattr(sizer, "SEARCH_STARTS", sizer.SEARCH_STARTS[:1])
+    monkeypatch.setattr(sizer, "SEARCH_ITERATIONS", 4)
+    monkeypatch.setattr(sizer, "CHECK_ROUNDS", 0)
+    monkeypatch.setattr(sizer, "tank_choices", lambda candidates: [
+        min(range(len(candidates)), key=lambda i: abs(candidates[i]["l_h"] - 2.2e-9))])
+
+
+@needs_tables
+def test_unreachable_supply_current_names_the_row(tmp_path, monkeypatch, capsys):
+    # 50 uA cannot bias a 2.4 GHz tank with Q enhancement
+    _small_search(monkeypatch, {"idd_on": (None, 0.05)})
+    out = tmp_path / "out"
+    assert main(["size", "--kit", "sky130", "--tables", str(TABLES), "-o", str(out),
+                 "--workdir", str(tmp_path / "w"), "-j", "1"]) == 1
+    err = capsys.readouterr().err
+    assert "row idd_on misses" in err
+    assert "best design point found" in err
+    assert not out.exists()
+
+
+@needs_tables
+def test_unreachable_band_names_the_row(tmp_path, monkeypatch):
+    # a lowest centre of 1.0 GHz is out of reach of the bank and varactor
+    _small_search(monkeypatch, {"f_low": (None, 1.0)})
+    with pytest.raises(sizer.SizingError, match="row f_low misses"):
+        sizer.size("sky130", TABLES, tmp_path / "w", jobs=1, log=lambda line: None)
+
+
+# -----------------------------------------------------------------------------
+# Design point
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where, key, value, message", [
+    (("devices", "input"), "w", -4.0, "device input: size w must be positive"),
+    (("devices", "cross"), "l", 0.0, "device cross: size l must be positive"),
+    (("resistors", "bias"), "l", "long", "resistor bias: size l must be a number"),
+    (("caps", "balun_shunt"), "w", float("nan"), "size w must be positive"),
+])
+def test_bad_size_is_refused(tmp_path, capsys, where, key, value, message):
+    design = _design()
+    design[where[0]][where[1]][key] = value
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "qfilter.spice"
+    assert main(["netlist", str(path), "-o", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("where, key, message", [
+    (("devices", "input"), "w", "device input: size w is missing"),
+    (("caps", "input_block"), "l", "capacitor input_block: size l is missing"),
+])
+def test_missing_size_is_refused(tmp_path, capsys, where, key, message):
+    design = _design()
+    del design[where[0]][where[1]][key]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "qfilter.spice"
+    assert main(["netlist", str(path), "-o", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_device_and_bank_bit_are_refused():
+    design = _design()
+    del design["devices"]["varactor"]
+    with pytest.raises(netlist.DesignError, match="device varactor: size w is missing"):
+        netlist.check(design)
+    design = _design()
+    design["qbank"] = design["qbank"][:3]
+    with pytest.raises(netlist.DesignError, match="qbank must hold 4 bits"):
+        netlist.check(design)
+    design = _design()
+    design["devices"] = ["not", "a", "mapping"]
+    with pytest.raises(netlist.DesignError, match="devices must be a mapping"):
+        netlist.check(design)
+
+
+def test_garbled_design_is_refused(tmp_path, capsys):
+    path = tmp_path / "sizes.json"
+    path.write_text(DESIGN.read_text()[:400])                  # truncated
+    out = tmp_path / "qfilter.spice"
+    assert main(["netlist", str(path), "-o", str(out)]) == 2
+    assert "is not JSON" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_design_of_nokit_is_refused():
+    design = _design()
+    design["kit"] = "nokit"
+    with pytest.raises(netlist.DesignError, match="nokit"):
+        netlist.check(design)
+
+
+def test_committed_netlist_is_the_render_of_the_design():
+    for kit in ("sky130", "sg13g2"):
+        folder = ROOT / "design" / kit
+        text = netlist.render(netlist.load(folder / "sizes.json"), "sizes.json")
+        assert text == (folder / "qfilter.spice").read_text()
+        assert text.startswith("* qfilter ")
+        assert "generated by python -m qfilter netlist" in text.splitlines()[0]
+
+
+def test_netlist_holds_no_ideal_element_and_no_m():
+    # every element of the block is a kit device: M or X on SKY130 (R for the
+    # met5 marker), X on SG13G2; no own subcircuit carries m=
+    for kit in ("sky130", "sg13g2"):
+        text = (ROOT / "design" / kit / "qfilter.spice").read_text()
+        body = [line for line in text.splitlines()
+                if line and not line.startswith(("*", ".subckt", ".ends", "+"))]
+        assert body
+        for line in body:
+            head = line[0].upper()
+            if kit == "sky130":
+                assert head in "XR", line
+                if head == "R":
+                    assert "sky130_fd_pr__res_generic_m5" in line, line
+            else:
+                assert head == "X", line
+            assert " m=" not in line.lower(), line
+
+
+# -----------------------------------------------------------------------------
+# Back-off and held codes from ngspice's scan
+# -----------------------------------------------------------------------------
+
+F = 2.44e9
+L_TANK = 2e-9
+X_L = 2 * 3.141592653589793 * F * L_TANK
+
+
+def _codes(q_values, unstable_from):
+    """A scan of one setting: Q_eff per code up to unstable_from, then a
+    negative resistance."""
+    out = {}
+    for code in range(sizer.CODES):
+        if code < unstable_from:
+            out[code] = (F, q_values[code] * X_L)
+        else:
+            out[code] = (F, -100.0)
+    return out
+
+
+def _plan():
+    from types import SimpleNamespace
+    return SimpleNamespace(derived={"tank_model": SimpleNamespace(l_h=L_TANK)})
+
+
+def test_first_unstable():
+    rising = [10.0 + 5 * k for k in range(16)]
+    assert sizer.first_unstable(_codes(rising, 7)) == 7
+    assert sizer.first_unstable(_codes(rising, 16)) == 16
+    no_cross = _codes(rising, 16)
+    no_cross[4] = None
+    assert sizer.first_unstable(no_cross) == 4
+    zero = _codes(rising, 16)
+    zero[9] = (F, 0.0)
+    assert sizer.first_unstable(zero) == 9
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_held_code_is_the_least_over_settings(order):
+    # Q_eff rises by a factor per code towards the threshold; the setting
+    # that goes unstable at code 6 holds a lower code than the one at code 9
+    q = [20.0 * 1.25 ** k for k in range(16)]
+    a, b = ((0, 1.8), _codes(q, 6)), ((15, 0.0), _codes(q, 9))
+    settings = dict([a, b] if order == 0 else [b, a])
+    cal = sizer.calibration_from_scan(_plan(), {"tt": settings})
+    assert cal["first"]["tt"] == {(0, 1.8): 6, (15, 0.0): 9}
+    # the largest back-off whose held Q_eff stays at or above 30 everywhere:
+    # codes 6 - B and 9 - B need 20 * 1.25^(6 - B) >= 30, so B = 4
+    assert cal["backoff"] == 4
+    assert cal["held"]["tt"] == 2
+    assert cal["floor"] == pytest.approx(30.0)
+
+
+def test_back_off_falls_to_a_lower_tier():
+    # Q_eff 28.5 one code under the threshold: no back-off from 2 reaches
+    # 30, and with back-off 2 the held Q_eff is 27.6, over the 27.5 tier
+    q = [27.6 if k == 4 else (28.5 if k == 5 else 10.0) for k in range(16)]
+    cal = sizer.calibration_from_scan(_plan(), {"tt": {(8, 0.0): _codes(q, 6)}})
+    assert cal["backoff"] == 2 and cal["floor"] == pytest.approx(27.5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("top_stable", "top code does not oscillate"),
+    ("code0", "code 0 is unstable"),
+    ("low_q", "no back-off from 2 holds Q_eff 25"),
+])
+def test_scan_that_cannot_calibrate_names_q_cal(case, message):
+    q = [20.0 * 1.25 ** k for k in range(16)]
+    if case == "top_stable":
+        scanned = {"tt": {(8, 0.0): _codes(q, 16)}}
+    elif case == "code0":
+        scanned = {"tt": {(8, 0.0): _codes(q, 0)}}
+    else:
+        scanned = {"tt": {(8, 0.0): _codes([10.0] * 16, 8)}}
+    with pytest.raises(sizer.SizingError, match=f"row q_cal.*{message}|{message}"):
+        sizer.calibration_from_scan(_plan(), scanned)
+
+
+def test_scan_with_missing_codes_fails(tmp_path, monkeypatch):
+    # a log that stops after code 3 (a crash or a cut run) is refused
+    log = "\n".join(f"scan: code {k} f 2.4e9 zr 100" for k in range(4))
+    monkeypatch.setattr(sizer.bench, "ngspice", lambda deck, folder, env=None: log)
+    monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
+    monkeypatch.setattr(sizer, "_header", lambda kit, c: "")
+    limits, corners = sizer.specification("sky130")
+    kc = sizer.KitCorner(corners[0], None, None)
+    plan = _plan()
+    plan.design = {"controls": {"vq_nom": 0.0}}
+    with pytest.raises(sizer.SizingError, match="printed 4 of 16 codes"):
+        sizer.scan("sky130", plan, {"tt": kc}, tmp_path, 1)

@@ -19,9 +19,14 @@ The block's ports are listed below.
 | en | input | high powers the block up and starts a calibration |
 | qc0 to qc3 | input | coarse Q code from the controller |
 | fc0 to fc3 | input | coarse frequency code |
-| vq | input | fine Q control voltage |
+| vq | input | fine Q control voltage: the gate of the triode devices in the cross-coupled pair's sources, strongest at 0 V and weakest at vdd; the sizer states vq_nom, the voltage at which calibration runs |
 | vt | input | varactor tuning voltage |
 | det | output | peak detector flag, high while the tank oscillates |
+| gshort | input | high shorts the input pair's gates together at their DC bias, from the controller's gate-short output |
+
+The next stage loads each output with 50 fF, which every bench and the sizer put on outp and outn. det and gshort exist in the netlist now; the peak detector and the gate-short switch behind them come with the controller.
+
+The netlist (design/KIT/qfilter.spice, rendered from design/KIT/sizes.json) puts the ports in the order of the table: vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort. On SKY130 each spiral is a met5 marker resistor (sky130_fd_pr__res_generic_m5) beside which the benches put the spiral model; on SG13G2 it is the kit's inductor2 device.
 
 The calibration holds only for the channel at which it ran, because the tank's parallel loss resistance rises with the square of frequency when the winding loss dominates. A step from 2.40 to 2.48 GHz raises gmn*Rp by 6.8 %, which takes a held 0.95 into oscillation. fc0 to fc3, vt and vq may therefore change only while en is low, so that every retune is followed by a new calibration.
 
