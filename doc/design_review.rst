@@ -21,7 +21,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The SKY130 rows were parked as tool rows, so SKY130 could not be released and its faults could not be caught.
      - medium
      - The SKY130 benches are command benches that place the spiral model beside each marker resistor of signoff's extracted netlist.
-     - Run 1 for the lone spiral. Filter benches not built, pending ``qfilter:benches:sky130``.
+     - Run 1 for the lone spiral. ``tests/test_benches.py::test_command_runs_dc`` and ``test_shunt_c_of_each_form`` for the filter's command benches, and run 4, in which the tune, ac and dc benches run on the schematic filter.
    * - O2
      - The model's shunt C and the extracted winding capacitance both reached the tank, and the SG13G2 spiral had no extracted netlist.
      - high
@@ -36,12 +36,12 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The wake bench calibrates with the tone on, so it holds a lower code than the chip would.
      - high
      - Calibration runs with rfin terminated from trrandom sources at the tank's thermal noise, and the tone is applied at ready.
-     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - Not built: the wake bench comes with the controller, pending ``qfilter:cosim``.
    * - O5
      - A healthy osc_mv in microvolts, or idd_off_ua below 1 nA, is refused by signoff's unit check.
      - medium
      - The wake bench sets as_printed for osc_mv and the dc bench for idd_off_ua, each checked once against a hand calculation.
-     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - The dc half: ``as_printed = ["idd_off_ua"]`` in both configurations, ``tests/test_benches.py::test_dc_off_current_microamps`` (2 pA of leakage reads 5.6e-06 uA, by hand) and run 4. The wake half is not built, pending ``qfilter:cosim``.
    * - L1
      - At ff_cold a start code above the threshold oscillates at once, and the controller backs off from it and leaves the tank oscillating.
      - high
@@ -51,7 +51,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - AC analysis shows a finite peak on an unstable tank, so nf and nf_q can pass on an oscillating setting.
      - high
      - The search runs upward from the weakest setting, takes the first crossing of 25 and confirms stability in the same run.
-     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - ``tests/test_benches.py::test_ac_sets_q25``, ``test_ac_unstable_prints_nothing`` and ``test_tune_code0_unstable`` on the behavioural stub, and run 4.
    * - L3
      - The long transients do not fit 60 minutes.
      - medium
@@ -61,7 +61,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The Q bank can absorb the halved cross-coupled pair at tt, so cross_half goes uncaught.
      - medium
      - cross_half is judged by spec:nf_q on the design point that schematic and layout share, and the Q bank is never trimmed to catch it.
-     - Not built, pending ``qfilter:fault:cross_half:sky130`` and ``qfilter:fault:cross_half:sg13g2``.
+     - The [[fault]] entry cross_half in both configurations (patches under ``tests/faults/``, written by ``tests/faults/make_patches.py``), run 4. RUN4_CROSS_HALF
    * - L5
      - signoff's unit check refuses healthy figures.
      - medium
@@ -71,12 +71,12 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - A wake run of 70 to 100 devices over 6 us takes 3 to 4.5 minutes against a budget of 2 core-minutes.
      - medium
      - The banks use binary-weighted single devices, and each run ends once its figures are taken and writes no raw file.
-     - Not built, pending ``qfilter:controller`` for the timed wake run.
+     - The banks are binary-weighted single devices in ``templates/qfilter.spice.j2``. The timed wake run is not built, pending ``qfilter:controller``.
    * - B2
      - About 60 long transients need some 128 core-minutes even at 2 minutes a run, and 16 parallel runs may exhaust memory.
      - medium
      - Each signoff run gets an explicit core count, and the measured minutes go into a budget table per machine.
-     - ``make signoff`` gives each kit half of ``nproc``, run 3. Budget table not filled, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake and linearity rows wait for their benches.
    * - B3
      - SKY130 was simulated twice.
      - low
@@ -86,7 +86,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The fault reruns form a serial one-core tail, and raw files can push the project past 3 GB and signoff past its time-out.
      - medium
      - cross_half moves to an AC row, backoff_sense is the only fault on the wake bench, and no waveform is kept in the tree.
-     - ``.gitignore`` holds ``*.raw``. Faults not planted, pending ``qfilter:fault:cross_half:sky130``, ``qfilter:fault:cross_half:sg13g2``, ``qfilter:fault:backoff_sense:sky130`` and ``qfilter:fault:backoff_sense:sg13g2``.
+     - ``.gitignore`` holds ``*.raw``. cross_half and msb_cap are planted on the schematic rows nf_q and f_low (run 4); backoff_sense is not planted, pending ``qfilter:fault:backoff_sense:sky130`` and ``qfilter:fault:backoff_sense:sg13g2``.
    * - B5
      - The first work steps were too large to finish in three hours.
      - low
@@ -126,27 +126,27 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The SKY130 schematic rows saw no spiral shunt C, so the centre read 42 MHz high and f_high could pass.
      - high
      - The bench command inserts the before-layout form into the schematic netlist and the after-layout form into the extracted one.
-     - Not built, pending ``qfilter:benches:sky130``.
+     - ``tests/test_benches.py::test_shunt_c_of_each_form`` reads the shunt C that each form puts beside the marker, and ``test_netlist_form`` the rule that tells the forms apart; run 4.
    * - I2
      - The tune bench could take code 0 as the worst case, so f_high passes at 2.50 GHz on a filter that reaches 2.31 GHz once calibrated.
      - high
      - The tune bench steps up to the highest stable code, prints it and must reach the highest code that calibration can hold.
-     - Not built, pending ``qfilter:sizer:sky130``, ``qfilter:sizer:sg13g2``, ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - ``tests/test_benches.py::test_tune_reach_rule`` and ``test_tune_top_code_least_over_settings``; the sizer states the held codes from its own ngspice scan (``tests/test_sizer.py::test_held_code_is_the_least_over_settings``), and run 4 compares them.
    * - I3
      - One Q step of 34 MHz against a 9.8 MHz tolerance lets re-centring loop, and t_ready from the second en rise hides the first calibration.
      - high
      - The sizer keeps one Q step under a tenth of the bandwidth, the benches re-centre at most once and t_ready counts from the first en rise.
-     - Not built, pending ``qfilter:sizer:sky130``, ``qfilter:sizer:sg13g2``, ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
+     - The sizer's half: the row q_step_shift of its margins and the centre shift of one Q step in each ``design/KIT/sizing.md``. The benches' half is not built, pending ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
    * - I4
      - A log decrement between successive peaks of abs(v(outp,outn)) doubles Q, so a Q_eff of 13 reads 26 and passes q_cal.
      - high
      - Periods are counted by zero crossings of the signed differential voltage, held once to the ideal tank of the proofs and once to the ac bench.
-     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - Not built: the wake bench comes with the controller, pending ``qfilter:cosim``.
    * - I5
      - At ss_hot the 50 ohm source runs at 358 K, so a true noise figure of 12.8 dB reads 11.94 dB and passes.
      - high
      - The source resistor is held at 290 K with dtemp, and the figure is compared once with a hand calculation at ss_hot.
-     - Not built, pending ``qfilter:benches:sky130`` and ``qfilter:benches:sg13g2``.
+     - ``tests/test_benches.py::test_ac_noise_figure_hot``: at 85 C the ac bench's NF of the stub lies within 0.03 dB of the hand figure with the source at 290 K, which differs from the one at 358 K by more than 0.15 dB; run 4.
 
 2 Runs
 ------

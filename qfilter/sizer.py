@@ -194,7 +194,8 @@ class KitCorner:
     dc: float = 0.0              # correction of the model's C per side, F
     dg: float = 0.0              # correction of G_loss per side, S
     gscale: float = 1.0          # correction of the bank step
-    n_slope: float | None = None # weak-inversion slope factor of the core NMOS
+    body: float = 0.0            # threshold rise per volt of source over substrate, core NMOS
+    iscale: float = 1.0          # correction of the bias current
 
 
 def tables(kit_name: str, folder: Path, corners: list[Corner]) -> dict[str, KitCorner]:
@@ -270,6 +271,59 @@ def characterise(kit_name: str, kc: KitCorner, cm: float, folder: Path):
     kc.cj_n, kc.cj_p = values["cj_n"], values["cj_p"]
     kc.var_lo, kc.var_hi = sorted((values["var_a"], values["var_b"]))
     kc.var_zero_high = values["var_a"] > values["var_b"]
+    kc.body = body_effect(kit, kc, folder / "body")
+
+
+BODY_VSB = 0.1                   # source over substrate of the body-effect run, V
+
+
+def _core_vgs(kc: KitCorner) -> float:
+    """VGS of the narrow core device (L 1 um, diode) at CORE_GMID_FRACTION of
+    the table's weak-inversion peak of gm/ID."""
+    grid = np.linspace(0.2, 0.5, 13)
+    values = [_pt(kc.n, 1.0, v, v).gm_id for v in grid]
+    top = int(np.argmax(values))
+    target = CORE_GMID_FRACTION * values[top]
+    hi = kc.n.vdd - 0.02
+
+    # on the strong-inversion side of the peak: at the coldest corner gm/ID
+    # falls again at the lowest VGS, where leakage carries the current
+    def err(v):
+        return _pt(kc.n, 1.0, v, v).gm_id - target
+    if err(hi) > 0:
+        raise SizingError(f"gm/ID {target:g} lies under the table's reach at L 1")
+    return brentq(err, float(grid[top]), hi, xtol=1e-5)
+
+
+def body_effect(kit: kits.Kit, kc: KitCorner, folder: Path) -> float:
+    """Threshold rise per volt of source over substrate of the core NMOS
+    (L 1 um) at its operating density, from three ngspice operating points:
+    the device at the core's VGS, the same with its source and gate raised
+    by BODY_VSB, and the first with 5 mV more VGS for the slope."""
+    c = kc.corner
+    vg = _core_vgs(kc)
+    if kit.name == "sky130":
+        dev = "sky130_fd_pr__nfet_01v8 W=10 L=1 nf=5"
+    else:
+        dev = "sg13_lv_nmos w=10u l=1u ng=2"
+    deck = (f"* body effect of the core NMOS at {c.name}\n{_header(kit, c)}"
+            f"Vd d 0 0.5\nVg0 g0 0 {vg:.5f}\nVg1 g1 0 {vg + BODY_VSB:.5f}\n"
+            f"Vg2 g2 0 {vg + 0.005:.5f}\nVs1 s1 0 {BODY_VSB:g}\n"
+            f"Vm0 d d0 0\nVm1 d d1 0\nVm2 d d2 0\n"
+            f"X0 d0 g0 0 0 {dev}\nX1 d1 g1 s1 0 {dev}\nX2 d2 g2 0 0 {dev}\n"
+            ".control\nset num_threads=1\nop\n"
+            "let id0 = i(vm0)\nlet id1 = i(vm1)\nlet id2 = i(vm2)\nprint id0 id1 id2\n"
+            ".endc\n.end\n")
+    values = _ngspice(kit, deck, folder)
+    for key in ("id0", "id1", "id2"):
+        if key not in values or not values[key] > 0:
+            raise SizingError(f"the body-effect run at {c.name} printed no positive {key}")
+    id0, id1, id2 = values["id0"], values["id1"], values["id2"]
+    if not id2 > id0 > id1:
+        raise SizingError(f"the body-effect run at {c.name} gave currents out of order: "
+                          f"{id0:.3e}, {id1:.3e}, {id2:.3e} A")
+    dvth = 0.005 * math.log(id0 / id1) / math.log(id2 / id0)
+    return dvth / BODY_VSB
 
 
 # -----------------------------------------------------------------------------
@@ -412,10 +466,14 @@ def bank_rules(g_loss: dict, spread: dict, l_half: float) -> tuple[int, float, f
                 best = (backoff, step, 0.5 * (lo + hi), tier)
         if best is not None:
             return best
+    # no tier holds: back-off 2 at the last tier's step, with the main pair's
+    # gm midway between the two bounds, so that the top code and code B miss
+    # their margins alike; the margins say by how much, and ngspice's scan
+    # of the final design decides
     floor_q, osc, stable = BANK_TIERS[-1]
-    raise SizingError("no back-off lets the top code oscillate and the back-off stay above "
-                      f"code 0 at every corner with a Q_eff window at or above {floor_q:g}, "
-                      f"even with margins of {osc:.0%} and {stable:.0%}")
+    step = 1.0 / (2 * floor_q * smax * W0 * l_half)
+    lo, hi = window(step, 2, osc, stable)
+    return 2, step, 0.5 * (lo + hi), len(BANK_TIERS)
 
 
 def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choice: Choice,
@@ -462,14 +520,13 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
     w_ref = w1 / MIRROR_N
     i_ref = i_side / MIRROR_N
     i_core = i_ref / MIRROR_P
-    peak = max(_pt(tt.n, 1.0, v, v).gm_id for v in np.linspace(0.2, 0.5, 13))
-    vgs_core = _vgs_for_gmid(tt.n, 1.0, None, CORE_GMID_FRACTION * peak)
+    vgs_core = _core_vgs(tt)
     w_core = i_core / _pt(tt.n, 1.0, vgs_core, vgs_core).id
     vgs_wide = _vgs_at(tt.n, 1.0, 0.5, i_core / (CORE_K * w_core))
     # the switch at Rbias's foot adds its channel resistance, so Rbias
     # carries the rest
     r_foot = 1.0 / (BIAS_FOOT_UM * _triode(tt.n, lmin, tt.corner.vdd))
-    r_bias = (vgs_core - vgs_wide) / (i_core * _slope_factor(tt)) - r_foot
+    r_bias = (vgs_core - vgs_wide) / (i_core * (1.0 + tt.body)) - r_foot
     if r_bias <= 0.1 * r_foot:
         raise SizingError(f"Rbias of {r_bias:.0f} ohm is too small beside its switch")
     vgs2 = _vgs_at(tt.n, lmin, 0.3, i_side / w1)
@@ -549,18 +606,6 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
     return plan
 
 
-def _slope_factor(kc: KitCorner) -> float:
-    """Weak-inversion slope factor n of the core NMOS at L 1 um, from the
-    table's peak gm/ID (1/(n UT)).  The wide core device's source sits at
-    i*Rbias over the substrate, and its threshold rises by (n - 1) times
-    that, so the core's loop sees Rbias as n times larger."""
-    if kc.n_slope is None:
-        peak = max(_pt(kc.n, 1.0, v, v).gm_id for v in np.linspace(0.15, 0.55, 17))
-        ut = equations.K_B * (kc.corner.temp_c + 273.15) / 1.602176634e-19
-        kc.n_slope = 1.0 / (peak * ut)
-    return kc.n_slope
-
-
 def mismatch_rel(kit: kits.Kit, w1: float, gmid_n: float) -> float:
     """Relative rise of the pair's mean gm at code 0 under MISMATCH_SIGMA of
     input-pair mismatch.  The NMOS forces each side's current, so a PMOS
@@ -607,7 +652,10 @@ def operating(kit: kits.Kit, plan: Plan, kc: KitCorner, vq: float | None = None)
     r_bias = res["l"] / res["w"] * facts.res_ohm_sq * facts.res_scale.get(c.name, 1.0)
     r_bias += 1.0 / (d["bias_foot"]["w"] * _triode(kc.n, lmin, c.vdd))
     w_core, w_wide = d["core"]["w"], d["core_wide"]["w"]
-    n_body = _slope_factor(kc)
+    # the wide core device's source sits at i*Rbias over the substrate, so its
+    # threshold rises by body times that, and the loop sees Rbias (1 + body)
+    # times larger
+    n_body = 1.0 + kc.body
 
     def err(i):
         v1 = _vgs_at(kc.n, 1.0, None, i / w_core)
@@ -616,7 +664,7 @@ def operating(kit: kits.Kit, plan: Plan, kc: KitCorner, vq: float | None = None)
     i_lo = 1.05 * w_wide * _pt(kc.n, 1.0, kc.n.vgs.start + 0.1, 0.5).id
     i_hi = 0.95 * w_core * _pt(kc.n, 1.0, kc.corner.vdd - 0.05, kc.corner.vdd - 0.05).id
     try:
-        i_core = brentq(err, i_lo, i_hi, xtol=1e-12)
+        i_core = brentq(err, i_lo, i_hi, xtol=1e-12) * kc.iscale
     except (ValueError, SizingError):
         raise SizingError(f"the bias core has no operating point at {c.name}") from None
     mirror_p = d["bias_out"]["w"] / d["bias_p"]["w"]
@@ -920,7 +968,7 @@ def figures(kit_name: str, plan: Plan, kcs: dict) -> dict:
         emf = 2.0 * max(amp, 1e-4) / (op.gm1 * n_eff / g_net)
         p1db = 10.0 * math.log10((emf / 2.0) ** 2 / (2.0 * RS) / 1e-3)
 
-        idd = 2.0 * op.i_side + op.i_core * (2.0 + MIRROR_P) + c.vdd / _cas_r(kit, d)
+        idd = _idd(kit, plan, kc, op)
         leak = _leakage(kit, plan, kc)
         mm = mismatch_rel(kit, d["devices"]["input"]["w"], op.n.gm_id)
         out[name] = dict(
@@ -936,6 +984,12 @@ def figures(kit_name: str, plan: Plan, kcs: dict) -> dict:
             p1db_dbm=p1db, amp_1db=amp, gm1_ms=op.gm1 * 1e3, gamma_n=gamma_n,
             gamma_p=gamma_p, f_centre=centre(kit, plan, kc, op, 0, 8, False))
     return out
+
+
+def _idd(kit, plan, kc, op) -> float:
+    """Supply current: both sides, the core and its mirrors, the cascode divider."""
+    return (2.0 * op.i_side + op.i_core * (2.0 + MIRROR_P)
+            + kc.corner.vdd / _cas_r(kit, plan.design))
 
 
 def _cas_r(kit, d) -> float:
@@ -1010,6 +1064,10 @@ def tank_choices(candidates: list[dict]) -> list[int]:
 # rows whose figure the sizer only estimates: printed with their margin and
 # listed when unmet, but no reason to stop the search
 ESTIMATED = ("p1db",)
+# rows of the calibration, which ngspice's scan of the final design judges in
+# place of the model (calibration_from_scan): the search still aims at their
+# margins, but the model's figure does not stop the sizer
+SCANNED = ("q_cal", "stable_code0", "oscillates_top", "backoff")
 
 
 def _score(m: dict) -> float:
@@ -1164,29 +1222,41 @@ def check(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict
 
 
 def correct(kit_name: str, plan: Plan, kcs: dict, sim: dict) -> dict:
-    """Move the model's capacitance, loss and bank step onto the check runs;
-    returns the model's figures before the correction, for the report."""
+    """Move the model's bias current, capacitance, loss and bank step onto
+    the check runs; returns the model's figures before the correction, for
+    the report."""
     kit = kits.get(kit_name)
     before = {}
     for name, kc in kcs.items():
         op = operating(kit, plan, kc)
         l_half = plan.derived["l_half"]
         f_model = centre(kit, plan, kc, op, 0, 8, vt_is_high_c(kc, 0.0))
-        f_sim = sim[name][0]["f0"]
-        c_model = 1.0 / (l_half * (2 * math.pi * f_model) ** 2)
-        c_sim = 1.0 / (l_half * (2 * math.pi * f_sim) ** 2)
         g = g_loss(kit, plan, kc, op)
         net0_model = g - g_active(plan, op, 0)
         net15_model = g - g_active(plan, op, CODES - 1)
+        step_model = (net0_model - net15_model) / (CODES - 1)
+        f_sim = sim[name][0]["f0"]
         net0_sim = 2.0 / sim[name][0]["zr"]
         net15_sim = 2.0 / sim[name][CODES - 1]["zr"]
-        step_model = (net0_model - net15_model) / (CODES - 1)
         step_sim = (net0_sim - net15_sim) / (CODES - 1)
+        idd_model = _idd(kit, plan, kc, op)
+        idd_sim = sim[name][0]["idd"]
         before[name] = dict(f_model=f_model, f_sim=f_sim, g0_model=net0_model, g0_sim=net0_sim,
-                            step_model=step_model, step_sim=step_sim,
-                            idd_sim=sim[name][0]["idd"])
+                            step_model=step_model, step_sim=step_sim, idd_model=idd_model,
+                            idd_sim=idd_sim)
+
+        # the bias current first, since every other figure follows it
+        fixed = kc.corner.vdd / _cas_r(kit, plan.design)
+        if idd_sim > fixed and idd_model > fixed:
+            kc.iscale *= (idd_sim - fixed) / (idd_model - fixed)
+        op = operating(kit, plan, kc)
+        c_model = c_side(kit, plan, kc, op, 0, 8, vt_is_high_c(kc, 0.0))
+        c_sim = 1.0 / (l_half * (2 * math.pi * f_sim) ** 2)
         kc.dc += c_sim - c_model
-        kc.gscale *= step_sim / step_model if step_model > 0 and step_sim > 0 else 1.0
+        g = g_loss(kit, plan, kc, op)
+        step_now = (g_active(plan, op, CODES - 1) - g_active(plan, op, 0)) / (CODES - 1)
+        if step_now > 0 and step_sim > 0:
+            kc.gscale *= step_sim / step_now
         op = operating(kit, plan, kc)
         kc.dg += net0_sim - (g_loss(kit, plan, kc, op) - g_active(plan, op, 0))
     return before
@@ -1346,21 +1416,40 @@ echo scan: done
 SCAN_LINE = re.compile(r"^scan: code (\d+) (?:f (\S+) zr (\S+)|(none))\s*$")
 
 
+BAND_POINTS = (F_BAND[0], F0, F_BAND[1])
+
+
+def scan_settings(kit: kits.Kit, plan: Plan, kc: KitCorner) -> list[tuple[int, float]]:
+    """The settings (frequency code, vt) that the scan takes at a corner:
+    first the highest centre of the tuning range (frequency code 0 at the
+    varactor's small-C end), where the loss is least and the tank starts to
+    oscillate at the lowest code; then the settings whose model centre at Q
+    code 0 lies nearest 2.40, 2.44 and 2.48 GHz, the band that calibration
+    serves."""
+    vdd = kc.corner.vdd
+    small_c = vdd if kc.var_zero_high else 0.0
+    op = operating(kit, plan, kc)
+    centres = {(fcode, vt): centre(kit, plan, kc, op, 0, fcode, vt_is_high_c(kc, vt))
+               for fcode in range(CODES) for vt in (0.0, vdd)}
+    out = [(0, small_c)]
+    for f in BAND_POINTS:
+        near = min(centres, key=lambda s: abs(centres[s] - f))
+        if near not in out:
+            out.append(near)
+    return out
+
+
 def scan(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
-    """ngspice stability scan of every Q code at the two ends of the tuning
-    range (frequency code 0 at the varactor's small-C end, code 15 at its
-    large-C end) and at frequency code 8, vt = 0.  Returns, per corner and
-    setting, the net differential resistance and centre of each code (None
-    where Im Z has no falling zero)."""
+    """ngspice stability scan of every Q code at the settings of
+    scan_settings().  Returns, per corner and setting, the centre and the
+    net differential resistance of each code (None where Im Z has no falling
+    zero)."""
     kit = kits.get(kit_name)
     text, models = dut(plan.design)
     vq = plan.design["controls"]["vq_nom"]
     runs = []
     for name, kc in kcs.items():
-        vdd = kc.corner.vdd
-        small_c = 0.0 if not kc.var_zero_high else vdd
-        large_c = vdd - small_c
-        for fcode, vt in ((0, small_c), (CODES - 1, large_c), (8, 0.0)):
+        for fcode, vt in scan_settings(kit, plan, kc):
             runs.append((name, kc, fcode, vt))
 
     def one(job):
@@ -1411,9 +1500,12 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
     reaches; the held code of a corner is its least over the settings."""
     l_tank = plan.derived["tank_model"].l_h
     first = {n: {s: first_unstable(c) for s, c in by.items()} for n, by in scanned.items()}
+    # the first setting of each corner is the top of the tuning range, outside
+    # the band: its held code counts, its Q_eff and its top code do not
+    in_band = {n: list(by)[1:] if len(by) > 1 else list(by) for n, by in scanned.items()}
     for n, by in first.items():
         for s, k in by.items():
-            if k >= CODES:
+            if k >= CODES and s in in_band[n]:
                 raise SizingError(f"the specification cannot be met: row q_cal: at {n}, "
                                   f"frequency code {s[0]}, vt {s[1]:g} V the top code does not "
                                   "oscillate in ngspice, so calibration cannot find det")
@@ -1427,14 +1519,19 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
         return zr / (2.0 * math.pi * f * l_tank)
 
     def q_held(backoff):
-        return {n: {s: (q_at(n, s, k - backoff) if k - backoff >= 0 else None)
+        return {n: {s: (q_at(n, s, min(k, CODES) - backoff)
+                        if min(k, CODES) - backoff >= 0 else None)
                     for s, k in by.items()} for n, by in first.items()}
+
+    def holds(qs, floor_q):
+        return all(q is not None and (q >= floor_q or s not in in_band[n])
+                   for n, by in qs.items() for s, q in by.items())
 
     chosen = None
     for floor_q, _, _ in BANK_TIERS:
         for backoff in range(CODES - 1, 1, -1):
             qs = q_held(backoff)
-            if all(q is not None and q >= floor_q for by in qs.values() for q in by.values()):
+            if holds(qs, floor_q):
                 chosen = (backoff, floor_q, qs)
                 break
         if chosen:
@@ -1442,14 +1539,15 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
     if chosen is None:
         qs = q_held(2)
         worst = min((q if q is not None else -1.0, n, s) for n, by in qs.items()
-                    for s, q in by.items())
+                    for s, q in by.items() if s in in_band[n] or q is None)
         raise SizingError(f"the specification cannot be met: row q_cal: no back-off from 2 "
                           f"holds Q_eff {Q_TARGET:g} at every corner and setting in ngspice; "
                           f"with back-off 2 the least is {worst[0]:.1f} at {worst[1]}, "
                           f"frequency code {worst[2][0]}")
     backoff, floor_q, qs = chosen
-    held = {n: min(k - backoff for k in by.values()) for n, by in first.items()}
-    return dict(backoff=backoff, floor=floor_q, held=held, first=first, q_held=qs)
+    held = {n: min(min(k, CODES) - backoff for k in by.values()) for n, by in first.items()}
+    return dict(backoff=backoff, floor=floor_q, held=held, first=first, q_held=qs,
+                in_band=in_band)
 
 
 # -----------------------------------------------------------------------------
@@ -1473,7 +1571,15 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     plan = None
     only = None
     for round_ in range(CHECK_ROUNDS + 1):
-        plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log, only=only)
+        try:
+            plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log,
+                                     only=only)
+        except SizingError:
+            if only is None:
+                raise
+            log("sizer: no point of the best tank choices could be evaluated after the "
+                "correction; every tank choice is searched again")
+            plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log)
         # after the first round only the best tank choices are searched again
         ranked = sorted(plan.derived["tank_scores"], key=plan.derived["tank_scores"].get)
         only = ranked[:RESEARCH_TANKS]
@@ -1505,7 +1611,7 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     fig = figures(kit.name, plan, kcs)
     marg = margins(fig, limits)
 
-    held_rows = {k: v for k, v in marg.items() if k not in ESTIMATED}
+    held_rows = {k: v for k, v in marg.items() if k not in ESTIMATED + SCANNED}
     worst = min(held_rows, key=held_rows.get)
     for row in ESTIMATED:
         if marg[row] < 0:
@@ -1627,15 +1733,22 @@ def report(plan: Plan) -> str:
     ]
     calibration = [dict(name=label, **{n: fn(fig[n]) for n in names}) for label, fn in cal]
     sc = plan.derived["scan"]
-    ends = {n: sorted(sc["first"][n]) for n in names}
+    order = {n: list(sc["first"][n]) for n in names}        # the top of the range first
+
+    def q_text(n, s):
+        q = sc["q_held"][n][s]
+        text = "none" if q is None else f"{q:.1f}"
+        return text if s in sc["in_band"][n] else f"({text})"
     calibration += [
-        dict(name="first unstable code in ngspice, per setting (fc, vt)",
-             **{n: ", ".join(f"{sc['first'][n][s]} ({s[0]}, {s[1]:g})" for s in ends[n])
+        dict(name="first unstable code in ngspice, per setting (fc, vt); the top of the "
+                  "range first",
+             **{n: ", ".join(f"{sc['first'][n][s]} ({s[0]}, {s[1]:g})" for s in order[n])
                 for n in names}),
         dict(name="held code in ngspice, least over the settings",
              **{n: str(sc["held"][n]) for n in names}),
-        dict(name="Q_eff at the held code in ngspice, per setting",
-             **{n: ", ".join(f"{sc['q_held'][n][s]:.1f}" for s in ends[n]) for n in names}),
+        dict(name="Q_eff at the held code in ngspice, per setting (top of the range, "
+                  "out of band, in brackets)",
+             **{n: ", ".join(q_text(n, s) for s in order[n]) for n in names}),
     ]
 
     history = []
@@ -1645,7 +1758,9 @@ def report(plan: Plan) -> str:
                                 f_sim=f"{b['f_sim'] / 1e9:.4f}", g0_model=f"{b['g0_model'] * 1e3:.3f}",
                                 g0_sim=f"{b['g0_sim'] * 1e3:.3f}",
                                 step_model=f"{b['step_model'] * 1e3:.4f}",
-                                step_sim=f"{b['step_sim'] * 1e3:.4f}"))
+                                step_sim=f"{b['step_sim'] * 1e3:.4f}",
+                                idd_model=f"{b['idd_model'] * 1e3:.3f}",
+                                idd_sim=f"{b['idd_sim'] * 1e3:.3f}"))
     compare = []
     final, noise = plan.derived["final_check"], plan.derived["noise_check"]
     for n in names:
@@ -1665,7 +1780,8 @@ def report(plan: Plan) -> str:
         step=plan.derived["step"], backoff=d["calibration"]["backoff"],
         vq_nom=d["controls"]["vq_nom"], margin=MARGIN, rows=rows, calibration=calibration,
         sigma=MISMATCH_SIGMA, history=history, compare=compare,
-        tier=plan.derived["bank_tier"], tiers=BANK_TIERS, p1db_unmet=marg["p1db"] < 0,
+        tier=plan.derived["bank_tier"], tiers=BANK_TIERS + ((None, None, None),),
+        p1db_unmet=marg["p1db"] < 0,
         scan_floor=sc["floor"])
 
 

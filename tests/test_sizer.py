@@ -237,25 +237,36 @@ def test_first_unstable():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_held_code_is_the_least_over_settings(order):
-    # Q_eff rises by a factor per code towards the threshold; the setting
-    # that goes unstable at code 6 holds a lower code than the one at code 9
+    # Q_eff rises by a factor per code towards the threshold.  The first
+    # setting is the top of the tuning range, unstable from code 3; of the
+    # two in-band settings one is unstable from code 6 and one from code 9.
+    # The in-band Q_eff must stay at or above 30: 20 * 1.25^(6 - B) >= 30
+    # gives B <= 4, and the top of the range must hold a code: B <= 3.
     q = [20.0 * 1.25 ** k for k in range(16)]
-    a, b = ((0, 1.8), _codes(q, 6)), ((15, 0.0), _codes(q, 9))
-    settings = dict([a, b] if order == 0 else [b, a])
+    a, b = ((8, 0.0), _codes(q, 6)), ((15, 0.0), _codes(q, 9))
+    settings = dict([((0, 1.8), _codes(q, 3))] + ([a, b] if order == 0 else [b, a]))
     cal = sizer.calibration_from_scan(_plan(), {"tt": settings})
-    assert cal["first"]["tt"] == {(0, 1.8): 6, (15, 0.0): 9}
-    # the largest back-off whose held Q_eff stays at or above 30 everywhere:
-    # codes 6 - B and 9 - B need 20 * 1.25^(6 - B) >= 30, so B = 4
-    assert cal["backoff"] == 4
-    assert cal["held"]["tt"] == 2
+    assert cal["first"]["tt"] == {(0, 1.8): 3, (8, 0.0): 6, (15, 0.0): 9}
+    assert cal["backoff"] == 3
+    assert cal["held"]["tt"] == 0
     assert cal["floor"] == pytest.approx(30.0)
+
+
+def test_top_of_range_does_not_set_the_q_window():
+    # the top of the tuning range may hold a low Q_eff; only the band counts
+    q_top = [5.0] * 16
+    q_band = [20.0 * 1.25 ** k for k in range(16)]
+    settings = {(0, 1.8): _codes(q_top, 12), (8, 0.0): _codes(q_band, 6)}
+    cal = sizer.calibration_from_scan(_plan(), {"tt": settings})
+    assert cal["backoff"] == 4 and cal["held"]["tt"] == 2
 
 
 def test_back_off_falls_to_a_lower_tier():
     # Q_eff 28.5 one code under the threshold: no back-off from 2 reaches
     # 30, and with back-off 2 the held Q_eff is 27.6, over the 27.5 tier
     q = [27.6 if k == 4 else (28.5 if k == 5 else 10.0) for k in range(16)]
-    cal = sizer.calibration_from_scan(_plan(), {"tt": {(8, 0.0): _codes(q, 6)}})
+    cal = sizer.calibration_from_scan(_plan(), {"tt": {(0, 1.8): _codes(q, 6),
+                                                       (8, 0.0): _codes(q, 6)}})
     assert cal["backoff"] == 2 and cal["floor"] == pytest.approx(27.5)
 
 
@@ -282,6 +293,7 @@ def test_scan_with_missing_codes_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sizer.bench, "ngspice", lambda deck, folder, env=None: log)
     monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
     monkeypatch.setattr(sizer, "_header", lambda kit, c: "")
+    monkeypatch.setattr(sizer, "scan_settings", lambda kit, plan, kc: [(8, 0.0)])
     limits, corners = sizer.specification("sky130")
     kc = sizer.KitCorner(corners[0], None, None)
     plan = _plan()

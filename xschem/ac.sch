@@ -97,7 +97,9 @@ C {gnd.sym} -260 430 0 0 {name=l60 lab=0}
 C {bsource.sym} -160 400 0 0 {name=Btemp VAR=V FUNC=temper m=1}
 C {lab_pin.sym} -160 370 0 0 {name=l61 lab=tsense}
 C {gnd.sym} -160 430 0 0 {name=l62 lab=0}
-C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value=".control
+C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value="* the design point's vq_nom, written by python -m qfilter deck filter
+.csparam vq_scan = \{vq_nom\}
+.control
 set num_threads=1
 set noaskquit
 save v(outp) v(outn) v(tsense) v(vdd) inoise_spectrum
@@ -158,15 +160,20 @@ op
 let const.t_run = v(tsense)
 let const.v_run = v(vdd)
 destroy all
-let scan_vq = v_run
+let scan_vq = vq_scan
 
 * Phases: 1 scan every band at the scan setting, 2 bisect vt in the band
 * that holds 2.44 GHz deepest, 3 step the Q code with vq at 0, 4 bisect vq
-* within that code, 5 end of a search. The first search starts from the
-* weakest setting (code 0, vq at vdd); at its end the bands are scanned
-* once more at the setting found, and the search is repeated from the
-* weakest setting at the new centre. The measurement that ends the second
-* search is the final check.
+* within that code, 5 end of a search. The first scan of the bands is
+* taken at code 0 with vq at vq_nom, the setting at which calibration
+* starts, whose peak is sharp enough to centre on at every corner; the
+* weakest setting (vq at vdd) loads the tank so far that its peak can be
+* lost. Each search then steps upward from code 0 with vq at 0 and
+* bisects vq downward from vdd (phases 3 and 4), so no setting past the
+* first crossing of 25 is taken. At the end of the first search the bands
+* are scanned once more at the setting found, and the search is repeated
+* at the new centre. The measurement that ends the second search is the
+* final check.
 while phase lt 6
   if phase eq 1
     let const.fc_set = floor(slot/2)

@@ -3,7 +3,11 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 3.155 nH (inductor2, 4 turns, w 8 um, d 100 um), PMOS devices at gm/ID 7.18, input devices at gm/ID 7.83 and a balun step-up of 2.00 (inductor2, 7 turns, w 10 um, d 60 um). Each side carries 2.003 mA at tt. The Q bank steps the negative conductance by 0.922 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 1.589 nH (inductor2, 2 turns, w 4 um, d 160 um), PMOS devices at gm/ID 9.55, input devices at gm/ID 19.62 and a balun step-up of 0.54 (inductor2, 3 turns, w 10 um, d 100 um). Each side carries 2.001 mA at tt. The Q bank steps the negative conductance by 1.262 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+
+The bank rules hold the bottom of the Q_eff window at 30.00, the top code's negative conductance 10 % over the loss at every corner and code B's 10 % under it with mismatch, the first of their 4 tiers.
+
+p1db is unmet by the sizer's estimate (section 2). The sizer estimates compression only, so this row does not stop it; the row stays listed as unmet until the linearity bench measures it.
 
 ## 2 Predicted figures
 
@@ -11,40 +15,43 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2919 GHz | 2.2004 GHz | 2.3838 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.6035 GHz | 2.4958 GHz | 2.7076 GHz | +20 % |
-| band_overlap | at least 0 MHz | 26.7 MHz | 18.2 MHz | 35.3 MHz | +23 % |
-| nf | at most 12 dB | 5.03 dB | 9.87 dB | 3.84 dB | +18 % |
-| p1db | at least -30 dBm | -48.5 dBm | -48.6 dBm | -46.4 dBm | -186 % |
-| idd_on | at most 6 mA | 4.364 mA | 4.695 mA | 3.812 mA | +22 % |
-| idd_off | at most 1 uA | 4.16e-03 uA | 4.92e-03 uA | 1.27e-03 uA | +100 % |
-| q_cal | at least 25 | 35.4 to 70.9 | 46.7 to 93.4 | 29.9 to 59.9 | +20 % |
-| nf_q | at least 24 and at most 26 | 2.6 to none | 2.3 to none | 2.8 to none | +804 % |
+| f_low | at most 2.4 GHz | 2.3022 GHz | 2.2226 GHz | 2.3842 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.5859 GHz | 2.4962 GHz | 2.6752 GHz | +20 % |
+| band_overlap | at least 0 MHz | 26.0 MHz | 18.2 MHz | 33.9 MHz | +23 % |
+| nf | at most 12 dB | 8.38 dB | 9.37 dB | 7.36 dB | +22 % |
+| p1db | at least -30 dBm | -39.9 dBm | -42.9 dBm | -36.3 dBm | -129 % |
+| idd_on | at most 6 mA | 4.290 mA | 4.592 mA | 3.751 mA | +23 % |
+| idd_off | at most 1 uA | 7.24e-02 uA | 8.48e-02 uA | 2.13e-02 uA | +92 % |
+| q_cal | at least 25 | 33.7 to 67.4 | 39.2 to 78.4 | 29.5 to 58.9 | +18 % |
+| nf_q | at least 24 and at most 26 | 3.7 to none | 3.3 to none | 4.3 to none | +487 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 27.50 at the held code of every in-band setting and a held code at or above 0 at the top of the range; the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 5.817 | 8.461 | 4.177 |
-| negative G at code 0 over loss, with mismatch | 0.414 | 0.353 | 0.477 |
-| mismatch rise of code-0 G | 1.35e-04 | 4.65e-05 | 1.87e-04 |
-| negative G at code 15 over loss | 1.919 | 1.137 | 2.956 |
-| step per code (mS) | 0.5835 | 0.4426 | 0.6904 |
-| first oscillating code | 6 | 13 | 4 |
-| highest code calibration can hold | 4 | 11 | 2 |
-| Q_eff at the held code | 38.5 | 67.9 | 51.4 |
-| Q_eff window | 35.4 to 70.9 | 46.7 to 93.4 | 29.9 to 59.9 |
+| net G of the tank's loss (mS) | 7.761 | 11.687 | 4.572 |
+| negative G at code 0 over loss, with mismatch | -0.046 | 0.029 | -0.272 |
+| mismatch rise of code-0 G | 4.59e-05 | 3.99e-05 | 5.82e-05 |
+| negative G at code 15 over loss | 2.308 | 1.374 | 4.298 |
+| step per code (mS) | 1.2177 | 1.0478 | 1.3930 |
+| first oscillating code | 7 | 11 | 5 |
+| highest code calibration can hold | 5 | 9 | 3 |
+| Q_eff at the held code | 40.5 | 42.7 | 50.2 |
+| Q_eff window | 33.7 to 67.4 | 39.2 to 78.4 | 29.5 to 58.9 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
-| centre shift of one Q step (MHz) | 0.26 | 0.22 | 0.32 |
+| centre shift of one Q step (MHz) | 0.23 | 0.19 | 0.28 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 26.7 | 18.2 | 35.3 |
-| supply current, every code (mA) | 4.364 | 4.695 | 3.812 |
-| output common mode (V) | 0.521 | 0.335 | 0.705 |
-| input pair drain (V) | 0.247 | 0.100 | 0.390 |
-| gain at Q_eff 25 (dB) | 30.8 | 26.5 | 31.3 |
-| gamma of input and PMOS devices | 0.93, 1.49 | 2.47, 1.51 | 0.81, 1.46 |
+| band overlap at the worst Q code (MHz) | 26.0 | 18.2 | 33.9 |
+| supply current, every code (mA) | 4.290 | 4.592 | 3.751 |
+| output common mode (V) | 0.602 | 0.428 | 0.773 |
+| input pair drain (V) | 0.254 | 0.152 | 0.349 |
+| gain at Q_eff 25 (dB) | 22.2 | 22.1 | 22.1 |
+| gamma of input and PMOS devices | 0.72, 1.42 | 0.75, 1.43 | 0.73, 1.40 |
+| first unstable code in ngspice, per setting (fc, vt) | 7 (0, 0), 7 (6, 0), 7 (6, 1.2), 7 (11, 0) | 10 (0, 0), 10 (1, 0), 10 (1, 1.08), 11 (3, 1.08) | 5 (0, 0), 4 (11, 1.32), 5 (12, 0), 5 (14, 1.32) |
+| held code in ngspice, least over the settings | 5 | 8 | 2 |
+| Q_eff at the held code in ngspice, per setting | 57.9, 50.9, 45.1, 42.9 | 48.2, 47.5, 40.3, 68.7 | 51.6, 29.8, 51.5, 54.4 |
 
 ## 4 Model against ngspice
 
@@ -52,9 +59,9 @@ Before its last search the sizer ran ngspice AC on the rendered netlist (the sch
 
 | corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) |
 |---|---|---|---|---|---|---|
-| tt | 2.4413 | 2.4535 | 7.285 | 5.928 | 0.8815 | 0.6007 |
-| ss_hot | 2.3434 | 2.3457 | 10.403 | 9.657 | 0.8384 | 0.4771 |
-| ff_cold | 2.5524 | 2.5675 | 4.533 | 3.295 | 0.9147 | 0.7126 |
+| tt | 2.4430 | 2.5202 | 9.506 | 7.760 | 1.1425 | 1.0935 |
+| ss_hot | 2.3621 | 2.4235 | 13.475 | 12.047 | 1.0965 | 0.9393 |
+| ff_cold | 2.5320 | 2.6208 | 5.996 | 4.605 | 1.1724 | 1.2552 |
 
 ## 5 Predicted against simulated
 
@@ -62,8 +69,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4487 | 2.4393 | 3 | 25.0 | 28.0 | 5.03 | 5.95 | 4.364 | 3.412 |
-| ss_hot | 2.3440 | 2.3418 | 9 | 27.7 | 88.7 | 9.87 | 9.02 | 4.695 | 2.826 |
-| ff_cold | 2.5529 | 2.5390 | 1 | 27.7 | 24.9 | 3.84 | 4.44 | 3.812 | 3.483 |
+| tt | 2.4470 | 2.4471 | 4 | 25.3 | 23.5 | 8.38 | 9.12 | 4.290 | 5.234 |
+| ss_hot | 2.3575 | 2.3575 | 8 | 27.7 | 26.8 | 9.37 | 10.94 | 4.592 | 4.979 |
+| ff_cold | 2.5387 | 2.5387 | 2 | 27.1 | 24.1 | 7.36 | 7.56 | 3.751 | 5.130 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.
