@@ -123,8 +123,12 @@ design: build/design/sky130/sizes.json build/design/sg13g2/sizes.json
 
 # the committed schematic from the committed design point; the faults run this
 # in signoff's copy of the project, where the venv is already built
-render-%:
-	$(PY) -m qfilter netlist design/$*/sizes.json -o design/$*/qfilter.spice
+# (explicit rules: make skips pattern rules for phony targets)
+render-sky130:
+	$(PY) -m qfilter netlist design/sky130/sizes.json -o design/sky130/qfilter.spice
+
+render-sg13g2:
+	$(PY) -m qfilter netlist design/sg13g2/sizes.json -o design/sg13g2/qfilter.spice
 
 # -----------------------------------------------------------------------------
 # Filter benches: xschem testbenches, then one deck per kit

@@ -61,7 +61,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The Q bank can absorb the halved cross-coupled pair at tt, so cross_half goes uncaught.
      - medium
      - cross_half is judged by spec:nf_q on the design point that schematic and layout share, and the Q bank is never trimmed to catch it.
-     - The [[fault]] entry cross_half in both configurations (patches under ``tests/faults/``, written by ``tests/faults/make_patches.py``), run 4. RUN4_CROSS_HALF
+     - The [[fault]] entry cross_half in both configurations (patches under ``tests/faults/``, written by ``tests/faults/make_patches.py``), run 4: on both kits the halved pair still reaches Q_eff 25 at every corner, so the fault is a listed miss in ``signoff/pending`` (``qfilter_sky130:faults:cross_half``, ``qfilter_sg13g2:faults:cross_half``).
    * - L5
      - signoff's unit check refuses healthy figures.
      - medium
@@ -169,3 +169,6 @@ The runs named in the table are listed below.
    * - 3
      - ``signoff run signoff/qfilter_sky130.toml -j 4`` and ``signoff run signoff/qfilter_sg13g2.toml -j 4`` on 2026-12-21, each alone on 8 cores
      - A full run took 9 s for SKY130 and 20 s for SG13G2.
+   * - 4
+     - ``make signoff`` on 2026-12-22 (8 cores, 4 jobs a kit) on the design points of ``design/sky130`` and ``design/sg13g2``, the filter judged on its schematic
+     - SG13G2 meets f_low, f_high, band_overlap, nf, nf_q, idd_on and idd_off on the schematic at tt, ss_hot and ff_cold; SKY130 meets all of them but idd_on (6.318 mA at ff_cold, see ``signoff/pending``). cross_half is missed on both kits; the figures are in ``signoff/pending``.

@@ -41,11 +41,6 @@ SLOTS = 4                       # corners the tune deck can match
 UNUSED_TEMP = -1000.0           # temperature of a slot that no corner fills
 TOP_CODE = 15                   # highest coarse Q code of the 4-bit bank
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-# Operating-point options per kit.  Under gmin stepping the charge expression
-# of sky130_fd_pr__cap_var_lvt (log of cosh of its voltage) overflows on some
-# Q codes and ngspice prints an error; source stepping alone finds the same
-# operating point without it.
-OP_OPTIONS = {"sky130": [".option gminsteps=0"], "ihp-sg13g2": []}
 
 
 class DesignError(ValueError):
@@ -350,8 +345,7 @@ def run(name: str, design_path) -> tuple[dict[str, float], list[str], list[str]]
     dut = workdir / "dut.spice"
     dut.write_text(placed)
     run_deck = workdir / f"{name}.spice"
-    run_deck.write_text(compose(deck_text, [env["SIGNOFF_HEADER"]] + models + [dut.name],
-                                OP_OPTIONS[design.kit]))
+    run_deck.write_text(compose(deck_text, [env["SIGNOFF_HEADER"]] + models + [dut.name]))
     print(f"{name}: {CELL} read as {form}, spiral models in their "
           f"{'before' if form == 'schematic' else 'after'}-layout form", file=sys.stderr)
 
@@ -379,8 +373,9 @@ def bench_command(name: str, design_path) -> int:
         for note in notes:
             print(note, file=sys.stderr)
         print(f"qfilter bench: {name} printed no {', '.join(missing)}", file=sys.stderr)
-        return 1
-    return 0
+    # a run that printed some figures ends well, so that signoff fails the
+    # rows of the missing ones and judges the rest; one that printed none fails
+    return 1 if not values else 0
 
 
 def deck_command(name: str, design_path, netlist_path, output, write) -> int:

@@ -23,7 +23,8 @@ KIT_MACROS = {"sky130": "kit_sky130.j2", "ihp-sg13g2": "kit_sg13g2.j2"}
 # diffusion length beside a contacted SKY130 finger, um
 SKY130_DIFF_UM = 0.29
 
-DEVICES = ("logic_p", "logic_n", "bias_switch", "bias_foot", "start", "core", "core_wide",
+DEVICES = ("logic_p", "logic_n", "bias_switch", "bias_foot", "tank_pullup", "start", "core",
+           "core_wide",
            "bias_p",
            "bias_out", "ref", "ref_cascode", "input", "cascode", "cross", "fine_q",
            "varactor")
@@ -108,7 +109,7 @@ def check(design: dict) -> dict:
             raise DesignError(f"fbank bit {k}: capacitor is missing")
         if bit["cap"] is not None:                       # a bit may carry no capacitor
             _plate(bit["cap"], f"fbank bit {k} capacitor")
-        for part in ("switch", "pull_down", "pull_up"):
+        for part in ("switch", "pull_up"):
             _device(bit.get(part), f"fbank bit {k} {part}")
     roles = [s.get("name") if isinstance(s, dict) else None for s in design["spirals"]] \
         if isinstance(design["spirals"], list) else None
@@ -163,7 +164,6 @@ def context(design: dict, source: str) -> dict:
              for b in design["qbank"]]
     fbank = [dict(cap=None if b["cap"] is None else _plate(b["cap"], "f"),
                   switch=fix(_device(b["switch"], "f")),
-                  pull_down=fix(_device(b["pull_down"], "f")),
                   pull_up=fix(_device(b["pull_up"], "f"))) for b in design["fbank"]]
     spirals = {}
     for coil in design["spirals"]:

@@ -69,15 +69,17 @@ START_TRICKLE_UM = (0.5, 20.0)   # start-up device, w and l
 
 # bias rules
 MIRROR_N = 10                    # input pair over reference diode
-MIRROR_P = 6                     # bias output over core mirror
+MIRROR_P = 20                    # bias output over core mirror
 BIAS_P_DENSITY = 2e-6            # A per um of the bias mirror's PMOS at L 0.5 um
+VARACTOR_FINGER_UM = 5.0         # finger width of the MOS varactor
 BIAS_FOOT_UM = 40.0              # width of the switch at the foot of Rbias
 CORE_K = 8                       # wide core device over narrow one
-CORE_GMID_FRACTION = 0.8         # core gm/ID against the table's weak-inversion peak
+CORE_GMID_FRACTION = 0.6         # core gm/ID against the table's weak-inversion peak
 
 SEARCH_STARTS = ((8.0, 14.0, 2.5), (10.0, 18.0, 3.0), (6.0, 12.0, 2.0))
 SEARCH_ITERATIONS = 60
 CHECK_ROUNDS = 2
+F_TOP_RATIO = 1.10               # top of the tuning range over 2.44 GHz, for the bank rules
 RESEARCH_TANKS = 2               # tank choices searched again after a check round
 TRIM_ROUNDS = 2                  # corrections and frequency plans on the final design
 
@@ -196,6 +198,7 @@ class KitCorner:
     gscale: float = 1.0          # correction of the bank step
     body: float = 0.0            # threshold rise per volt of source over substrate, core NMOS
     iscale: float = 1.0          # correction of the bias current
+    fscale: float = 1.0          # correction of the noise factor's excess, F - 1
 
 
 def tables(kit_name: str, folder: Path, corners: list[Corner]) -> dict[str, KitCorner]:
@@ -222,7 +225,6 @@ def _header(kit: kits.Kit, c: Corner) -> str:
     if kit.name == "ihp-sg13g2":
         base = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
         lines += [f".lib {base}/cornerRES.lib res_{c.res}", f".lib {base}/cornerCAP.lib cap_{c.cap}"]
-    lines += filterbench.OP_OPTIONS[kit.name]
     lines += [f".temp {c.temp_c:g}", f".param vdd={c.vdd:g}",
               f".param spiral_rscale={c.rscale:g}", f".param spiral_cscale={c.cscale:g}"]
     return "\n".join(lines) + "\n"
@@ -252,7 +254,7 @@ def characterise(kit_name: str, kc: KitCorner, cm: float, folder: Path):
     if kit.name == "sky130":
         devs = (f"Xn dn 0 0 0 sky130_fd_pr__nfet_01v8 W=10 L={l} nf=2 ad=2.9 as=2.9 pd=12.58 ps=12.58\n"
                 f"Xp dp vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L={l} nf=2 ad=2.9 as=2.9 pd=12.58 ps=12.58\n"
-                "Xv gv vt 0 sky130_fd_pr__cap_var_lvt W=10 L=0.5\n")
+                "Xv vt gv vt 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2\n")
     else:
         devs = (f"Xn dn 0 0 0 sg13_lv_nmos w=10u l={l}u ng=2\n"
                 f"Xp dp vdd vdd vdd sg13_lv_pmos w=10u l={l}u ng=2\n"
@@ -436,7 +438,8 @@ def synthesise(kit_name: str, kcs: dict[str, KitCorner], tanks: list[dict],
     return plan
 
 
-def bank_rules(g_loss: dict, spread: dict, l_half: float) -> tuple[int, float, float, int]:
+def bank_rules(g_loss: dict, spread: dict, l_half: float,
+               g_top: dict | None = None) -> tuple[int, float, float, int]:
     """Back-off count, bank step and the main pair's gm.
 
     The step is the largest that keeps the bottom of the Q_eff window at
@@ -450,11 +453,16 @@ def bank_rules(g_loss: dict, spread: dict, l_half: float) -> tuple[int, float, f
     half = 0.5 * (CODES - 1)
     smax = max(b for _, b in spread.values())
 
+    top = g_top or g_loss
+
     def window(step, floor, osc, stable):
         lo = max(((1.0 + osc) * g_loss[c] - half * spread[c][1] * step) / spread[c][0]
                  for c in g_loss)
         hi = min(((1.0 - stable) * g_loss[c] + (half - floor) * spread[c][1] * step)
                  / spread[c][0] for c in g_loss)
+        # code 0 stays stable at the top of the tuning range, where the loss is least
+        hi = min(hi, min(((1.0 - stable) * top[c] + half * spread[c][1] * step)
+                         / spread[c][0] for c in g_loss))
         return lo, hi
 
     for tier, (floor_q, osc, stable) in enumerate(BANK_TIERS):
@@ -493,7 +501,9 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
 
     # bank step, back-off and main pair from the oscillation, stability and
     # window rules
-    backoff, step, gm_main, tier = bank_rules(g_loss, spread, l_half)
+    g_top = {name: g_loss[name] - spiral_loss(mdl, kc.corner) * (1.0 - 1.0 / F_TOP_RATIO ** 2)
+             for name, kc in kcs.items()}
+    backoff, step, gm_main, tier = bank_rules(g_loss, spread, l_half, g_top)
     unit = 0.5 * step
 
     # fine-Q devices: fully on at vq_nom = 0, where they degenerate the pair
@@ -563,6 +573,7 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             "logic_p": _dev(1.0, lmin, finger), "logic_n": _dev(0.5, lmin, finger),
             "bias_switch": _dev(4.0, lmin, finger),
             "bias_foot": _dev(BIAS_FOOT_UM, lmin, finger),
+            "tank_pullup": _dev(1.0, lmin, finger),
             "start": {"w": START_TRICKLE_UM[0], "l": START_TRICKLE_UM[1], "nf": 1},
             "core": _dev(w_core, 1.0, finger), "core_wide": _dev(CORE_K * w_core, 1.0, finger),
             "bias_p": _dev(w_bp, 0.5, finger), "bias_out": _dev(MIRROR_P * w_bp, 0.5, finger),
@@ -735,8 +746,7 @@ def c_side(kit: kits.Kit, plan: Plan, kc: KitCorner, op: Op, qcode: int, fcode: 
         if (fcode >> k) & 1:
             bank += ck
         else:
-            cn = kc.cj_n * (bit["switch"]["w"] + bit["pull_down"]["w"]) \
-                + kc.cj_p * bit["pull_up"]["w"]
+            cn = kc.cj_n * bit["switch"]["w"] + kc.cj_p * bit["pull_up"]["w"]
             bank += ck * cn / (ck + cn)
     pieces["fbank"] = bank
     if d["caps"]["tank_fixed"]:
@@ -766,7 +776,7 @@ def g_loss(kit: kits.Kit, plan: Plan, kc: KitCorner, op: Op) -> float:
     ron_um = 1.0 / _triode(kc.n, kit.filter.l_min_um, kc.corner.vdd)
     for bit in d["fbank"][2:]:                               # two MSBs at mid-band
         ck = _plate_c(bit["cap"], kit.filter.mim_af_um2)
-        g += (W0 * ck) ** 2 * 0.5 * ron_um / bit["switch"]["w"]
+        g += (W0 * ck) ** 2 * ron_um / bit["switch"]["w"]
     return g + kc.dg
 
 
@@ -795,11 +805,10 @@ def _frequency_plan(kit: kits.Kit, kcs: dict, plan: Plan):
         bits = []
         for k in range(BITS):
             ck = c_u * 2 ** k
-            ron = 2.0 / (W0 * ck * 40.0)                     # Q of the switched cap 40
+            ron = 1.0 / (W0 * ck * 40.0)                     # Q of each side's switched cap 40
             w_sw = max(1.0, ron_um / ron)
             bits.append({"cap": _plate(ck, dens, facts.mim_min_um),
                          "switch": _dev(w_sw, facts.l_min_um, facts.finger_um),
-                         "pull_down": _dev(0.5, facts.l_min_um, facts.finger_um),
                          "pull_up": _dev(0.5, facts.l_min_um, facts.finger_um)})
         return bits
 
@@ -811,10 +820,15 @@ def _frequency_plan(kit: kits.Kit, kcs: dict, plan: Plan):
     for _ in range(6):
         d["fbank"] = bank(c_u)
         d["devices"]["varactor"]["w"] = 1.0
-        parts_ss = c_side(kit, plan, ss, op_ss, CODES - 1, 0, False, parts=True)
-        parts_ff = c_side(kit, plan, ff, op_ff, 0, CODES - 1, True, parts=True)
-        p_ss = sum(v for k, v in parts_ss.items() if k not in ("varactor",))
-        p_ff = sum(v for k, v in parts_ff.items() if k not in ("varactor", "fbank"))
+        # f_high holds at the Q code with more capacitance, f_low at the one
+        # with less, as the tune bench takes each at the worse of its codes
+        p_ss = max(sum(v for k, v in c_side(kit, plan, ss, op_ss, q, 0, False,
+                                            parts=True).items() if k != "varactor")
+                   for q in (0, CODES - 1))
+        p_ff = min(sum(v for k, v in c_side(kit, plan, ff, op_ff, q, CODES - 1, True,
+                                            parts=True).items()
+                       if k not in ("varactor", "fbank"))
+                   for q in (0, CODES - 1))
         m_ss = facts.mim_scale.get(ss.corner.cap, 1.0)
         m_ff = facts.mim_scale.get(ff.corner.cap, 1.0)
         span = min(kc.var_hi - kc.var_lo for kc in kcs.values())
@@ -831,7 +845,7 @@ def _frequency_plan(kit: kits.Kit, kcs: dict, plan: Plan):
         c_u = c_u_new
     d["fbank"] = bank(c_u)
     d["devices"]["varactor"] = {"w": round(max(w_var, 1.0), 2), "l": 0.5,
-                                "nf": _fingers(w_var, 10.0)}
+                                "nf": _fingers(w_var, VARACTOR_FINGER_UM)}
     if c_fix <= 0:
         plan.derived["c_fix_short"] = -c_fix
         d["caps"]["tank_fixed"] = None
@@ -946,6 +960,8 @@ def figures(kit_name: str, plan: Plan, kcs: dict) -> dict:
                 if hi_next >= F_BAND[0] and lo_this <= F_BAND[1]:
                     overlap = min(overlap, hi_next - lo_this)
         shift = abs(centre(kit, plan, kc, op, 1, 8, False) - centre(kit, plan, kc, op, 0, 8, False))
+        f_top = max(f[(0, 0, vt_hi)] for vt_hi in (False, True))
+        g_top = g - spiral_loss(plan.derived["tank_model"], c) * (1.0 - (F0 / f_top) ** 2)
 
         # noise figure at Q_eff 25
         n_eff, r_loss = _balun_n_eff(plan, kc)
@@ -954,7 +970,7 @@ def figures(kit_name: str, plan: Plan, kcs: dict) -> dict:
         gamma_n = op.n.gamma
         t_ratio = (c.temp_c + 273.15) / equations.T0
         side = t_ratio * (gamma_n * op.gm1 + gamma_p * op.p.gm * w_pc + g)
-        f_noise = 1.0 + r_loss / RS + 2.0 * side / (op.gm1 ** 2 * n_eff ** 2 * RS)
+        f_noise = 1.0 + kc.fscale * (r_loss / RS + 2.0 * side / (op.gm1 ** 2 * n_eff ** 2 * RS))
         r25 = 25.0 * W0 * l_half
         gain = 2.0 * op.gm1 * n_eff * r25
 
@@ -976,7 +992,8 @@ def figures(kit_name: str, plan: Plan, kcs: dict) -> dict:
             vout=op.vout, vx=op.vx, vsg=op.vsg, g_loss_ms=g * 1e3,
             g_code0_ms=act[0] * 1e3, g_top_ms=act[-1] * 1e3, step_ms=(act[1] - act[0]) * 1e3,
             first_osc=osc, held=held, q_held=q_held, q_window=window,
-            code0_ratio=act[0] * (1.0 + mm) / g, top_ratio=act[-1] / g, mismatch=mm,
+            code0_ratio=max(act[0] * (1.0 + mm) / g, act[0] * (1.0 + mm) / g_top),
+            top_ratio=act[-1] / g, mismatch=mm, f_top=f_top,
             fine_up_steps=fine_up / (act[1] - act[0]), q_weakest=q_weakest,
             q_strongest=q_strongest, f_low=f_low, f_high=f_high, overlap=overlap,
             q_step_shift=shift, bw=F0 / 25.0,
@@ -1262,6 +1279,21 @@ def correct(kit_name: str, plan: Plan, kcs: dict, sim: dict) -> dict:
     return before
 
 
+def correct_noise(kit_name: str, plan: Plan, kcs: dict, noise: dict) -> dict:
+    """Scale the model's noise excess F - 1 onto the noise check runs;
+    returns the model's NF before the correction, in dB, per corner."""
+    fig = figures(kit_name, plan, kcs)
+    before = {}
+    for name, kc in kcs.items():
+        f_model = 10.0 ** (fig[name]["nf_db"] / 10.0)
+        f_sim = noise[name]["f_noise"]
+        before[name] = (fig[name]["nf_db"], 10.0 * math.log10(f_sim) if f_sim > 0 else None)
+        # only a run whose Q_eff lies near 25 tells the noise at Q_eff 25
+        if f_model > 1.0 and f_sim > 1.0 and 18.0 <= noise[name]["q_eff"] <= 35.0:
+            kc.fscale *= (f_sim - 1.0) / (f_model - 1.0)
+    return before
+
+
 def vt_is_high_c(kc: KitCorner, vt: float) -> bool:
     """Whether vt at 0 or at vdd gives the varactor's larger capacitance."""
     return kc.var_zero_high if vt == 0.0 else not kc.var_zero_high
@@ -1307,10 +1339,10 @@ print f_noise
 
 
 def check_noise(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
-    """Q_eff and NF at tt at the code whose Q_eff the model puts nearest 25."""
+    """Q_eff and NF at each corner at the code whose Q_eff the model puts
+    nearest 25."""
     kit = kits.get(kit_name)
     text, models = dut(plan.design)
-    fig = plan.derived["figures"]
     out = {}
     jobs_list = []
     for name, kc in kcs.items():
@@ -1524,7 +1556,9 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
                     for s, k in by.items()} for n, by in first.items()}
 
     def holds(qs, floor_q):
-        return all(q is not None and (q >= floor_q or s not in in_band[n])
+        # in band every setting must hold a code at or above 0 with its Q_eff;
+        # at the top of the range the controller's code saturates at 0
+        return all((q is not None and q >= floor_q) or s not in in_band[n]
                    for n, by in qs.items() for s, q in by.items())
 
     chosen = None
@@ -1545,7 +1579,8 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
                           f"with back-off 2 the least is {worst[0]:.1f} at {worst[1]}, "
                           f"frequency code {worst[2][0]}")
     backoff, floor_q, qs = chosen
-    held = {n: min(min(k, CODES) - backoff for k in by.values()) for n, by in first.items()}
+    held = {n: min(max(min(k, CODES) - backoff, 0) for k in by.values())
+            for n, by in first.items()}
     return dict(backoff=backoff, floor=floor_q, held=held, first=first, q_held=qs,
                 in_band=in_band)
 
@@ -1587,6 +1622,11 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
             break
         sim = check(kit.name, plan, kcs, workdir / f"check{round_}", jobs)
         before = correct(kit.name, plan, kcs, sim)
+        nf_before = correct_noise(kit.name, plan, kcs,
+                                  check_noise(kit.name, plan, kcs, workdir / f"check{round_}",
+                                              jobs))
+        for name in before:
+            before[name]["nf_model"], before[name]["nf_sim"] = nf_before[name]
         history.append(before)
         extra = {}
         for name, kc in kcs.items():
@@ -1604,6 +1644,8 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     for trim in range(TRIM_ROUNDS):
         sim = check(kit.name, plan, kcs, workdir / f"trim{trim}", jobs)
         before = correct(kit.name, plan, kcs, sim)
+        correct_noise(kit.name, plan, kcs,
+                      check_noise(kit.name, plan, kcs, workdir / f"trim{trim}", jobs))
         _frequency_plan(kit, kcs, plan)
         log(f"sizer: trim {trim + 1}: " + ", ".join(
             f"{n} f {b['f_sim'] / 1e9:.4f} GHz (model {b['f_model'] / 1e9:.4f})"
@@ -1713,7 +1755,8 @@ def report(plan: Plan) -> str:
 
     cal = [
         ("net G of the tank's loss (mS)", lambda v: f"{v['g_loss_ms']:.3f}"),
-        ("negative G at code 0 over loss, with mismatch", lambda v: f"{v['code0_ratio']:.3f}"),
+        ("negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top "
+         "of the range", lambda v: f"{v['code0_ratio']:.3f}"),
         ("mismatch rise of code-0 G", lambda v: f"{v['mismatch']:.2e}"),
         ("negative G at code 15 over loss", lambda v: f"{v['top_ratio']:.3f}"),
         ("step per code (mS)", lambda v: f"{v['step_ms']:.4f}"),
@@ -1760,7 +1803,9 @@ def report(plan: Plan) -> str:
                                 step_model=f"{b['step_model'] * 1e3:.4f}",
                                 step_sim=f"{b['step_sim'] * 1e3:.4f}",
                                 idd_model=f"{b['idd_model'] * 1e3:.3f}",
-                                idd_sim=f"{b['idd_sim'] * 1e3:.3f}"))
+                                idd_sim=f"{b['idd_sim'] * 1e3:.3f}",
+                                nf_model=f"{b['nf_model']:.2f}",
+                                nf_sim=_fmt(b["nf_sim"], "%.2f")))
     compare = []
     final, noise = plan.derived["final_check"], plan.derived["noise_check"]
     for n in names:

@@ -14,8 +14,11 @@ X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 W={{ '%g' % cap.w 
 {% macro res(name, a, b, body, r) -%}
 X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__res_high_po W={{ '%g' % r.w }} L={{ '%g' % r.l }}
 {%- endmacro %}
+{# inversion-mode NMOS varactor: gate on the tank, drain and source at the
+   control, body at the substrate; the kit's cap_var_lvt is not used because
+   its charge expression overflows cosh while ngspice sets up some decks #}
 {% macro varactor(name, gate, control, body, dev) -%}
-X{{ name }} {{ gate }} {{ control }} {{ body }} sky130_fd_pr__cap_var_lvt W={{ '%g' % dev.w }} L={{ '%g' % dev.l }}
+X{{ name }} {{ control }} {{ gate }} {{ control }} {{ body }} sky130_fd_pr__nfet_01v8 W={{ '%g' % dev.w }} L={{ '%g' % dev.l }} nf={{ dev.nf }}
 {%- endmacro %}
 {% macro spiral(name, a, b, sub, coil) -%}
 R{{ name }} {{ a }} {{ b }} sky130_fd_pr__res_generic_m5 W={{ '%g' % coil.marker_w_um }} L={{ '%g' % coil.marker_um }}

@@ -494,6 +494,18 @@ def test_command_missing_figure_fails(command, capsys):
     assert "printed no nf_db" in err and "is unstable" in err
 
 
+def test_command_with_some_figures_missing_ends_well(monkeypatch, capsys):
+    # the tune bench finds no pair of bands at the band edges: f_low and
+    # f_high print, overlap_mhz does not, and signoff must fail only its row
+    monkeypatch.setattr(filterbench, "run", lambda name, design: (
+        {"top_code": 3.0, "f_low_ghz": 2.41, "f_high_ghz": 2.5},
+        ["overlap_mhz"], ["tune: no pair of adjacent bands meets 2.40 to 2.48 GHz"]))
+    assert main(["bench", "filter", "tune", str(SIZES)]) == 0
+    out = capsys.readouterr()
+    assert "f_low_ghz = 2.41" in out.out and "overlap_mhz" not in out.out
+    assert "printed no overlap_mhz" in out.err and "no pair of adjacent bands" in out.err
+
+
 @pytest.mark.parametrize("case, word", [
     ("filter_no_marker.spice", "no sky130_fd_pr__res_generic_m5 marker between outp and outn"),
     ("filter_two_markers.spice", "marker R3 between outp and nx matches 0 spirals"),

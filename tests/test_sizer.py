@@ -241,15 +241,21 @@ def test_held_code_is_the_least_over_settings(order):
     # setting is the top of the tuning range, unstable from code 3; of the
     # two in-band settings one is unstable from code 6 and one from code 9.
     # The in-band Q_eff must stay at or above 30: 20 * 1.25^(6 - B) >= 30
-    # gives B <= 4, and the top of the range must hold a code: B <= 3.
+    # gives B = 4.  At the top of the range 3 - 4 saturates at code 0, which
+    # is then the least held code.
     q = [20.0 * 1.25 ** k for k in range(16)]
     a, b = ((8, 0.0), _codes(q, 6)), ((15, 0.0), _codes(q, 9))
     settings = dict([((0, 1.8), _codes(q, 3))] + ([a, b] if order == 0 else [b, a]))
+    in_band_only = dict([a, b] if order == 0 else [b, a])
     cal = sizer.calibration_from_scan(_plan(), {"tt": settings})
     assert cal["first"]["tt"] == {(0, 1.8): 3, (8, 0.0): 6, (15, 0.0): 9}
-    assert cal["backoff"] == 3
+    assert cal["backoff"] == 4
     assert cal["held"]["tt"] == 0
     assert cal["floor"] == pytest.approx(30.0)
+    # without the top of the range the least held code is that of code 6
+    top_late = dict([((0, 1.8), _codes(q, 12))] + list(in_band_only.items()))
+    cal = sizer.calibration_from_scan(_plan(), {"tt": top_late})
+    assert cal["backoff"] == 4 and cal["held"]["tt"] == 2
 
 
 def test_top_of_range_does_not_set_the_q_window():

@@ -97,7 +97,11 @@ C {gnd.sym} -260 430 0 0 {name=l60 lab=0}
 C {bsource.sym} -160 400 0 0 {name=Btemp VAR=V FUNC=temper m=1}
 C {lab_pin.sym} -160 370 0 0 {name=l61 lab=tsense}
 C {gnd.sym} -160 430 0 0 {name=l62 lab=0}
-C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value="* the design point's vq_nom, written by python -m qfilter deck filter
+C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value="* Newton starts the tank at half the supply: where its first iteration
+* fails, ngspice's stepping drives the tank to voltages at which the
+* charge expression of the SKY130 varactor (log of cosh) overflows
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
+* the design point's vq_nom, written by python -m qfilter deck filter
 .csparam vq_scan = \{vq_nom\}
 .control
 set num_threads=1

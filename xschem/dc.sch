@@ -88,7 +88,11 @@ C {gnd.sym} -560 430 0 0 {name=l54 lab=0}
 C {res.sym} -460 400 0 0 {name=Rdet value=1Meg m=1}
 C {lab_pin.sym} -460 370 0 0 {name=l55 lab=det}
 C {gnd.sym} -460 430 0 0 {name=l56 lab=0}
-C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value=".control
+C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value="* Newton starts the tank at half the supply: where its first iteration
+* fails, ngspice's stepping drives the tank to voltages at which the
+* charge expression of the SKY130 varactor (log of cosh) overflows
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
+.control
 set num_threads=1
 set noaskquit
 save vdd#branch vvq#branch vvt#branch v(vdd)

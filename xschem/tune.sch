@@ -97,7 +97,11 @@ C {gnd.sym} -260 430 0 0 {name=l60 lab=0}
 C {bsource.sym} -160 400 0 0 {name=Btemp VAR=V FUNC=temper m=1}
 C {lab_pin.sym} -160 370 0 0 {name=l61 lab=tsense}
 C {gnd.sym} -160 430 0 0 {name=l62 lab=0}
-C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value="* held codes of the design point, four slots written by python -m qfilter deck
+C {code.sym} 300 -560 0 0 {name=control only_toplevel=false value="* Newton starts the tank at half the supply: where its first iteration
+* fails, ngspice's stepping drives the tank to voltages at which the
+* charge expression of the SKY130 varactor (log of cosh) overflows
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
+* held codes of the design point, four slots written by python -m qfilter deck
 * filter (an unused slot has temperature -1000 and never matches)
 .csparam held1_temp = \{held1_temp\}
 .csparam held1_vdd = \{held1_vdd\}

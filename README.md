@@ -63,4 +63,6 @@ The sizer stops with the row that it cannot meet and the best figure it reached,
 
 ## 4 Tests
 
-`make test` prints the proofs of the equation core and runs pytest. `make check` is the test command of this project and of CI (`.ci/run`), which also prints `signoff/pending`.
+`make test` prints the proofs of the equation core and runs pytest. `make check` is the test command of this project and of CI (`.ci/run`), which first runs `make -j` for the tables and the two sizers side by side and at the end prints `signoff/pending`.
+
+The tests hold the gm/ID tables against fresh ngspice operating points (`tests/test_gmid.py`), the sizer's and the netlist's refusals of bad input and the back-off rule of its ngspice scan (`tests/test_sizer.py`), and the tune, ac and dc benches on a behavioural stub whose figures are known by hand, among them the noise figure at 85 C with the source at 290 K and the unit of idd_off_ua (`tests/test_benches.py`). The filter's own figures on the schematic are judged by `signoff` alone; the wall times of every step are in the budget section of `doc/qfilter.md`.

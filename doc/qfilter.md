@@ -4,6 +4,8 @@
 
 qfilter is one pole of a Q-enhanced LC resonator at 2.4 GHz, following section III of *A Fully Integrated Q-enhanced LC Filter with 6 dB Noise Figure at 2.5 GHz in SOI*. A single-ended 50 ohm input drives a lumped L-C balun, which feeds a grounded-tail NMOS input pair with NMOS cascodes and a differential LC tank. A cross-coupled PMOS pair on the tank shares the input pair's current and supplies the negative conductance. A switched bank of cross-coupled copies sets the coarse Q code and triode devices set the fine Q. A switched MIM bank and a MOS varactor tune the centre frequency. A peak detector flags oscillation, and the controller qcal steps the Q code up from code 0 until the flag rises, backs off and holds.
 
+The netlist (templates/qfilter.spice.j2) draws every part from the kit's own devices. The PTAT bias core has a switch at the foot of its resistor and a long-L trickle device for start-up; with en low the mirror gate is pulled to vdd, the reference to ground, the core's resistor is cut and two small PMOS devices hold the tank at vdd, so that no node floats while the block is off. The coarse Q bank steers each bit's current between a cross-coupled and a diode-connected pair, so that the operating point does not move with the code. Each coarse frequency bit switches its two capacitors to ground with one NMOS a side and holds them at vdd through a small PMOS while the bit is low. The varactor is an inversion-mode MOS device with its gate on the tank and drain and source at vt (sg13_lv_pmos on SG13G2, sky130_fd_pr__nfet_01v8 on SKY130): the SKY130 kit's sky130_fd_pr__cap_var_lvt was tried first, but its charge expression (the log of a cosh of its voltage) overflows while ngspice sets up some decks, and signoff voids any run that prints an error.
+
 The rules below bind the parts that are still to be built. Each is kept as a row of `signoff/pending` until the part exists and shows it.
 
 ## 2 Ports
@@ -43,3 +45,18 @@ The wake and linearity benches print their figures only when ready is high, fail
 ## 5 Extraction
 
 The spiral windings are extracted with capacitance only, because the spiral model's series R holds their loss. Everything else of the filter (the spiral leads, the capacitor and Q banks, their wiring and the supply routing) is placed in a child cell that is extracted with resistance and capacitance, and the filter benches use that netlist. The post-layout spiral model adds (spiral_cscale - 1) times its own winding capacitance, half at each end, so that the capacitance corner acts on the extracted filter.
+
+## 6 Budget
+
+The figures below are wall times measured on the present 8-core machine on 2026-12-21 and 2026-12-22; the runs named are those of the design review's run table. The filter benches tune, ac and dc each run once per corner; the [[fault]] entries cross_half and msb_cap rerun ac and tune at every corner.
+
+| step | runs | SKY130 | SG13G2 |
+|---|---|---|---|
+| gm/ID tables (`make`, 4 ngspice runs at once) | 6 tables a kit | 49 to 83 s of ngspice a table, 1 min 41 s wall | 29 to 42 s a table, 39 s wall |
+| sizer (`make`, both kits side by side, 2 or 3 ngspice runs at once) | 1 | 12 to 15 min | 11 to 13 min |
+| tune bench, one core (run 4) | 3 | 33, 22 and 196 s at tt, ss_hot, ff_cold | 29, 37 and 101 s |
+| ac bench, one core (run 4) | 3 | 21, 12 and 145 s | 28, 11 and 47 s |
+| dc bench, one core (run 4) | 3 | 88, 22 and 803 s | 19, 19 and 23 s |
+| faults cross_half and msb_cap (run 4, 4 jobs) | 6 | 160 s | 101 s |
+
+At ff_cold (-40 C) every SKY130 operating point falls back to gmin and source stepping, which sets the SKY130 total: its filter benches add up to about 22 core-minutes and its faults to about 7, against about 5 and 3 on SG13G2. On a 2-core machine with one core a kit that is about 29 minutes for the SKY130 sign-off, after about 6 minutes of tables, 14 of sizing and 4 of tests: some 53 minutes in all, inside the 60 of CI but with little room. The wake, linearity and layout rows of the architecture's budget are not measured yet, because their benches and layouts do not exist.

@@ -3,7 +3,7 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 1.589 nH (inductor2, 2 turns, w 4 um, d 160 um), PMOS devices at gm/ID 9.55, input devices at gm/ID 19.62 and a balun step-up of 0.54 (inductor2, 3 turns, w 10 um, d 100 um). Each side carries 2.001 mA at tt. The Q bank steps the negative conductance by 1.262 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 1.589 nH (inductor2, 2 turns, w 4 um, d 160 um), PMOS devices at gm/ID 9.84, input devices at gm/ID 13.17 and a balun step-up of 1.31 (inductor2, 6 turns, w 4 um, d 60 um). Each side carries 1.764 mA at tt. The Q bank steps the negative conductance by 1.179 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
 The bank rules hold the bottom of the Q_eff window at 30.00, the top code's negative conductance 10 % over the loss at every corner and code B's 10 % under it with mismatch, the first of their 4 tiers.
 
@@ -15,53 +15,53 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.3022 GHz | 2.2226 GHz | 2.3842 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.5859 GHz | 2.4962 GHz | 2.6752 GHz | +20 % |
-| band_overlap | at least 0 MHz | 26.0 MHz | 18.2 MHz | 33.9 MHz | +23 % |
-| nf | at most 12 dB | 8.38 dB | 9.37 dB | 7.36 dB | +22 % |
-| p1db | at least -30 dBm | -39.9 dBm | -42.9 dBm | -36.3 dBm | -129 % |
-| idd_on | at most 6 mA | 4.290 mA | 4.592 mA | 3.751 mA | +23 % |
-| idd_off | at most 1 uA | 7.24e-02 uA | 8.48e-02 uA | 2.13e-02 uA | +92 % |
-| q_cal | at least 25 | 33.7 to 67.4 | 39.2 to 78.4 | 29.5 to 58.9 | +18 % |
-| nf_q | at least 24 and at most 26 | 3.7 to none | 3.3 to none | 4.3 to none | +487 % |
+| f_low | at most 2.4 GHz | 2.2938 GHz | 2.2077 GHz | 2.3841 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.5941 GHz | 2.4961 GHz | 2.6939 GHz | +20 % |
+| band_overlap | at least 0 MHz | 29.1 MHz | 20.4 MHz | 38.0 MHz | +26 % |
+| nf | at most 12 dB | 6.00 dB | 8.59 dB | 4.58 dB | +28 % |
+| p1db | at least -30 dBm | -44.1 dBm | -45.9 dBm | -41.7 dBm | -159 % |
+| idd_on | at most 6 mA | 4.646 mA | 4.349 mA | 4.655 mA | +22 % |
+| idd_off | at most 1 uA | 1.70e-02 uA | 2.04e-02 uA | 5.46e-03 uA | +98 % |
+| q_cal | at least 25 | 35.4 to 70.8 | 41.4 to 82.8 | 30.6 to 61.3 | +23 % |
+| nf_q | at least 24 and at most 26 | 3.6 to none | 3.3 to none | 3.7 to none | +578 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 27.50 at the held code of every in-band setting and a held code at or above 0 at the top of the range; the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 7.761 | 11.687 | 4.572 |
-| negative G at code 0 over loss, with mismatch | -0.046 | 0.029 | -0.272 |
-| mismatch rise of code-0 G | 4.59e-05 | 3.99e-05 | 5.82e-05 |
-| negative G at code 15 over loss | 2.308 | 1.374 | 4.298 |
-| step per code (mS) | 1.2177 | 1.0478 | 1.3930 |
-| first oscillating code | 7 | 11 | 5 |
-| highest code calibration can hold | 5 | 9 | 3 |
-| Q_eff at the held code | 40.5 | 42.7 | 50.2 |
-| Q_eff window | 33.7 to 67.4 | 39.2 to 78.4 | 29.5 to 58.9 |
+| net G of the tank's loss (mS) | 8.128 | 11.627 | 5.660 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.001 | 0.011 | -0.030 |
+| mismatch rise of code-0 G | 9.32e-05 | 7.58e-05 | 1.07e-04 |
+| negative G at code 15 over loss | 2.141 | 1.289 | 3.520 |
+| step per code (mS) | 1.1595 | 0.9912 | 1.3397 |
+| first oscillating code | 8 | 12 | 5 |
+| highest code calibration can hold | 6 | 10 | 3 |
+| Q_eff at the held code | 70.6 | 51.4 | 45.3 |
+| Q_eff window | 35.4 to 70.8 | 41.4 to 82.8 | 30.6 to 61.3 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
-| centre shift of one Q step (MHz) | 0.23 | 0.19 | 0.28 |
+| centre shift of one Q step (MHz) | 0.23 | 0.18 | 0.29 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 26.0 | 18.2 | 33.9 |
-| supply current, every code (mA) | 4.290 | 4.592 | 3.751 |
-| output common mode (V) | 0.602 | 0.428 | 0.773 |
-| input pair drain (V) | 0.254 | 0.152 | 0.349 |
-| gain at Q_eff 25 (dB) | 22.2 | 22.1 | 22.1 |
-| gamma of input and PMOS devices | 0.72, 1.42 | 0.75, 1.43 | 0.73, 1.40 |
-| first unstable code in ngspice, per setting (fc, vt) | 7 (0, 0), 7 (6, 0), 7 (6, 1.2), 7 (11, 0) | 10 (0, 0), 10 (1, 0), 10 (1, 1.08), 11 (3, 1.08) | 5 (0, 0), 4 (11, 1.32), 5 (12, 0), 5 (14, 1.32) |
-| held code in ngspice, least over the settings | 5 | 8 | 2 |
-| Q_eff at the held code in ngspice, per setting | 57.9, 50.9, 45.1, 42.9 | 48.2, 47.5, 40.3, 68.7 | 51.6, 29.8, 51.5, 54.4 |
+| band overlap at the worst Q code (MHz) | 29.1 | 20.4 | 38.0 |
+| supply current, every code (mA) | 4.646 | 4.349 | 4.655 |
+| output common mode (V) | 0.585 | 0.426 | 0.746 |
+| input pair drain (V) | 0.237 | 0.131 | 0.342 |
+| gain at Q_eff 25 (dB) | 26.0 | 24.4 | 26.8 |
+| gamma of input and PMOS devices | 0.81, 1.43 | 1.00, 1.43 | 0.78, 1.43 |
+| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 7 (0, 0), 8 (8, 1.2), 7 (6, 1.2), 7 (6, 0) | 11 (0, 0), 11 (3, 1.08), 11 (3, 0), 11 (1, 0) | 5 (0, 0), 5 (14, 1.32), 5 (11, 1.32), 5 (12, 0) |
+| held code in ngspice, least over the settings | 5 | 9 | 3 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (55.5), 57.5, 38.3, 38.3 | (78.5), 45.9, 58.3, 71.8 | (53.6), 43.2, 47.9, 43.2 |
 
 ## 4 Model against ngspice
 
-Before its last search the sizer ran ngspice AC on the rendered netlist (the schematic with the spiral models in their before-layout form, at frequency code 8, vt = 0 and vq_nom) and moved its capacitance, loss and bank step onto the runs. The table gives the first round, the model before any correction.
+Before its last search the sizer ran ngspice AC on the rendered netlist (the schematic with the spiral models in their before-layout form, at frequency code 8, vt = 0 and vq_nom) and moved its bias current, capacitance, loss and bank step onto the runs, and the excess noise factor onto a noise run at the code whose Q_eff the model puts nearest 25. The table gives the first round, the model before any correction.
 
-| corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) |
-|---|---|---|---|---|---|---|
-| tt | 2.4430 | 2.5202 | 9.506 | 7.760 | 1.1425 | 1.0935 |
-| ss_hot | 2.3621 | 2.4235 | 13.475 | 12.047 | 1.0965 | 0.9393 |
-| ff_cold | 2.5320 | 2.6208 | 5.996 | 4.605 | 1.1724 | 1.2552 |
+| corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) | supply, model (mA) | supply, ngspice (mA) | NF, model (dB) | NF, ngspice (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4429 | 2.4599 | 9.472 | 7.607 | 1.1372 | 1.1188 | 4.076 | 5.148 | 6.65 | 7.58 |
+| ss_hot | 2.3489 | 2.3589 | 13.498 | 12.448 | 1.0941 | 0.9476 | 4.372 | 4.759 | 9.52 | 11.65 |
+| ff_cold | 2.5488 | 2.5661 | 5.938 | 4.200 | 1.1722 | 1.2967 | 3.596 | 5.153 | 5.22 | 5.73 |
 
 ## 5 Predicted against simulated
 
@@ -69,8 +69,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4470 | 2.4471 | 4 | 25.3 | 23.5 | 8.38 | 9.12 | 4.290 | 5.234 |
-| ss_hot | 2.3575 | 2.3575 | 8 | 27.7 | 26.8 | 9.37 | 10.94 | 4.592 | 4.979 |
-| ff_cold | 2.5387 | 2.5387 | 2 | 27.1 | 24.1 | 7.36 | 7.56 | 3.751 | 5.130 |
+| tt | 2.4472 | 2.4472 | 4 | 23.6 | 22.3 | 6.00 | 6.00 | 4.646 | 4.646 |
+| ss_hot | 2.3496 | 2.3496 | 8 | 22.9 | 22.7 | 8.59 | 8.59 | 4.349 | 4.349 |
+| ff_cold | 2.5490 | 2.5490 | 2 | 26.1 | 23.5 | 4.58 | 4.58 | 4.655 | 4.655 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.
