@@ -171,4 +171,4 @@ The runs named in the table are listed below.
      - A full run took 9 s for SKY130 and 20 s for SG13G2.
    * - 4
      - ``make signoff`` on 2026-12-22 (8 cores, 4 jobs a kit) on the design points of ``design/sky130`` and ``design/sg13g2``, the filter judged on its schematic
-     - SG13G2 meets f_low, f_high, band_overlap, nf, nf_q, idd_on and idd_off on the schematic at tt, ss_hot and ff_cold; SKY130 meets all of them but idd_on (6.318 mA at ff_cold, see ``signoff/pending``). cross_half is missed on both kits; the figures are in ``signoff/pending``.
+     - SG13G2 meets f_low, f_high, band_overlap, nf, nf_q, idd_on and idd_off on the schematic at tt, ss_hot and ff_cold; SKY130 meets all of them but idd_on (6.318 mA at ff_cold, see ``signoff/pending``). cross_half is missed on both kits; msb_cap is caught on SG13G2 (f_low/schematic fails). The figures are in ``signoff/pending``.
