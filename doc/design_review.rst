@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed by reading, in three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. The pending row ``qfilter:review`` stays until every finding names a test or a run.
+The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. The pending row ``qfilter:review`` stays until every finding names a test or a run.
 
 1 Findings
 ----------
@@ -171,4 +171,4 @@ The runs named in the table are listed below.
      - A full run took 9 s for SKY130 and 20 s for SG13G2.
    * - 4
      - ``make signoff`` on 2026-12-22 (8 cores, 4 jobs a kit) on the design points of ``design/sky130`` and ``design/sg13g2``, the filter judged on its schematic
-     - SG13G2 meets f_low, f_high, band_overlap, nf, nf_q, idd_on and idd_off on the schematic at tt, ss_hot and ff_cold; SKY130 meets all of them but idd_on (6.318 mA at ff_cold, see ``signoff/pending``). cross_half is missed on both kits; msb_cap is caught on SG13G2 (f_low/schematic fails). The figures are in ``signoff/pending``.
+     - SG13G2 meets f_low, f_high, band_overlap, nf, nf_q, idd_on and idd_off on the schematic at tt, ss_hot and ff_cold; SKY130 meets all of them but idd_on (6.318 mA at ff_cold, see ``signoff/pending``). cross_half is missed on both kits; msb_cap is caught on both kits (f_low/schematic fails). The figures are in ``signoff/pending``.

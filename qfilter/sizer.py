@@ -1491,7 +1491,8 @@ def scan(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
             models=models, netlist=text, vq=vq, vdd=f"{kc.corner.vdd:g}",
             fsources="\n".join(f"Vf{k} fc{k} 0 {{vdd*{(fcode >> k) & 1}}}" for k in range(BITS)),
             load=f"{LOAD_F:g}", start=0.6 * F0, stop=1.4 * F0)
-        sub = folder / f"{name}_f{fcode}"
+        # one folder per setting: two settings may share a frequency code
+        sub = folder / f"{name}_f{fcode}_vt{vt:g}"
         sub.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(Path(os.environ["PDK_ROOT"]) / gmid.SPICEINIT[kit.name],
                         sub / ".spiceinit")

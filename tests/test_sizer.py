@@ -306,3 +306,24 @@ def test_scan_with_missing_codes_fails(tmp_path, monkeypatch):
     plan.design = {"controls": {"vq_nom": 0.0}}
     with pytest.raises(sizer.SizingError, match="printed 4 of 16 codes"):
         sizer.scan("sky130", plan, {"tt": kc}, tmp_path, 1)
+
+
+def test_scan_runs_each_setting_in_its_own_folder(tmp_path, monkeypatch):
+    # two settings with one frequency code and the two ends of vt must not
+    # share a run folder, or one run's log is read for both
+    seen = []
+
+    def fake(deck, folder, env=None):
+        seen.append(folder)
+        return "\n".join(f"scan: code {k} f 2.4e9 zr 100" for k in range(16)) + "\nscan: done"
+    monkeypatch.setattr(sizer.bench, "ngspice", fake)
+    monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
+    monkeypatch.setattr(sizer, "_header", lambda kit, c: "")
+    monkeypatch.setattr(sizer, "scan_settings", lambda kit, plan, kc: [(6, 0.0), (6, 1.2)])
+    limits, corners = sizer.specification("sky130")
+    kc = sizer.KitCorner(corners[0], None, None)
+    plan = _plan()
+    plan.design = {"controls": {"vq_nom": 0.0}}
+    out = sizer.scan("sky130", plan, {"tt": kc}, tmp_path, 2)
+    assert sorted(out["tt"]) == [(6, 0.0), (6, 1.2)]
+    assert len(set(seen)) == 2

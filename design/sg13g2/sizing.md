@@ -51,7 +51,7 @@ The sizer states the calibration figures below for each corner at vq_nom. The ba
 | gamma of input and PMOS devices | 0.81, 1.43 | 1.00, 1.43 | 0.78, 1.43 |
 | first unstable code in ngspice, per setting (fc, vt); the top of the range first | 7 (0, 0), 8 (8, 1.2), 7 (6, 1.2), 7 (6, 0) | 11 (0, 0), 11 (3, 1.08), 11 (3, 0), 11 (1, 0) | 5 (0, 0), 5 (14, 1.32), 5 (11, 1.32), 5 (12, 0) |
 | held code in ngspice, least over the settings | 5 | 9 | 3 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (55.5), 57.5, 38.3, 38.3 | (78.5), 45.9, 58.3, 71.8 | (53.6), 43.2, 47.9, 43.2 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (55.5), 57.5, 38.3, 43.4 | (78.5), 45.9, 58.3, 71.8 | (53.6), 43.2, 47.9, 43.2 |
 
 ## 4 Model against ngspice
 
