@@ -33,7 +33,7 @@ TEMPLATES := $(wildcard templates/*.j2)
 # filter design points, decks and gm/ID tables
 GMID_SKY130 := build/gmid/sky130/.done
 GMID_SG13G2 := build/gmid/ihp-sg13g2/.done
-BENCHES     := tune ac dc
+BENCHES     := tune ac dc wake
 XSCHEM_NETS := $(BENCHES:%=build/benches/xschem/%.spice)
 
 FILTER_SKY130 := build/design/sky130/sizes.json \
@@ -41,9 +41,13 @@ FILTER_SKY130 := build/design/sky130/sizes.json \
 FILTER_SG13G2 := build/design/sg13g2/sizes.json \
                  $(BENCHES:%=build/benches/sg13g2/%.spice)
 
-.PHONY: all test signoff check clean design render-sky130 render-sg13g2
+# calibration controller libraries for ngspice's d_cosim
+COSIM := build/cosim/sky130/qcal.so build/cosim/sg13g2/qcal.so
 
-all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2)
+.PHONY: all test signoff check clean design render-sky130 render-sg13g2 \
+        cosim-sky130 cosim-sg13g2 test-rtl
+
+all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2) $(COSIM)
 
 # -----------------------------------------------------------------------------
 # Python packages, installed on first use
@@ -147,8 +151,30 @@ build/benches/sg13g2/%.spice: build/benches/xschem/%.spice design/sg13g2/sizes.j
 	$(PY) -m qfilter deck filter $* --design design/sg13g2/sizes.json --netlist $< -o $@
 
 # -----------------------------------------------------------------------------
+# Calibration controller: qcal's Verilator library for d_cosim, one per kit
+# -----------------------------------------------------------------------------
+
+build/cosim/sky130/qcal.so: rtl/qcal.v design/sky130/sizes.json qfilter/controller.py $(STAMP)
+	$(PY) -m qfilter controller design/sky130/sizes.json -o $(@D)
+
+build/cosim/sg13g2/qcal.so: rtl/qcal.v design/sg13g2/sizes.json qfilter/controller.py $(STAMP)
+	$(PY) -m qfilter controller design/sg13g2/sizes.json -o $(@D)
+
+# unconditional rebuilds from the committed design point, which the faults
+# run after patching rtl/qcal.v
+cosim-sky130:
+	$(PY) -m qfilter controller design/sky130/sizes.json -o build/cosim/sky130
+
+cosim-sg13g2:
+	$(PY) -m qfilter controller design/sg13g2/sizes.json -o build/cosim/sg13g2
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
+
+# the controller's Icarus testbench alone; make test runs it with the rest
+test-rtl: $(STAMP)
+	$(PY) -m pytest -q tests/test_qcal.py
 
 test: all
 	$(PY) -m qfilter proof --workdir build/proof

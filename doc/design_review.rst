@@ -36,17 +36,17 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The wake bench calibrates with the tone on, so it holds a lower code than the chip would.
      - high
      - Calibration runs with rfin terminated from trrandom sources at the tank's thermal noise, and the tone is applied at ready.
-     - Not built: the wake bench comes with the controller, pending ``qfilter:cosim``.
+     - ``xschem/wake.sch``: the noise source across the tank runs until ready and the tone starts at ready; ``tests/test_wake.py::test_noise_source_gives_kt_over_c_on_the_proof_tank`` holds the source's level to sqrt(kT/C) on the ideal tank of the proofs; run 5.
    * - O5
      - A healthy osc_mv in microvolts, or idd_off_ua below 1 nA, is refused by signoff's unit check.
      - medium
      - The wake bench sets as_printed for osc_mv and the dc bench for idd_off_ua, each checked once against a hand calculation.
-     - The dc half: ``as_printed = ["idd_off_ua"]`` in both configurations, ``tests/test_benches.py::test_dc_off_current_microamps`` (2 pA of leakage reads 5.6e-06 uA, by hand) and run 4. The wake half is not built, pending ``qfilter:cosim``.
+     - The dc half: ``as_printed = ["idd_off_ua"]`` in both configurations, ``tests/test_benches.py::test_dc_off_current_microamps`` (2 pA of leakage reads 5.6e-06 uA, by hand) and run 4. The wake half: ``as_printed = ["osc_mv"]`` on the wake bench of both configurations, ``tests/test_wake_bench.py::test_held_run_figures`` (a 0.5 mV leak on the stub reads 0.5 mV in osc_mv, by hand) and run 5.
    * - L1
      - At ff_cold a start code above the threshold oscillates at once, and the controller backs off from it and leaves the tank oscillating.
      - high
      - The controller starts at code 0, saturates at both ends and raises fail at the top code without det and when code 0 oscillates.
-     - Not built, pending ``qfilter:controller``.
+     - ``rtl/qcal.v`` and its Icarus cases in ``tests/test_qcal.py`` (det high from the first sample, det high at code 0, the top code with no det, a det pulse shorter than the sample count, en falling mid-search, ready low on fail), with every expected code and time computed from the parameters; the sizer states code 0 stable from its ngspice scan; run 5.
    * - L2
      - AC analysis shows a finite peak on an unstable tank, so nf and nf_q can pass on an oscillating setting.
      - high
@@ -71,12 +71,12 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - A wake run of 70 to 100 devices over 6 us takes 3 to 4.5 minutes against a budget of 2 core-minutes.
      - medium
      - The banks use binary-weighted single devices, and each run ends once its figures are taken and writes no raw file.
-     - The banks are binary-weighted single devices in ``templates/qfilter.spice.j2``. The timed wake run is not built, pending ``qfilter:controller``.
+     - The banks are binary-weighted single devices in ``templates/qfilter.spice.j2``. The wake runs of run 5 are timed in the budget section of the qfilter block description.
    * - B2
      - About 60 long transients need some 128 core-minutes even at 2 minutes a run, and 16 parallel runs may exhaust memory.
      - medium
      - Each signoff run gets an explicit core count, and the measured minutes go into a budget table per machine.
-     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake and linearity rows wait for their benches.
+     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake rows come from run 5 and the linearity rows wait for their bench.
    * - B3
      - SKY130 was simulated twice.
      - low
@@ -86,7 +86,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The fault reruns form a serial one-core tail, and raw files can push the project past 3 GB and signoff past its time-out.
      - medium
      - cross_half moves to an AC row, backoff_sense is the only fault on the wake bench, and no waveform is kept in the tree.
-     - ``.gitignore`` holds ``*.raw``. cross_half and msb_cap are planted on the schematic rows nf_q and f_low (run 4); backoff_sense is not planted, pending ``qfilter:fault:backoff_sense:sky130`` and ``qfilter:fault:backoff_sense:sg13g2``.
+     - ``.gitignore`` holds ``*.raw``. cross_half and msb_cap are planted on the schematic rows nf_q and f_low (run 4); backoff_sense is planted on rtl/qcal.v and rebuilt by ``make cosim-KIT`` (run 5).
    * - B5
      - The first work steps were too large to finish in three hours.
      - low
@@ -96,12 +96,12 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - Live tone during calibration. A -30 dBm in-band tone raises det with no oscillation and leaves Q_eff near 24.
      - high
      - The input pair's gates are shorted at their bias from en until the code is held, and the tone case runs in CI.
-     - Not built, pending ``qfilter:crossings:live_tone``.
+     - The gate-short switch in ``templates/qfilter.spice.j2``, driven by qcal's gshort, and the project's rows live_tone_q and live_tone_osc on the bench wake_tone in both configurations (run 5).
    * - C2
      - Ready on a failed calibration. ready rises after fail, and a saturated or dead detector can pass the wake rows.
      - high
      - ready stays low while fail is high, and the wake and linearity benches print nothing unless det rose.
-     - Not built, pending ``qfilter:controller:ready_on_fail``.
+     - ``tests/test_qcal.py`` checks every cycle that ready is low while fail is high; the wake deck prints no figure unless ready is high, fail is low and det rose (``tests/test_wake_bench.py``, the three failing calibrations of the stub).
    * - C3
      - Centre detuned by the Q code. A 40 fF Q step moves the centre by 34 MHz, so p1db reads about 6 dB high.
      - high
@@ -111,7 +111,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - Retune after calibration. Rp rises by 6.8 % from 2.40 to 2.48 GHz, so a code held at gmn*Rp 0.95 oscillates.
      - high
      - fc, vt and vq may change only while en is low.
-     - Not built, pending ``qfilter:controller:retune``.
+     - Stated in the qfilter block description (Ports and Calibration) and in ``rtl/qcal.v``; the benches set fc, vt and vq before en rises. A datasheet does not exist yet (``qfilter:views:datasheet:sky130`` and ``qfilter:views:datasheet:sg13g2``).
    * - C5
      - No wiring resistance. One ohm of wiring beside the winding turns a gmn*Rp of 1.10 in sign-off into 0.88 on silicon.
      - high
@@ -141,7 +141,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - A log decrement between successive peaks of abs(v(outp,outn)) doubles Q, so a Q_eff of 13 reads 26 and passes q_cal.
      - high
      - Periods are counted by zero crossings of the signed differential voltage, held once to the ideal tank of the proofs and once to the ac bench.
-     - Not built: the wake bench comes with the controller, pending ``qfilter:cosim``.
+     - ``qfilter/wake.py`` counts periods between rising zero crossings and takes each period's positive peak. ``tests/test_wake.py::test_ring_down_of_the_proof_tank_in_ngspice`` holds it to the ideal tank of the proofs (36.4 within 5 %) at the bench's step, ``test_period_peak_is_the_positive_one_not_the_larger_magnitude`` to a waveform whose negative lobes are twice as large, and the project's row ringdown_vs_ac holds it to an AC analysis at the held code at tt in every sign-off run (run 5).
    * - I5
      - At ss_hot the 50 ohm source runs at 358 K, so a true noise figure of 12.8 dB reads 11.94 dB and passes.
      - high

@@ -10,8 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import (bench, cells, equations, filterbench, gmid, kits, netlist, postlayout, proof,
-               sizer, spiral)
+from . import (bench, cells, controller, equations, filterbench, gmid, kits, netlist,
+               postlayout, proof, sizer, spiral, wake)
 
 SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
               "ihp-sg13g2": "spiral_tank_sg13g2.spice.j2"}
@@ -123,7 +123,16 @@ def cmd_netlist(args) -> int:
     return 0
 
 
+def cmd_controller(args) -> int:
+    controller.build(Path(args.design), Path(args.output))
+    return 0
+
+
 def cmd_bench(args) -> int:
+    if args.name == "filter" and args.cell == "wake":
+        return wake.bench_command(args.design, args.tone_dbm)
+    if args.tone_dbm is not None:
+        raise bench.BenchError("--tone-dbm applies to the wake bench only")
     if args.name == "filter":
         return filterbench.bench_command(args.cell, args.design)
     values = bench.spiral_bench(args.cell)
@@ -200,11 +209,18 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("-o", "--output", required=True)
     p.set_defaults(run=cmd_netlist)
 
+    p = sub.add_parser("controller", help="qcal's Verilator library for d_cosim")
+    p.add_argument("design", help="design point sizes.json with a calibration object")
+    p.add_argument("-o", "--output", required=True, help="library folder (build/cosim/KIT)")
+    p.set_defaults(run=cmd_controller)
+
     p = sub.add_parser("bench", help="a command bench, run under signoff")
     p.add_argument("name", choices=["spiral", "filter"])
     p.add_argument("cell", metavar="CELL|BENCH", help="spiral cell file, or filter bench "
-                   "(tune, ac, dc)")
+                   "(tune, ac, dc, wake)")
     p.add_argument("design", nargs="?", help="design point sizes.json (filter benches)")
+    p.add_argument("--tone-dbm", type=float, help="wake bench: an in-band tone of this "
+                   "power on rfin from en onward")
     p.set_defaults(run=cmd_bench)
     return top
 
@@ -214,10 +230,11 @@ def main(argv=None) -> int:
     try:
         return args.run(args)
     except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError,
-            gmid.GmidError, netlist.DesignError, filterbench.DesignError) as err:
+            gmid.GmidError, netlist.DesignError, filterbench.DesignError,
+            controller.CalibrationError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 2
     except (bench.BenchError, postlayout.NetlistError, proof.ProofError,
-            gmid.SweepError, sizer.SizingError) as err:
+            gmid.SweepError, sizer.SizingError, controller.BuildError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 1

@@ -35,6 +35,7 @@ FIGURES = {
     "tune": ["top_code", "f_low_ghz", "f_high_ghz", "overlap_mhz"],
     "ac":   ["nf_db", "q_eff", "gain_db", "f0_ghz", "q_code", "vq"],
     "dc":   ["idd_on_ma", "idd_off_ua"],
+    "wake": ["t_ready_us", "q_eff", "osc_mv", "code", "f_ring_ghz", "q_ac", "q_ratio"],
 }
 KIT_DIRS = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 SLOTS = 4                       # corners the tune deck can match
@@ -52,11 +53,21 @@ class DesignError(ValueError):
 # -----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class Wake:
+    fcode: int
+    vt: float
+    held_code: int
+    tank_g_s: float
+    tank_c_f: float
+
+
+@dataclass(frozen=True)
 class Corner:
     name: str
     temp: float
     vdd: float
     held_code: int
+    wake: Wake | None = None
 
 
 @dataclass(frozen=True)
@@ -74,6 +85,7 @@ class Design:
     corners: tuple
     vq_nom: float
     spirals: tuple
+    clock_mhz: float = 0.0
 
 
 def _field(record, key: str, where: str):
@@ -111,8 +123,25 @@ def _corner(record, index: int) -> Corner:
                           f"got {held!r}")
     if held > TOP_CODE:
         raise DesignError(f"{where} field held_code {held} is above the top code {TOP_CODE}")
+    wake = None
+    if "wake" in record:
+        wake = _wake(record["wake"], f"{where} wake")
     return Corner(name, _number(record, "temp", where, positive=False),
-                  _number(record, "vdd", where), held)
+                  _number(record, "vdd", where), held, wake)
+
+
+def _code(record, key: str, where: str) -> int:
+    value = _field(record, key, where)
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= TOP_CODE:
+        raise DesignError(f"{where} field {key} must be a code from 0 to {TOP_CODE}, "
+                          f"got {value!r}")
+    return value
+
+
+def _wake(record, where: str) -> Wake:
+    return Wake(_code(record, "fcode", where), _number(record, "vt", where, positive=False),
+                _code(record, "held_code", where), _number(record, "tank_g_s", where),
+                _number(record, "tank_c_f", where))
 
 
 def _coil(record, index: int) -> Coil:
@@ -181,7 +210,11 @@ def load_design(path) -> Design:
         if not isinstance(entries, list) or not entries:
             raise DesignError(f"{where} field spirals must be a list of spirals")
         coils = tuple(_coil(s, i) for i, s in enumerate(entries))
-    return Design(str(path), kit.name, corners, vq_nom, coils)
+    clock = 0.0
+    cal = record.get("calibration")
+    if isinstance(cal, dict) and "clock_mhz" in cal:
+        clock = _number(cal, "clock_mhz", "calibration")
+    return Design(str(path), kit.name, corners, vq_nom, coils, clock)
 
 
 # -----------------------------------------------------------------------------
@@ -318,6 +351,26 @@ def read_figures(log: str, names: list[str]) -> tuple[dict[str, float], list[str
     return values, [n for n in names if n not in values]
 
 
+def kit_deck(name: str, design: Design) -> str:
+    """Text of the kit deck that make built for bench `name`."""
+    deck_file = DECKS / KIT_DIRS[design.kit] / f"{name}.spice"
+    try:
+        deck_text = deck_file.read_text()
+    except OSError as err:
+        raise bench.BenchError(f"cannot read the kit deck {deck_file}: {err.strerror}") \
+            from None
+    if not deck_text.startswith(f"* {name} bench deck for {design.kit},"):
+        raise bench.BenchError(f"{deck_file} is not the {name} deck of kit {design.kit}")
+    return deck_text
+
+
+def read_netlist(path: str) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as err:
+        raise bench.BenchError(f"cannot read {path}: {err.strerror}") from None
+
+
 def run(name: str, design_path) -> tuple[dict[str, float], list[str], list[str]]:
     """Run bench `name` under signoff; return its figures, the missing
     names and the bench's own notes from the log."""
@@ -327,19 +380,8 @@ def run(name: str, design_path) -> tuple[dict[str, float], list[str], list[str]]
     workdir = Path(env["SIGNOFF_DIR"])
     workdir.mkdir(parents=True, exist_ok=True)
 
-    deck_file = DECKS / KIT_DIRS[design.kit] / f"{name}.spice"
-    try:
-        deck_text = deck_file.read_text()
-    except OSError as err:
-        raise bench.BenchError(f"cannot read the kit deck {deck_file}: {err.strerror}") \
-            from None
-    if not deck_text.startswith(f"* {name} bench deck for {design.kit},"):
-        raise bench.BenchError(f"{deck_file} is not the {name} deck of kit {design.kit}")
-    try:
-        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    except OSError as err:
-        raise bench.BenchError(f"cannot read {env['SIGNOFF_NETLIST']}: {err.strerror}") \
-            from None
+    deck_text = kit_deck(name, design)
+    netlist = read_netlist(env["SIGNOFF_NETLIST"])
 
     form, models, placed = place_spirals(netlist, design, workdir)
     dut = workdir / "dut.spice"

@@ -27,10 +27,10 @@ DEVICES = ("logic_p", "logic_n", "bias_switch", "bias_foot", "tank_pullup", "sta
            "core_wide",
            "bias_p",
            "bias_out", "ref", "ref_cascode", "input", "cascode", "cross", "fine_q",
-           "varactor")
-RESISTORS = ("bias", "cas_top", "cas_bottom", "gate_bias")
+           "varactor", "gate_short", "det_source", "det_rect", "det_ref", "det_mirror")
+RESISTORS = ("bias", "cas_top", "cas_bottom", "gate_bias", "det_bias")
 CAPS = ("vb_decouple", "cas_decouple", "input_block", "balun_shunt", "balun_series",
-        "tank_fixed")
+        "tank_fixed", "det_decouple", "det_couple", "det_filter")
 SPIRALS = {"tank": ("outp", "outn"), "balun_series": ("bin", "gp"),
            "balun_shunt": ("gn", "vb")}
 FIELDS = ("generated", "kit", "f0_hz", "corners", "controls", "calibration", "devices",

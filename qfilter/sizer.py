@@ -76,6 +76,18 @@ BIAS_FOOT_UM = 40.0              # width of the switch at the foot of Rbias
 CORE_K = 8                       # wide core device over narrow one
 CORE_GMID_FRACTION = 0.6         # core gm/ID against the table's weak-inversion peak
 
+# peak detector and gate short
+GATE_SHORT_OHM = 30.0            # channel resistance of the input gate short at tt
+DET_UNIT_A = 1e-6                # quiescent current of each rectifier at tt
+DET_L_UM = 0.5                   # length of the detector's NMOS and PMOS devices
+DET_RECT_UM = 4.0                # rectifier and bias diode width
+DET_RATIO = 2                    # reference over the rectifiers' quiescent current
+DET_MIRROR_UM = 4.0              # PMOS mirror width
+DET_COUPLE_F = 100e-15           # coupling capacitor on each tank side
+DET_FILTER_F = 200e-15           # ripple filter on the mirror's gate
+DET_DECOUPLE_F = 100e-15          # decoupling of the rectifiers' bias
+DET_BIAS_OHM = 40e3              # bias resistor of each rectifier's gate
+
 SEARCH_STARTS = ((8.0, 14.0, 2.5), (10.0, 18.0, 3.0), (6.0, 12.0, 2.0))
 SEARCH_ITERATIONS = 60
 CHECK_ROUNDS = 2
@@ -544,8 +556,11 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
     r_cas_total = tt.corner.vdd / 20e-6
     w_bp = max(2.0, i_core / BIAS_P_DENSITY)
 
+    # gate short: its junctions add to the gates' capacitance
+    w_gs = 1.0 / (GATE_SHORT_OHM * _triode(tt.n, lmin, tt.corner.vdd - vgs_n))
+
     # balun: lattice of two spirals and two MIMs at the gates
-    cgg1 = (op_n.cgg + 2.0 * op_n.cgd) * w1
+    cgg1 = (op_n.cgg + 2.0 * op_n.cgd) * w1 + tt.cj_n * w_gs
     # the step-up is held where the balun's capacitance still exceeds the
     # gates' by a fifth, so that the search sees a flat cost past it
     # instead of a point that cannot be evaluated
@@ -582,12 +597,18 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             "cross": _dev(w_m, lmin, finger),
             "fine_q": _dev(w_t, long_l, finger),
             "varactor": {"w": 10.0, "l": 0.5, "nf": 2},
+            "gate_short": _dev(w_gs, lmin, finger),
+            "det_source": _dev(w_bp * DET_UNIT_A / i_core, 0.5, finger),
+            "det_rect": _dev(DET_RECT_UM, DET_L_UM, finger),
+            "det_ref": _dev(2 * DET_RATIO * DET_RECT_UM, DET_L_UM, finger),
+            "det_mirror": _dev(DET_MIRROR_UM, DET_L_UM, finger),
         },
         "resistors": {
             "bias": _resistor(r_bias, facts),
             "cas_top": _resistor(r_cas_total * (1.0 - cas_ratio), facts),
             "cas_bottom": _resistor(r_cas_total * cas_ratio, facts),
             "gate_bias": _resistor(20e3, facts),
+            "det_bias": _resistor(DET_BIAS_OHM, facts),
         },
         "caps": {
             "vb_decouple": _plate(c_vb, dens, facts.mim_min_um),
@@ -596,6 +617,9 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             "balun_shunt": _plate(c_bsh, dens, facts.mim_min_um),
             "balun_series": _plate(c_total, dens, facts.mim_min_um),
             "tank_fixed": None,
+            "det_decouple": _plate(DET_DECOUPLE_F, dens, facts.mim_min_um),
+            "det_couple": _plate(DET_COUPLE_F, dens, facts.mim_min_um),
+            "det_filter": _plate(DET_FILTER_F, dens, facts.mim_min_um),
         },
         "spirals": [dict(tank["coil"], name="tank"), dict(coil_s["coil"], name="balun_series"),
                     dict(coil_sh["coil"], name="balun_shunt")],
@@ -735,6 +759,7 @@ def c_side(kit: kits.Kit, plan: Plan, kc: KitCorner, op: Op, qcode: int, fcode: 
                    * d["devices"]["cascode"]["w"],
         "spiral": 0.5 * plan.derived["tank_c"] * kc.corner.cscale,
         "load": LOAD_F,
+        "detector": _detector_c(kit, plan, kc),
     }
     scale = facts.mim_scale.get(kc.corner.cap, 1.0)
     dens = facts.mim_af_um2
@@ -759,6 +784,16 @@ def c_side(kit: kits.Kit, plan: Plan, kc: KitCorner, op: Op, qcode: int, fcode: 
     return sum(pieces.values())
 
 
+def _detector_c(kit: kits.Kit, plan: Plan, kc: KitCorner) -> float:
+    """Coupling capacitor in series with the rectifier's gate."""
+    d = plan.design
+    cc = _plate_c(d["caps"]["det_couple"], kit.filter.mim_af_um2)
+    rect = d["devices"]["det_rect"]
+    vg = _vgs_at(kc.n, rect["l"], None, DET_UNIT_A / rect["w"])
+    cg = _pt(kc.n, rect["l"], vg, vg).cgg * rect["w"]
+    return cc * cg / (cc + cg)
+
+
 def centre(kit, plan, kc, op, qcode, fcode, vt_high_c) -> float:
     c = c_side(kit, plan, kc, op, qcode, fcode, vt_high_c)
     return 1.0 / (2.0 * math.pi * math.sqrt(plan.derived["l_half"] * c))
@@ -773,6 +808,8 @@ def g_loss(kit: kits.Kit, plan: Plan, kc: KitCorner, op: Op) -> float:
     g += op.p.gds * (d["devices"]["cross"]["w"] + (CODES - 1) * w_u)
     w_var = d["devices"]["varactor"]["w"]
     g += W0 * w_var * kc.var_hi / 40.0                       # varactor Q of 40
+    g += 1.0 / (d["resistors"]["det_bias"]["l"] / kit.filter.res_width_um
+                * kit.filter.res_ohm_sq)                     # detector bias resistor
     ron_um = 1.0 / _triode(kc.n, kit.filter.l_min_um, kc.corner.vdd)
     for bit in d["fbank"][2:]:                               # two MSBs at mid-band
         ck = _plate_c(bit["cap"], kit.filter.mim_af_um2)
@@ -1460,15 +1497,22 @@ def scan_settings(kit: kits.Kit, plan: Plan, kc: KitCorner) -> list[tuple[int, f
     serves."""
     vdd = kc.corner.vdd
     small_c = vdd if kc.var_zero_high else 0.0
-    op = operating(kit, plan, kc)
-    centres = {(fcode, vt): centre(kit, plan, kc, op, 0, fcode, vt_is_high_c(kc, vt))
-               for fcode in range(CODES) for vt in (0.0, vdd)}
     out = [(0, small_c)]
     for f in BAND_POINTS:
-        near = min(centres, key=lambda s: abs(centres[s] - f))
+        near = nearest_setting(kit, plan, kc, f)
         if near not in out:
             out.append(near)
     return out
+
+
+def nearest_setting(kit: kits.Kit, plan: Plan, kc: KitCorner, f: float) -> tuple[int, float]:
+    """The setting (frequency code, vt at either end) whose model centre at
+    Q code 0 lies nearest f."""
+    vdd = kc.corner.vdd
+    op = operating(kit, plan, kc)
+    centres = {(fcode, vt): centre(kit, plan, kc, op, 0, fcode, vt_is_high_c(kc, vt))
+               for fcode in range(CODES) for vt in (0.0, vdd)}
+    return min(centres, key=lambda s: abs(centres[s] - f))
 
 
 def scan(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
@@ -1583,7 +1627,152 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
     held = {n: min(max(min(k, CODES) - backoff, 0) for k in by.values())
             for n, by in first.items()}
     return dict(backoff=backoff, floor=floor_q, held=held, first=first, q_held=qs,
-                in_band=in_band)
+                in_band=in_band, codes=scanned)
+
+
+# -----------------------------------------------------------------------------
+# Peak detector and the controller's timing
+# -----------------------------------------------------------------------------
+
+CLOCK_HZ = 50e6                  # controller clock of the benches
+DET_SAMPLES = 3                  # consecutive high samples of det that count
+DWELL_MARGIN = 1.5               # dwell over the slowest build-up to the threshold
+SETTLE_MARGIN = 1.5              # settle wait over the slowest bias settling
+DETECT_REST_S = 0.8e-6           # en high, no drive: bias settles, det must stay low
+DETECT_RAMP_S = 1.0e-6           # drive ramp to twice the expected threshold
+DETECT_GUESS_V = 0.25            # expected threshold, peak differential volts
+KB = 1.380649e-23
+
+DETECT_DECK = """\
+* sizer run of the peak detector at {corner}, frequency code {fcode}, vt {vt}
+{header}
+{models}
+{netlist}
+Vdd vdd 0 {{vdd}}
+Ven en 0 pwl(0 0 5n 0 6n {{vdd}})
+Vq0 qc0 0 0
+Vq1 qc1 0 0
+Vq2 qc2 0 0
+Vq3 qc3 0 0
+{fsources}
+Vvq vq 0 {vq}
+Vvt vt 0 {vt}
+Vgs gshort 0 {{vdd}}
+Vrf rfin 0 0
+Clp outp 0 {load}
+Cln outn 0 {load}
+Cdet det 0 10f
+* differential drive whose amplitude ramps up after the rest
+Bdrv outn outp I = {imax} * max(time - {t0}, 0) / {ramp} * sin({w0} * time)
+.nodeset v(outp)={{vdd/2}} v(outn)={{vdd/2}}
+Xdut vdd 0 rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort qfilter
+.control
+set num_threads=1
+save v(outp) v(outn) v(det) v(xdut.vb) v(xdut.vcas) v(xdut.vdet)
+stop when time > {t0}
+tran 10p {tstop} 0 20p
+meas tran det_rest max v(det) from=6n to={t0}
+meas tran vb_end find v(xdut.vb) at={t0}
+meas tran vcas_end find v(xdut.vcas) at={t0}
+meas tran vdet_end find v(xdut.vdet) at={t0}
+let vb_99 = 0.99 * vb_end
+let vcas_99 = 0.99 * vcas_end
+let vdet_99 = 0.99 * vdet_end
+meas tran t_vb when v(xdut.vb)=vb_99 rise=1
+meas tran t_vcas when v(xdut.vcas)=vcas_99 rise=1
+meas tran t_vdet when v(xdut.vdet)=vdet_99 rise=1
+print det_rest t_vb t_vcas t_vdet
+delete all
+stop when v(det) > {half}
+resume
+let vd = abs(v(outp) - v(outn))
+meas tran t_det when v(det)={half} rise=1 from={t0}
+let t_look = t_det - 2n
+meas tran a_det max vd from=$&t_look to=$&t_det
+print t_det a_det
+.endc
+.end
+"""
+
+
+def detect(kit_name: str, plan: Plan, kcs: dict, settings: dict, folder: Path,
+           jobs: int) -> dict:
+    """Threshold of the peak detector and settling of the bias after en, at
+    every corner, from a drive on the tank whose amplitude ramps up slowly.
+    The threshold is the tank's peak differential voltage when det rises."""
+    kit = kits.get(kit_name)
+    text, models = dut(plan.design)
+    vq = plan.design["controls"]["vq_nom"]
+
+    def one(name):
+        kc = kcs[name]
+        fcode, vt = settings[name]
+        op = operating(kit, plan, kc)
+        g_net = g_loss(kit, plan, kc, op) - g_active(plan, op, 0)
+        imax = 2.0 * DETECT_GUESS_V * g_net
+        tstop = DETECT_REST_S + DETECT_RAMP_S
+        deck = DETECT_DECK.format(
+            corner=name, fcode=fcode, vt=f"{vt:g}", header=_header(kit, kc.corner),
+            models=models, netlist=text, vq=vq, load=f"{LOAD_F:g}",
+            fsources="\n".join(f"Vf{k} fc{k} 0 {{vdd*{(fcode >> k) & 1}}}"
+                               for k in range(BITS)),
+            imax=f"{imax:.6g}", t0=f"{DETECT_REST_S:g}", ramp=f"{DETECT_RAMP_S:g}",
+            w0=f"{W0:.10g}", tstop=f"{tstop:g}", half=f"{0.5 * kc.corner.vdd:g}")
+        values = _ngspice(kit, deck, folder / name)
+        for key in ("det_rest", "t_vb", "t_vcas", "t_vdet", "t_det", "a_det"):
+            if key not in values:
+                raise SizingError(f"the detector run at {name} printed no {key}")
+        if values["det_rest"] > 0.5 * kc.corner.vdd:
+            raise SizingError(f"the peak detector at {name} rises with no drive on the tank")
+        settle = max(values["t_vb"], values["t_vcas"], values["t_vdet"]) - 5e-9
+        return name, dict(threshold_v=values["a_det"], settle_s=settle)
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return dict(pool.map(one, list(kcs)))
+
+
+def tank_noise(kit: kits.Kit, plan: Plan, kc: KitCorner, fcode: int, vt: float) -> dict:
+    """Loss conductance and capacitance of the differential tank at code 0,
+    and its thermal noise voltage sqrt(kT/C)."""
+    op = operating(kit, plan, kc)
+    g_diff = 0.5 * g_loss(kit, plan, kc, op)
+    c_diff = 0.5 * c_side(kit, plan, kc, op, 0, fcode, vt_is_high_c(kc, vt))
+    kelvin = kc.corner.temp_c + 273.15
+    return dict(g_s=g_diff, c_f=c_diff, v_rms=math.sqrt(KB * kelvin / c_diff))
+
+
+def timing(kit: kits.Kit, plan: Plan, kcs: dict, cal: dict, det: dict,
+           noise=None) -> dict:
+    """Dwell and settle counts of the controller.  The dwell covers the
+    slowest build-up from the tank's thermal noise to the detector's
+    threshold at the code above the first oscillating one, over every corner
+    and setting of the scan, then the samples and the synchroniser."""
+    period = 1.0 / CLOCK_HZ
+    l_tank = plan.derived["tank_model"].l_h
+    slowest = (0.0, None)
+    for name, by in cal["codes"].items():
+        for setting, codes in by.items():
+            first = cal["first"][name][setting]
+            if first >= CODES:
+                continue
+            code = min(first + 1, CODES - 1)
+            if codes[code] is None:
+                continue
+            f, zr = codes[code]
+            if zr >= 0:
+                continue
+            q_neg = -zr / (2.0 * math.pi * f * l_tank)
+            v_rms = (noise or tank_noise)(kit, plan, kcs[name], *setting)["v_rms"]
+            build = 2.0 * q_neg / (2.0 * math.pi * f) \
+                * math.log(det[name]["threshold_v"] / v_rms)
+            if build > slowest[0]:
+                slowest = (build, (name, setting, code))
+    if slowest[1] is None:
+        raise SizingError("no corner and setting of the scan oscillates above its first "
+                          "unstable code, so the dwell cannot be set")
+    dwell = math.ceil((DWELL_MARGIN * slowest[0]) / period) + DET_SAMPLES + 2
+    settle = math.ceil(SETTLE_MARGIN * max(v["settle_s"] for v in det.values()) / period)
+    return dict(dwell=dwell, settle=settle, build_s=slowest[0], build_at=slowest[1])
 
 
 # -----------------------------------------------------------------------------
@@ -1683,9 +1872,37 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     plan.derived["noise_check"] = check_noise(kit.name, plan, kcs, workdir / "final", jobs)
     plan.derived["kcs"] = kcs
 
-    d["corners"] = [{"name": n, "temp": kcs[n].corner.temp_c, "vdd": kcs[n].corner.vdd,
-                     "held_code": cal["held"][n]} for n in kcs]
-    d["calibration"]["held_code"] = {n: cal["held"][n] for n in kcs}
+    # the wake bench calibrates at the setting of the scan nearest 2.44 GHz;
+    # the detector's threshold and the bias settling set the controller's
+    # counts
+    wake = {}
+    for n, kc in kcs.items():
+        setting = nearest_setting(kit, plan, kc, F0)
+        first = cal["first"][n][setting]
+        wake[n] = dict(fcode=setting[0], vt=setting[1],
+                       code=max(min(first, CODES) - cal["backoff"], 0))
+    det = detect(kit.name, plan, kcs, {n: (w["fcode"], w["vt"]) for n, w in wake.items()},
+                 workdir / "detect", jobs)
+    times = timing(kit, plan, kcs, cal, det)
+    plan.derived["detector"] = det
+    plan.derived["timing"] = times
+
+    d["corners"] = []
+    for n, kc in kcs.items():
+        noise = tank_noise(kit, plan, kc, wake[n]["fcode"], wake[n]["vt"])
+        d["corners"].append({
+            "name": n, "temp": kc.corner.temp_c, "vdd": kc.corner.vdd,
+            "held_code": cal["held"][n],
+            "wake": dict(fcode=wake[n]["fcode"], vt=round(wake[n]["vt"], 4),
+                         held_code=wake[n]["code"],
+                         tank_g_s=float(f"{noise['g_s']:.6g}"),
+                         tank_c_f=float(f"{noise['c_f']:.6g}"),
+                         det_threshold_mv=round(det[n]["threshold_v"] * 1e3, 2))})
+    d["calibration"] = {
+        "start_code": 0, "settle_cycles": times["settle"], "dwell_cycles": times["dwell"],
+        "samples": DET_SAMPLES, "backoff": cal["backoff"],
+        "clock_mhz": int(round(CLOCK_HZ / 1e6)),
+        "held_code": {n: cal["held"][n] for n in kcs}}
     d["predicted"] = {n: {k: (round(v, 6) if isinstance(v, float) else v)
                           for k, v in fig[n].items() if k in PREDICTED}
                       for n in kcs}
@@ -1795,6 +2012,25 @@ def report(plan: Plan) -> str:
              **{n: ", ".join(q_text(n, s) for s in order[n]) for n in names}),
     ]
 
+    det, times = plan.derived["detector"], plan.derived["timing"]
+    wake = {c["name"]: c["wake"] for c in d["corners"]}
+    temp = {c["name"]: c["temp"] for c in d["corners"]}
+    thresholds = [det[n]["threshold_v"] * 1e3 for n in names]
+    detector = [
+        dict(name="calibration setting nearest 2.44 GHz (fc, vt)",
+             **{n: f"{wake[n]['fcode']}, {wake[n]['vt']:g} V" for n in names}),
+        dict(name="held code at that setting", **{n: str(wake[n]["held_code"]) for n in names}),
+        dict(name="detector threshold, peak differential tank voltage (mV)",
+             **{n: f"{det[n]['threshold_v'] * 1e3:.1f}" for n in names}),
+        dict(name="bias settled to 1 % after en (ns)",
+             **{n: f"{det[n]['settle_s'] * 1e9:.0f}" for n in names}),
+        dict(name="tank thermal noise sqrt(kT/C), differential (uV rms)",
+             **{n: f"{math.sqrt(KB * (temp[n] + 273.15) / wake[n]['tank_c_f']) * 1e6:.1f}"
+                for n in names}),
+    ]
+    cal_d = d["calibration"]
+    build_at = times["build_at"]
+
     history = []
     if plan.derived["history"]:
         for n, b in plan.derived["history"][0].items():
@@ -1828,7 +2064,12 @@ def report(plan: Plan) -> str:
         sigma=MISMATCH_SIGMA, history=history, compare=compare,
         tier=plan.derived["bank_tier"], tiers=BANK_TIERS + ((None, None, None),),
         p1db_unmet=marg["p1db"] < 0,
-        scan_floor=sc["floor"])
+        scan_floor=sc["floor"], detector=detector,
+        threshold_spread=(min(thresholds), max(thresholds)), cal=cal_d,
+        clock_mhz=cal_d["clock_mhz"], build_ns=times["build_s"] * 1e9,
+        build_at=f"{build_at[0]}, frequency code {build_at[1][0]}, vt {build_at[1][1]:g} V, "
+                 f"Q code {build_at[2]}",
+        dwell_margin=DWELL_MARGIN, settle_margin=SETTLE_MARGIN)
 
 
 def _coil_text(coil: dict) -> str:

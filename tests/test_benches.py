@@ -157,7 +157,7 @@ def noise_factor(p, temp_c, source_k=290.0) -> float:
 # Schematics and kit decks
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", list(filterbench.FIGURES))
+@pytest.mark.parametrize("name", ["tune", "ac", "dc"])
 def test_netlist_form(netlists, name):
     lines = netlists[name].splitlines()
     assert lines[0].startswith("*")
@@ -168,6 +168,18 @@ def test_netlist_form(netlists, name):
     assert "set num_threads=1" in lower and "\nquit\n" in lower
     assert "write " not in lower and "wrdata" not in lower
     assert re.search(r"^rsrc src rfin 50\b", lower, re.M)
+
+
+def test_wake_netlist_form(netlists):
+    lower = netlists["wake"].lower()
+    assert ".subckt qfilter" not in lower and ".include" not in lower and ".lib " not in lower
+    assert re.search(r"^xdut vdd 0 rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt "
+                     r"det gshort qfilter$", lower, re.M)
+    assert "set num_threads=1" in lower and "\nquit\n" in lower
+    # the one file the deck writes is the differential voltage that it measures
+    assert re.findall(r"^\s*(?:write|wrdata)\b.*$", lower, re.M) == \
+        ["wrdata wake_vd.txt wake_t wake_vd"]
+    assert re.search(r"^acal \[d_clk d_en d_det\] \[d_qc3 d_qc2 d_qc1 d_qc0 ", lower, re.M)
 
 
 def test_deck_parameters(netlists):

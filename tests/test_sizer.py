@@ -9,6 +9,7 @@ make builds into build/gmid, with one tank choice, one start and a few
 iterations so that they take seconds."""
 
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -327,3 +328,43 @@ def test_scan_runs_each_setting_in_its_own_folder(tmp_path, monkeypatch):
     out = sizer.scan("sky130", plan, {"tt": kc}, tmp_path, 2)
     assert sorted(out["tt"]) == [(6, 0.0), (6, 1.2)]
     assert len(set(seen)) == 2
+
+
+# -----------------------------------------------------------------------------
+# Controller timing from the scan and the detector
+# -----------------------------------------------------------------------------
+
+def timing_case(zr_a: float, zr_b: float):
+    """Two corners whose code above the first unstable one has zr_a and zr_b."""
+    f = 2.44e9
+    l_tank = 2e-9
+    codes = {n: {(8, 0.0): {c: (f, 500.0) if c < 6 else (f, -1e4 if c == 6 else zr)
+                            for c in range(16)}}
+             for n, zr in (("tt", zr_a), ("ss_hot", zr_b))}
+    cal = dict(codes=codes, first={n: {(8, 0.0): 6} for n in codes})
+    det = {n: dict(threshold_v=0.2, settle_s=s) for n, s in (("tt", 300e-9), ("ss_hot", 500e-9))}
+    plan = sizer.Plan({}, None, dict(tank_model=type("M", (), {"l_h": l_tank})()))
+    noise = lambda kit, plan, kc, fcode, vt: dict(v_rms=40e-6)
+    return sizer.timing(None, plan, dict(tt=None, ss_hot=None), cal, det, noise=noise), f, l_tank
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_dwell_covers_the_slower_corner_in_either_order(slow_first):
+    # the larger net resistance is the weaker negative one and builds up slower
+    slow, fast = -3000.0, -300.0
+    times, f, l_tank = timing_case(*((slow, fast) if slow_first else (fast, slow)))
+    # build-up 2|Q|/w ln(0.2 V / 40 uV) with |Q| = |zr| / (w L) = 97.8: 108.7 ns by hand
+    w = 2 * math.pi * f
+    q = 3000.0 / (w * l_tank)
+    assert q == pytest.approx(97.85, rel=1e-3)
+    build = 2 * q / w * math.log(0.2 / 40e-6)
+    assert times["build_s"] == pytest.approx(build, rel=1e-9)
+    assert times["build_at"][0] == ("tt" if slow_first else "ss_hot")
+    period = 1 / sizer.CLOCK_HZ
+    assert times["dwell"] == math.ceil(sizer.DWELL_MARGIN * build / period) + sizer.DET_SAMPLES + 2
+    assert times["settle"] == math.ceil(sizer.SETTLE_MARGIN * 500e-9 / period)
+
+
+def test_dwell_refused_when_nothing_oscillates_above_the_first_code():
+    with pytest.raises(sizer.SizingError, match="dwell cannot be set"):
+        timing_case(250.0, 250.0)

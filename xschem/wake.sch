@@ -1,0 +1,190 @@
+v {xschem version=3.4.7 file_version=1.2
+* =============================================================================
+* wake.sch  --  testbench of calibration, wake-up time and ring-down
+* =============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {wake bench: qcal in d_cosim calibrates the filter from its thermal noise} -900 -620 0 0 0.5 0.5 {}
+C {qfilter.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} 0 -160 0 0 {name=l1 lab=vdd}
+C {gnd.sym} 0 160 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -100 -120 0 1 {name=l3 lab=rfin}
+C {lab_pin.sym} 100 -40 0 0 {name=l4 lab=outp}
+C {lab_pin.sym} 100 -20 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} -100 -100 0 1 {name=l6 lab=en}
+C {lab_pin.sym} -100 -80 0 1 {name=l7 lab=qc0}
+C {lab_pin.sym} -100 -60 0 1 {name=l8 lab=qc1}
+C {lab_pin.sym} -100 -40 0 1 {name=l9 lab=qc2}
+C {lab_pin.sym} -100 -20 0 1 {name=l10 lab=qc3}
+C {lab_pin.sym} -100 0 0 1 {name=l11 lab=fc0}
+C {lab_pin.sym} -100 20 0 1 {name=l12 lab=fc1}
+C {lab_pin.sym} -100 40 0 1 {name=l13 lab=fc2}
+C {lab_pin.sym} -100 60 0 1 {name=l14 lab=fc3}
+C {lab_pin.sym} -100 80 0 1 {name=l15 lab=vq}
+C {lab_pin.sym} -100 100 0 1 {name=l16 lab=vt}
+C {lab_pin.sym} 100 40 0 0 {name=l17 lab=det}
+C {lab_pin.sym} -100 120 0 1 {name=l18 lab=gshort}
+T {nets that only the controller block below reaches} 160 -120 0 0 0.25 0.25 {}
+C {noconn.sym} 100 40 0 1 {name=l90}
+C {noconn.sym} -100 120 0 0 {name=l91}
+C {noconn.sym} -100 -80 0 0 {name=l92}
+C {noconn.sym} -100 -60 0 0 {name=l93}
+C {noconn.sym} -100 -40 0 0 {name=l94}
+C {noconn.sym} -100 -20 0 0 {name=l95}
+C {noconn.sym} -660 -450 0 0 {name=l96}
+T {supply, enable, clock and the calibration setting; en and the clock are smooth, because a
+pulse's breakpoints beside the noise source's samples stall ngspice's time step} -900 -540 0 0 0.25 0.25 {}
+C {vsource.sym} -860 -420 0 0 {name=Vdd value="dc \{vdd\}"}
+C {lab_pin.sym} -860 -450 0 0 {name=l19 lab=vdd}
+C {gnd.sym} -860 -390 0 0 {name=l20 lab=0}
+C {bsource.sym} -760 -420 0 0 {name=Ben VAR=V FUNC="\{vdd\} * 0.5 * (1 + tanh((time - \{t_en\}) / 0.25n))" m=1}
+C {lab_pin.sym} -760 -450 0 0 {name=l21 lab=en}
+C {gnd.sym} -760 -390 0 0 {name=l22 lab=0}
+C {vsource.sym} -660 -420 0 0 {name=Vclk value="sin(\{vdd / 2\} \{vdd / 2\} \{f_clk\} 0 0 -90)"}
+C {lab_pin.sym} -660 -450 0 0 {name=l23 lab=clk}
+C {gnd.sym} -660 -390 0 0 {name=l24 lab=0}
+C {vsource.sym} -560 -420 0 0 {name=Vvq value="dc \{vq_nom\}"}
+C {lab_pin.sym} -560 -450 0 0 {name=l25 lab=vq}
+C {gnd.sym} -560 -390 0 0 {name=l26 lab=0}
+C {vsource.sym} -460 -420 0 0 {name=Vvt value="dc \{wake_vt\}"}
+C {lab_pin.sym} -460 -450 0 0 {name=l27 lab=vt}
+C {gnd.sym} -460 -390 0 0 {name=l28 lab=0}
+C {vsource.sym} -360 -420 0 0 {name=Vfc0 value="dc \{vdd * wake_fc0\}"}
+C {lab_pin.sym} -360 -450 0 0 {name=l29 lab=fc0}
+C {gnd.sym} -360 -390 0 0 {name=l30 lab=0}
+C {vsource.sym} -260 -420 0 0 {name=Vfc1 value="dc \{vdd * wake_fc1\}"}
+C {lab_pin.sym} -260 -450 0 0 {name=l31 lab=fc1}
+C {gnd.sym} -260 -390 0 0 {name=l32 lab=0}
+C {vsource.sym} -160 -420 0 0 {name=Vfc2 value="dc \{vdd * wake_fc2\}"}
+C {lab_pin.sym} -160 -450 0 0 {name=l33 lab=fc2}
+C {gnd.sym} -160 -390 0 0 {name=l34 lab=0}
+C {vsource.sym} -60 -420 0 0 {name=Vfc3 value="dc \{vdd * wake_fc3\}"}
+C {lab_pin.sym} -60 -450 0 0 {name=l35 lab=fc3}
+C {gnd.sym} -60 -390 0 0 {name=l36 lab=0}
+T {50 ohm source with a tone of set amplitude, the next stage's load and the tank's thermal noise} -900 300 0 0 0.25 0.25 {}
+C {bsource.sym} -860 400 0 0 {name=Btone VAR=V FUNC="v(tamp) * sin(2 * pi * \{f_tone\} * time)" m=1}
+C {lab_pin.sym} -860 370 0 0 {name=l37 lab=src}
+C {gnd.sym} -860 430 0 0 {name=l38 lab=0}
+C {vsource.sym} -760 400 0 0 {name=Vtamp value="dc \{tone_v_en\}"}
+C {lab_pin.sym} -760 370 0 0 {name=l39 lab=tamp}
+C {gnd.sym} -760 430 0 0 {name=l40 lab=0}
+C {res.sym} -660 400 0 0 {name=Rsrc value=50 m=1}
+C {lab_pin.sym} -660 370 0 0 {name=l41 lab=src}
+C {lab_pin.sym} -660 430 0 0 {name=l42 lab=rfin}
+C {capa.sym} -560 400 0 0 {name=Clp value=50f m=1}
+C {lab_pin.sym} -560 370 0 0 {name=l43 lab=outp}
+C {gnd.sym} -560 430 0 0 {name=l44 lab=0}
+C {capa.sym} -460 400 0 0 {name=Cln value=50f m=1}
+C {lab_pin.sym} -460 370 0 0 {name=l45 lab=outn}
+C {gnd.sym} -460 430 0 0 {name=l46 lab=0}
+C {vsource.sym} -360 400 0 0 {name=Vnz value="dc 0 trrandom(2 \{noise_ts\} 0 1 0)"}
+C {lab_pin.sym} -360 370 0 0 {name=l47 lab=nz}
+C {gnd.sym} -360 430 0 0 {name=l48 lab=0}
+C {vsource.sym} -260 400 0 0 {name=Vnzon value="dc 1"}
+C {lab_pin.sym} -260 370 0 0 {name=l49 lab=nzon}
+C {gnd.sym} -260 430 0 0 {name=l50 lab=0}
+C {bsource.sym} -160 400 0 0 {name=Bnoise VAR=I FUNC="\{noise_i\} * v(nz) * v(nzon)" m=1}
+C {lab_pin.sym} -160 370 0 0 {name=l51 lab=outn}
+C {lab_pin.sym} -160 430 0 0 {name=l52 lab=outp}
+C {code.sym} 300 -560 0 0 {name=controller only_toplevel=false value="* qcal in d_cosim between the bridges; the command bench adds the
+* .model line of qcal with the library built by make.  d_cosim takes the
+* first node of a vector as its most significant bit, so qc3 comes first
+aadc [clk en det] [d_clk d_en d_det] qcal_in
+.model qcal_in adc_bridge in_low=\{0.5 * vdd\} in_high=\{0.5 * vdd\}
+acal [d_clk d_en d_det] [d_qc3 d_qc2 d_qc1 d_qc0 d_ready d_fail d_gshort] qcal
+adac [d_qc3 d_qc2 d_qc1 d_qc0 d_ready d_fail d_gshort]
++ [qc3 qc2 qc1 qc0 ready fail gshort] qcal_out
+.model qcal_out dac_bridge out_low=0 out_high=\{vdd\} t_rise=100p t_fall=100p
+"}
+C {code.sym} 300 -200 0 0 {name=control only_toplevel=false value="* Newton starts the tank at half the supply (see ac.sch)
+.nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
+* times of the run, written by the wake command bench
+.csparam t_en = \{t_en\}
+.csparam t_limit = \{t_limit\}
+.csparam t_tone = \{t_tone\}
+.csparam t_quiet = \{t_quiet\}
+.csparam t_window = \{t_window\}
+.csparam t_ring = \{t_ring\}
+.csparam t_step_max = \{t_step_max\}
+.csparam tone_v = \{tone_v\}
+.csparam half = \{vdd/2\}
+.control
+set num_threads=1
+set noaskquit
+save v(outp) v(outn) v(det) v(ready) v(fail) v(qc0) v(qc1) v(qc2) v(qc3)
+
+* Phase 1: calibration, until ready or fail rises or the time limit passes.
+* Each stop condition is deleted before the next phase sets its own.
+stop when v(ready) > $&half
+stop when v(fail) > $&half
+stop when time > $&t_limit
+tran 10p 20u 0 $&t_step_max
+let n_cal = length(time)
+let t_cal = time[n_cal - 1]
+let ready_end = v(ready)[n_cal - 1]
+let fail_end = v(fail)[n_cal - 1]
+let code = 8 * (v(qc3)[n_cal - 1] gt half) + 4 * (v(qc2)[n_cal - 1] gt half)
+let code = code + 2 * (v(qc1)[n_cal - 1] gt half) + (v(qc0)[n_cal - 1] gt half)
+meas tran det_max max v(det) from=$&t_en to=$&t_cal
+let det_rose = det_max gt half
+if fail_end gt half
+  echo wake: fail rose at $&t_cal s at code $&code with det risen $&det_rose so no figure is printed
+  quit
+end
+if ready_end lt half
+  echo wake: ready did not rise by $&t_cal s, so no figure is printed
+  quit
+end
+if det_rose lt 1
+  echo wake: det never rose during the calibration, so no figure is printed
+  quit
+end
+echo wake: ready $&t_cal
+
+* Phase 2: the tank's noise stops and the tone is on for the gain settling
+alter vnzon dc = 0
+alter vtamp dc = $&tone_v
+delete all
+let t_off = t_cal + t_tone
+stop when time > $&t_off
+resume
+
+* Phase 3: tone off for the ring-down and the oscillation window
+alter vtamp dc = 0
+delete all
+let t_end = t_cal + t_quiet + t_window
+stop when time > $&t_end
+resume
+let n_all = length(time)
+let ready_last = v(ready)[n_all - 1]
+let fail_last = v(fail)[n_all - 1]
+if (ready_last lt half) or (fail_last gt half)
+  echo wake: ready fell or fail rose after the calibration held, so no figure is printed
+  quit
+end
+let t_osc = t_cal + t_quiet
+let vabs = abs(v(outp) - v(outn))
+meas tran osc_peak max vabs from=$&t_osc to=$&t_end
+let osc_mv = osc_peak * 1000
+
+* the differential voltage from ready to the end of the ring-down, for the
+* gain settling and the ring-down Q_eff, which the command takes from it;
+* wrdata writes as many rows as the plot's scale holds, and the command
+* reads the first wake_rows
+let later = time ge t_cal
+let n_from = n_all - floor(mean(later) * n_all + 0.5)
+let t_last = t_off + t_ring
+let kept = time le t_last
+let n_to = floor(mean(kept) * n_all + 0.5) - 1
+let wake_t = time[$&n_from, $&n_to]
+let wake_vd = v(outp)[$&n_from, $&n_to] - v(outn)[$&n_from, $&n_to]
+let wake_rows = n_to - n_from + 1
+wrdata wake_vd.txt wake_t wake_vd
+print code osc_mv t_cal t_off wake_rows
+quit
+.endc
+"}

@@ -26,7 +26,7 @@ The block's ports are listed below.
 | det | output | peak detector flag, high while the tank oscillates |
 | gshort | input | high shorts the input pair's gates together at their DC bias, from the controller's gate-short output |
 
-The next stage loads each output with 50 fF, which every bench and the sizer put on outp and outn. det and gshort exist in the netlist now; the peak detector and the gate-short switch behind them come with the controller.
+The next stage loads each output with 50 fF, which every bench and the sizer put on outp and outn. det is a full-swing logic output and gshort a logic input, both referred to vdd.
 
 The netlist (design/KIT/qfilter.spice, rendered from design/KIT/sizes.json) puts the ports in the order of the table: vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort. On SKY130 each spiral is a met5 marker resistor (sky130_fd_pr__res_generic_m5) beside which the benches put the spiral model; on SG13G2 it is the kit's inductor2 device.
 
@@ -38,7 +38,57 @@ ready is asserted when the code is held and fail is low. It stays low whenever f
 
 The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
 
+The peak detector is a pair of NMOS rectifiers whose gates are coupled to outp and outn through small MIM capacitors and biased at vdet through poly resistors. Their drains share a PMOS mirror, whose output is held against a reference NMOS at vdet that carries twice the rectifiers' quiescent current. With no signal on the tank the reference wins and the comparison node sits low; once the rectified current of the pair exceeds the reference, the node rises and two inverters give det. A filter capacitor on the mirror's gate removes the ripple at twice the tank's frequency. With en low the comparison node is grounded, so det is low. The threshold, stated by the sizer for each corner as the peak differential tank voltage at which det rises, follows from the rectifiers' weak-inversion exponential and so rises with temperature; design/KIT/sizing.md gives it with the bias settling time that sets settle_cycles.
+
+The gate short is one NMOS between the input pair's gates gp and gn, sized for about 30 ohm at tt. Both gates sit at vb through the balun (gp through its bias resistor, gn through the shunt spiral), so the short keeps their DC bias, and the sizer counts the switch's junctions in the gates' capacitance when it sizes the balun.
+
+The controller qcal (rtl/qcal.v) runs from a clock of clock_mhz, which must lie in 20 to 50 MHz. Its parameters come from the calibration object of the design point, as listed below. The object also holds clock_mhz and held_code, which are not parameters of the RTL.
+
+| parameter | design point key | function |
+|---|---|---|
+| START | start_code | code at which the search starts |
+| SETTLE | settle_cycles | clock cycles of bias settling before the search |
+| DWELL | dwell_cycles | clock cycles spent at each code |
+| SAMPLES | samples | consecutive equal det samples that count as a level |
+| BACKOFF | backoff | codes stepped down once det is seen |
+
+Elaboration stops with a message when BACKOFF or SAMPLES is below 1, DWELL is not above SAMPLES, START lies outside 0 to 15 or SETTLE is negative.
+
+After en rises, qc is held at START for SETTLE cycles, and then each code is held for DWELL cycles while det is sampled on every cycle. det is seen when it is high on SAMPLES consecutive samples within the dwell of one code. At code 0 this raises fail. At a higher code k the code steps down to the larger of k - BACKOFF and 0, and ready rises once det has been low on SAMPLES consecutive samples; when DWELL cycles pass without that, fail rises instead. A dwell that ends without det steps the code up, or raises fail at code 15. A held code and fail stay until en falls, and en low clears every output at once. gshort is en and not (ready or fail), so it rises with en before any clock edge.
+
+en and det each pass through a two-flop synchroniser. The edges below are rising clk edges counted from the rise of en, the first edge after it being edge 1, and the outputs change just after the edge given. L is the number of whole clock cycles from a change of qc to the change of det that follows it, so that a code applied at edge A moves det between edges A + L and A + L + 1.
+
+| event | edge |
+|---|---|
+| qc takes START | 3 |
+| dwell of code START + j begins | 3 + SETTLE + j*DWELL |
+| a det level sampled at edge n is acted on | n + 2 |
+| det seen at code k, for k above START | 3 + SETTLE + (k - START)*DWELL + SAMPLES + L + 2 |
+| ready after det seen at code k | 3 + SETTLE + (k - START)*DWELL + 2*(SAMPLES + L + 2) |
+| fail, det high from the rise of en and START 0 | 3 + SETTLE + SAMPLES |
+| fail, no det up to code 15 | 3 + SETTLE + (16 - START)*DWELL |
+| fail, det high through the wait after the back-off | edge at which det was seen + DWELL |
+
+With L = 0, ready rises at edge SETTLE + (k - START)*DWELL + 2*SAMPLES + 7. The first two samples of each dwell still show det from before the code changed. DWELL must therefore be at least SAMPLES + L + 2, because with a shorter dwell det is seen one code late and the wait after the back-off ends in fail.
+
 ## 4 Benches
+
+The wake bench (xschem/wake.sch, run by `python -m qfilter bench filter wake` on both kits) runs qcal in ngspice's d_cosim between an adc_bridge and a dac_bridge. The filter is set to the calibration setting that the sizer states for the corner (the frequency code and vt whose centre lies nearest 2.44 GHz at code 0), vq sits at vq_nom and rfin is terminated in the 50 ohm source. The tank starts from its own thermal noise: a current source across outp and outn whose density at 2.44 GHz is 4kTG, G being the tank's differential loss conductance at the corner from the design point, sampled from trrandom at the run's seed. The bench prints the level as a note (about 40 uV rms of sqrt(kT/C) on SG13G2). The run has three phases, each ended by ngspice's stop condition:
+
+1. Calibration, from the rise of en at 20 ns until ready or fail rises (or 8 us pass).
+2. At ready the noise source stops and a -55 dBm tone at 2.44 GHz is applied for 150 ns, for the gain settling.
+3. The tone stops. The tank rings down, and osc_mv is the largest differential voltage from 0.5 us after ready over a window of 250 ns.
+
+The figures are listed below.
+
+| figure | unit | taken as |
+|---|---|---|
+| t_ready_us | us | from the rise of en to ready, plus the time after ready from which every period's peak under the tone stays within 1 dB of the final amplitude |
+| q_eff | | ring-down Q_eff: periods are delimited by rising zero crossings of the signed differential voltage, and the slope of the logarithm of each period's positive peak against the period count is -pi/Q_eff |
+| osc_mv | mV | largest differential voltage in the oscillation window (listed under as_printed) |
+| code | | held Q code |
+| f_ring_ghz | GHz | ring-down frequency |
+| q_ac, q_ratio | | Q_eff from the -3 dB bandwidth of an AC analysis at the held code and setting (a second simulation in the same run), and q_eff over q_ac |
 
 The wake and linearity benches print their figures only when ready is high, fail is low and det rose during the calibration. After ready they measure the centre frequency and, where it lies more than a tenth of the bandwidth from 2.44 GHz, adjust fc and vt and calibrate again before measuring, so that p1db and the ring-down Q_eff are taken at 2.44 GHz. The same benches run once with a -30 dBm in-band tone during the calibration.
 

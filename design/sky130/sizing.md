@@ -3,7 +3,7 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 3.156 nH (3.5 turns, w 14 um, s 2 um, d_out 220 um), PMOS devices at gm/ID 7.95, input devices at gm/ID 10.34 and a balun step-up of 1.65 (5.5 turns, w 6 um, s 2 um, d_out 160 um). Each side carries 1.885 mA at tt. The Q bank steps the negative conductance by 0.746 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 2.280 nH (2.5 turns, w 6 um, s 2 um, d_out 180 um), PMOS devices at gm/ID 9.15, input devices at gm/ID 17.02 and a balun step-up of 0.87 (5.5 turns, w 6 um, s 2 um, d_out 120 um). Each side carries 2.434 mA at tt. The Q bank steps the negative conductance by 1.082 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
 The bank rules hold the bottom of the Q_eff window at 27.50, the top code's negative conductance 5 % over the loss at every corner and code B's 5 % under it with mismatch: tier 3 of 4, because the loss spreads too far over the corners for the first tier (Q_eff window at 30.00, margins of 10 %).
 
@@ -15,43 +15,55 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2569 GHz | 2.1338 GHz | 2.3842 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.6381 GHz | 2.4960 GHz | 2.7788 GHz | +20 % |
-| band_overlap | at least 0 MHz | 30.0 MHz | 24.1 MHz | 36.5 MHz | +30 % |
-| nf | at most 12 dB | 7.05 dB | 9.61 dB | 5.03 dB | +20 % |
-| p1db | at least -30 dBm | -50.6 dBm | -51.5 dBm | -49.8 dBm | -215 % |
-| idd_on | at most 6 mA | 3.850 mA | 3.590 mA | 4.128 mA | +31 % |
-| idd_off | at most 1 uA | 2.29e-02 uA | 5.28e-02 uA | 5.69e-03 uA | +95 % |
-| q_cal | at least 25 | 33.6 to 67.2 | 39.7 to 79.5 | 28.3 to 56.5 | +13 % |
-| nf_q | at least 24 and at most 26 | 2.4 to none | 2.2 to none | 2.5 to none | +906 % |
+| f_low | at most 2.4 GHz | 2.2658 GHz | 2.1496 GHz | 2.3842 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.6251 GHz | 2.4962 GHz | 2.7488 GHz | +20 % |
+| band_overlap | at least 0 MHz | 29.5 MHz | 23.2 MHz | 35.3 MHz | +29 % |
+| nf | at most 12 dB | 8.34 dB | 10.78 dB | 5.84 dB | +10 % |
+| p1db | at least -30 dBm | -50.2 dBm | -51.5 dBm | -49.4 dBm | -215 % |
+| idd_on | at most 6 mA | 4.830 mA | 4.507 mA | 5.197 mA | +13 % |
+| idd_off | at most 1 uA | 3.02e-02 uA | 7.25e-02 uA | 7.55e-03 uA | +93 % |
+| q_cal | at least 25 | 31.9 to 63.9 | 38.1 to 76.2 | 26.5 to 52.9 | +6 % |
+| nf_q | at least 24 and at most 26 | 2.2 to none | 2.1 to none | 2.3 to none | +1007 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 27.50 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 7.802 | 10.309 | 6.358 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.541 | 0.324 | 0.811 |
-| mismatch rise of code-0 G | 8.87e-05 | 6.81e-05 | 1.16e-04 |
-| negative G at code 15 over loss | 1.665 | 1.069 | 2.424 |
-| step per code (mS) | 0.6154 | 0.5200 | 0.7311 |
+| net G of the tank's loss (mS) | 11.615 | 15.063 | 9.602 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.540 | 0.331 | 0.811 |
+| mismatch rise of code-0 G | 3.04e-05 | 2.52e-05 | 4.00e-05 |
+| negative G at code 15 over loss | 1.645 | 1.067 | 2.405 |
+| step per code (mS) | 0.8954 | 0.7507 | 1.0810 |
 | first oscillating code | 7 | 14 | 3 |
 | highest code calibration can hold | 5 | 12 | 1 |
-| Q_eff at the held code | 42.7 | 48.9 | 34.9 |
-| Q_eff window | 33.6 to 67.2 | 39.7 to 79.5 | 28.3 to 56.5 |
+| Q_eff at the held code | 39.1 | 46.1 | 34.7 |
+| Q_eff window | 31.9 to 63.9 | 38.1 to 76.2 | 26.5 to 52.9 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
-| centre shift of one Q step (MHz) | 0.57 | 0.31 | 1.01 |
+| centre shift of one Q step (MHz) | 0.71 | 0.39 | 1.25 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 30.0 | 24.1 | 36.5 |
-| supply current, every code (mA) | 3.850 | 3.590 | 4.128 |
-| output common mode (V) | 0.922 | 0.780 | 1.056 |
-| input pair drain (V) | 0.372 | 0.248 | 0.494 |
-| gain at Q_eff 25 (dB) | 30.6 | 28.5 | 32.6 |
-| gamma of input and PMOS devices | 1.70, 1.24 | 1.83, 1.17 | 1.54, 1.40 |
-| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 5 (0, 1.8), 7 (7, 0), 7 (8, 1.8), 6 (6, 1.8) | 10 (0, 1.62), 12 (2, 0), 11 (2, 1.62), 11 (1, 1.62) | 2 (0, 1.98), 3 (13, 0), 3 (14, 1.98), 3 (12, 1.98) |
-| held code in ngspice, least over the settings | 3 | 8 | 0 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (38.3), 58.2, 54.8, 40.1 | (41.8), 66.4, 48.8, 65.5 | (28.9), 30.0, 31.9, 32.7 |
+| band overlap at the worst Q code (MHz) | 29.5 | 23.2 | 35.3 |
+| supply current, every code (mA) | 4.830 | 4.507 | 5.197 |
+| output common mode (V) | 0.962 | 0.825 | 1.091 |
+| input pair drain (V) | 0.373 | 0.274 | 0.467 |
+| gain at Q_eff 25 (dB) | 28.8 | 27.2 | 30.9 |
+| gamma of input and PMOS devices | 1.39, 1.22 | 1.57, 1.14 | 1.18, 1.36 |
+| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 5 (0, 1.8), 7 (10, 1.8), 7 (8, 1.8), 6 (6, 1.8) | 11 (0, 1.62), 12 (4, 1.62), 11 (0, 0), 11 (1, 1.62) | 2 (0, 1.98), 3 (13, 0), 3 (11, 0), 3 (9, 0) |
+| held code in ngspice, least over the settings | 3 | 9 | 0 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (31.8), 42.3, 51.1, 34.7 | (60.1), 46.6, 42.6, 48.5 | (26.6), 30.5, 33.4, 34.7 |
+
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 228.4 to 298.3 mV over the corners.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| calibration setting nearest 2.44 GHz (fc, vt) | 8, 1.8 V | 0, 0 V | 11, 0 V |
+| held code at that setting | 5 | 9 | 1 |
+| detector threshold, peak differential tank voltage (mV) | 262.4 | 298.3 | 228.4 |
+| bias settled to 1 % after en (ns) | 676 | 728 | 453 |
+| tank thermal noise sqrt(kT/C), differential (uV rms) | 47.1 | 51.6 | 41.5 |
+
+The controller runs at 50 MHz. It waits 55 cycles after en (1.5 times the slowest settling above), then dwells 11 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 67 ns at ss_hot, frequency code 0, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
 ## 4 Model against ngspice
 
@@ -59,9 +71,9 @@ Before its last search the sizer ran ngspice AC on the rendered netlist (the sch
 
 | corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) | supply, model (mA) | supply, ngspice (mA) | NF, model (dB) | NF, ngspice (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.3798 | 2.3587 | 4.332 | 3.470 | 0.6013 | 0.4928 | 3.883 | 3.781 | 7.25 | 7.89 |
-| ss_hot | 2.2630 | 2.2307 | 6.720 | 6.798 | 0.5311 | 0.4132 | 3.722 | 3.494 | 9.55 | 11.17 |
-| ff_cold | 2.5102 | 2.4879 | 2.437 | 1.082 | 0.6880 | 0.5791 | 4.070 | 4.056 | 5.26 | 5.69 |
+| tt | 2.3865 | 2.5533 | 3.314 | 3.325 | 0.4503 | 0.3514 | 4.276 | 4.187 | 7.90 | 9.88 |
+| ss_hot | 2.2926 | 2.4373 | 5.005 | 5.517 | 0.4050 | 0.3000 | 4.098 | 3.887 | 9.80 | 12.69 |
+| ff_cold | 2.4905 | 2.6653 | 1.964 | 1.630 | 0.4964 | 0.4042 | 4.482 | 4.541 | 5.74 | 7.00 |
 
 ## 5 Predicted against simulated
 
@@ -69,8 +81,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4369 | 2.3838 | 4 | 26.1 | 25.0 | 7.05 | 7.05 | 3.850 | 3.850 |
-| ss_hot | 2.3019 | 2.2596 | 10 | 21.9 | 22.0 | 9.61 | 9.61 | 3.590 | 3.590 |
-| ff_cold | 2.5735 | 2.5082 | 0 | 21.6 | 19.6 | 5.03 | 5.03 | 4.128 | 4.128 |
+| tt | 2.4359 | 2.3854 | 4 | 24.2 | 23.5 | 8.34 | 8.34 | 4.830 | 4.830 |
+| ss_hot | 2.3111 | 2.2709 | 11 | 28.7 | 29.3 | 10.78 | 10.78 | 4.507 | 4.507 |
+| ff_cold | 2.5590 | 2.4975 | 0 | 21.0 | 18.9 | 5.84 | 5.84 | 5.197 | 5.197 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.
