@@ -31,7 +31,8 @@ import re
 import shutil
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1135,21 +1136,22 @@ def _score(m: dict) -> float:
     return -(min(worst, MARGIN) + 0.05 * np.clip(held, -1, 1).mean() + 0.05 * pull)
 
 
-def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: list[dict],
-           extra_loss: dict | None = None, log=print, only: list[int] | None = None
-           ) -> tuple[Plan, dict, dict]:
-    """Best plan over the tank choices (or the given ones), each searched
-    from fixed starts.  The best score of each tank choice is kept in the
-    plan's derived values as tank_scores."""
-    best = None
-    scores = {}
-    names = list(KNOB_BOUNDS)
+# The search's inputs, set before the worker processes fork, so that only the
+# tank and the start travel to each worker
+_SEARCH = {}
 
-    def unpack(x, tank):
+
+def _search_one(job: tuple[int, tuple]) -> tuple:
+    """One Nelder-Mead search of one tank choice from one start; returns the
+    result (or None) and the reasons of the points that failed."""
+    tank, start = job
+    kit_name, kcs, limits, tanks, baluns, extra_loss = _SEARCH["args"]
+    names = list(KNOB_BOUNDS)
+    failures = {}
+
+    def unpack(x):
         vals = [min(max(v, KNOB_BOUNDS[k][0]), KNOB_BOUNDS[k][1]) for k, v in zip(names, x)]
         return Choice(tank, *vals)
-
-    failures = {}
 
     def evaluate(choice):
         try:
@@ -1160,21 +1162,49 @@ def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: li
             failures[str(err)] = failures.get(str(err), 0) + 1
             return None
 
-    for tank in (only if only is not None else tank_choices(tanks)):
-        for start in SEARCH_STARTS:
-            def cost(x):
-                result = evaluate(unpack(x, tank))
-                return 10.0 if result is None else _score(result[2])
-            res = minimize(cost, np.array(start), method="Nelder-Mead",
-                           options={"maxiter": SEARCH_ITERATIONS, "xatol": 0.05, "fatol": 1e-3})
-            result = evaluate(unpack(res.x, tank))
-            if result is None:
-                continue
+    def cost(x):
+        result = evaluate(unpack(x))
+        return 10.0 if result is None else _score(result[2])
+
+    res = minimize(cost, np.array(start), method="Nelder-Mead",
+                   options={"maxiter": SEARCH_ITERATIONS, "xatol": 0.05, "fatol": 1e-3})
+    return evaluate(unpack(res.x)), failures
+
+
+def search(kit_name: str, kcs: dict, limits: dict, tanks: list[dict], baluns: list[dict],
+           extra_loss: dict | None = None, log=print, only: list[int] | None = None,
+           jobs: int = 1) -> tuple[Plan, dict, dict]:
+    """Best plan over the tank choices (or the given ones), each searched
+    from fixed starts.  The searches run in `jobs` processes and are taken
+    in their fixed order, so the result does not depend on the count.  The
+    best score of each tank choice is kept in the plan's derived values as
+    tank_scores."""
+    tank_list = only if only is not None else tank_choices(tanks)
+    work = [(tank, start) for tank in tank_list for start in SEARCH_STARTS]
+    _SEARCH["args"] = (kit_name, kcs, limits, tanks, baluns, extra_loss)
+    try:
+        if jobs > 1:
+            with ProcessPoolExecutor(min(jobs, len(work)),
+                                     mp_context=multiprocessing.get_context("fork")) as pool:
+                done = list(pool.map(_search_one, work))
+        else:
+            done = [_search_one(job) for job in work]
+    finally:
+        _SEARCH.clear()
+
+    best = None
+    scores = {}
+    failures = {}
+    for (tank, start), (result, failed) in zip(work, done):
+        for reason, count in failed.items():
+            failures[reason] = failures.get(reason, 0) + count
+        if result is not None:
             score = _score(result[2])
             scores[tank] = min(score, scores.get(tank, math.inf))
             if best is None or score < best[0]:
                 best = (score, result)
-        if best is not None:
+        # the same lines as a serial search prints, one after each tank choice
+        if best is not None and start == SEARCH_STARTS[-1]:
             worst = min(best[1][2], key=best[1][2].get)
             log(f"sizer: tank L {tanks[tank]['l_h'] * 1e9:.2f} nH searched, best so far "
                 f"{worst} margin {best[1][2][worst]:+.2f}")
@@ -1798,13 +1828,14 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     for round_ in range(CHECK_ROUNDS + 1):
         try:
             plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log,
-                                     only=only)
+                                     only=only, jobs=jobs)
         except SizingError:
             if only is None:
                 raise
             log("sizer: no point of the best tank choices could be evaluated after the "
                 "correction; every tank choice is searched again")
-            plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log)
+            plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log,
+                                     jobs=jobs)
         # after the first round only the best tank choices are searched again
         ranked = sorted(plan.derived["tank_scores"], key=plan.derived["tank_scores"].get)
         only = ranked[:RESEARCH_TANKS]

@@ -32,7 +32,7 @@ RS = 50.0
 # run plan
 T_EN = 20e-9                     # en rises
 T_LIMIT = 8e-6                   # calibration given up after this, from en
-T_TONE = 150e-9                  # tone on from ready, for the gain settling
+T_TONE = 300e-9                  # tone on after the window, for the gain settling
 T_QUIET = 500e-9                 # oscillation window starts after ready
 T_WINDOW = 250e-9                # length of the oscillation window
 T_RING = 150e-9                  # ring-down kept after the tone stops
@@ -224,13 +224,34 @@ def _log_value(log: str, name: str) -> float | None:
     return values.get(name)
 
 
+SEED_LINE = re.compile(r"^\s*\.options?\b.*\bseed\s*=\s*(\S+)", re.I | re.M)
+
+
+def run_seed(header_path: str) -> int:
+    """The run's seed: signoff's SIGNOFF_SEED for a mismatch sample, else the
+    seed option of its header."""
+    value = os.environ.get("SIGNOFF_SEED", "")
+    where = "SIGNOFF_SEED"
+    if not value:
+        try:
+            m = SEED_LINE.search(Path(header_path).read_text())
+        except OSError as err:
+            raise bench.BenchError(f"cannot read {header_path}: {err.strerror}") from None
+        if not m:
+            raise bench.BenchError(f"neither SIGNOFF_SEED nor a seed option in {header_path} "
+                                   "sets the noise source's seed")
+        value, where = m.group(1), f"the seed option of {header_path}"
+    if not value.isdigit():
+        raise bench.BenchError(f"{where} must be a whole number, got {value!r}")
+    return int(value)
+
+
 def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
     """Run the wake bench at signoff's corner; return its figures and the
     bench's notes."""
     env = bench.environment(["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR",
-                             "SIGNOFF_CORNER", "SIGNOFF_SEED"])
-    if not env["SIGNOFF_SEED"].isdigit():
-        raise bench.BenchError(f"SIGNOFF_SEED must be a whole number, got {env['SIGNOFF_SEED']!r}")
+                             "SIGNOFF_CORNER"])
+    seed = run_seed(env["SIGNOFF_HEADER"])
     design = filterbench.load_design(design_path)
     by_name = {c.name: c for c in design.corners}
     if env["SIGNOFF_CORNER"] not in by_name:
@@ -257,7 +278,7 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
     dut.write_text(netlist)
     includes.append(dut.name)
     # the run's own seed, so that the noise source repeats for each sample
-    options = [f".option seed={env['SIGNOFF_SEED']}"] + parameters(design, corner, live_dbm)
+    options = [f".option seed={seed}"] + parameters(design, corner, live_dbm)
     options.append(f'.model qcal d_cosim simulation="{library / controller.LIBRARY}"')
     deck = workdir / "wake.spice"
     deck.write_text(filterbench.compose(deck_text, includes, options))
@@ -280,10 +301,10 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
                  f"sqrt(kT/C) {math.sqrt(KB * (corner.temp + 273.15) / w.tank_c_f) * 1e6:.1f} "
                  "uV rms")
     figures = {}
-    t_cal, t_off = _log_value(log, "t_cal"), _log_value(log, "t_off")
+    t_cal, t_on, t_off = (_log_value(log, name) for name in ("t_cal", "t_on", "t_off"))
     code, osc = _log_value(log, "code"), _log_value(log, "osc_mv")
     rows = _log_value(log, "wake_rows")
-    if None in (t_cal, t_off, code, osc, rows):
+    if None in (t_cal, t_on, t_off, code, osc, rows):
         return figures, notes
 
     # the deck printed its figures only with ready high, fail low and det
@@ -292,10 +313,10 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
     t, v = read_waveform(waveform, int(round(rows)))
     waveform.unlink()
     try:
-        settle = gain_settling(t, v, t_cal, t_off)
+        settle = gain_settling(t, v, t_on, t_off)
         figures["t_ready_us"] = (t_cal - T_EN + settle) * 1e6
         notes.append(f"wake: ready {(t_cal - T_EN) * 1e6:.3f} us after en, gain within "
-                     f"{SETTLE_DB:g} dB {settle * 1e9:.1f} ns later")
+                     f"{SETTLE_DB:g} dB {settle * 1e9:.1f} ns after a tone starts")
     except MeasureError as err:
         notes.append(f"wake: no t_ready_us: {err}")
     try:

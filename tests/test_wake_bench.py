@@ -49,20 +49,20 @@ def _header_span(text: str) -> tuple[int, int]:
     return start, text.index("\n\n", start)
 
 
-def leak_start() -> float:
-    """Halfway from the end of the ring-down record to the oscillation window."""
-    record_end = wake.T_TONE + wake.T_RING
-    assert record_end + 20e-9 < wake.T_QUIET, "no room for the leak's turn-on"
-    return (record_end + wake.T_QUIET) / 2
+def leak_span() -> tuple[float, float]:
+    """The leak covers the oscillation window, from halfway between ready and
+    the window, and stops 10 ns before the window's end, where the tone that
+    the gain settling reads begins."""
+    return wake.T_QUIET / 2, wake.T_QUIET + wake.T_WINDOW - 10e-9
 
 
 def stub_params(**changes) -> dict:
-    """Stub parameters: the file's defaults, the leak start of the bench's
+    """Stub parameters: the file's defaults, the leak span of the bench's
     present run plan and `changes`."""
     text = STUB.read_text()
     start, end = _header_span(text)
     params = {k: spice_number(v) for k, v in re.findall(r"(\w+)=(\S+)", text[start:end])}
-    params["t_leak"] = leak_start()
+    params["t_leak"], params["t_leak_end"] = leak_span()
     for key, value in changes.items():
         assert key in params, key
         params[key] = value
@@ -399,11 +399,15 @@ def test_tone_dbm_refused_on_other_benches(tmp_path, monkeypatch, capsys, name):
     assert not (tmp_path / "run").exists()
 
 
-@pytest.mark.parametrize("seed, message", [(None, "SIGNOFF_SEED is not set"),
-                                           ("7x", "SIGNOFF_SEED must be a whole number")])
-def test_seed_missing_or_garbled(tmp_path, monkeypatch, seed, message):
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
-        monkeypatch.setenv(name, str(tmp_path / "none.spice"))
+@pytest.mark.parametrize("seed, header, message", [
+    (None, "* no seed\n", "neither SIGNOFF_SEED nor a seed option"),
+    ("7x", "* no seed\n", "SIGNOFF_SEED must be a whole number"),
+    (None, ".option seed=x3\n", "must be a whole number, got 'x3'"),
+])
+def test_seed_missing_or_garbled(tmp_path, monkeypatch, seed, header, message):
+    (tmp_path / "header.spice").write_text(header)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     if seed is None:
@@ -413,3 +417,14 @@ def test_seed_missing_or_garbled(tmp_path, monkeypatch, seed, message):
     with pytest.raises(bench.BenchError, match=message):
         wake.run(SIZES)
     assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("seed, header, expected", [("12", ".option seed=5\n", 12),
+                                                    (None, ".option seed=5\n", 5)])
+def test_seed_of_sample_before_header(tmp_path, monkeypatch, seed, header, expected):
+    (tmp_path / "header.spice").write_text(header)
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert wake.run_seed(str(tmp_path / "header.spice")) == expected

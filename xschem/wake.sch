@@ -145,46 +145,55 @@ if det_rose lt 1
 end
 echo wake: ready $&t_cal
 
-* Phase 2: the tank's noise stops and the tone is on for the gain settling
+* Phase 2: no input from ready, through the oscillation window that starts
+* t_quiet after it.  The tone for the gain settling comes after the window,
+* because its ring-down would still be on the tank there at a high held Q_eff.
 alter vnzon dc = 0
+alter vtamp dc = 0
+delete all
+let t_osc = t_cal + t_quiet
+let t_quiet_end = t_osc + t_window
+stop when time > $&t_quiet_end
+resume
+let n_osc = length(time)
+let t_on = time[n_osc - 1]
+let vabs = abs(v(outp) - v(outn))
+meas tran osc_peak max vabs from=$&t_osc to=$&t_on
+let osc_mv = osc_peak * 1000
+
+* Phase 3: the tone, for the gain settling
 alter vtamp dc = $&tone_v
 delete all
-let t_off = t_cal + t_tone
+let t_off = t_on + t_tone
 stop when time > $&t_off
 resume
 
-* Phase 3: tone off for the ring-down and the oscillation window
+* Phase 4: tone off for the ring-down
 alter vtamp dc = 0
 delete all
-let t_end = t_cal + t_quiet + t_window
+let t_end = t_off + t_ring
 stop when time > $&t_end
 resume
 let n_all = length(time)
 let ready_last = v(ready)[n_all - 1]
 let fail_last = v(fail)[n_all - 1]
 if (ready_last lt half) or (fail_last gt half)
-  echo wake: ready fell or fail rose after the calibration held, so no figure is printed
+  echo wake: ready fell or fail rose after the calibration held so no figure is printed
   quit
 end
-let t_osc = t_cal + t_quiet
-let vabs = abs(v(outp) - v(outn))
-meas tran osc_peak max vabs from=$&t_osc to=$&t_end
-let osc_mv = osc_peak * 1000
 
-* the differential voltage from ready to the end of the ring-down, for the
-* gain settling and the ring-down Q_eff, which the command takes from it;
-* wrdata writes as many rows as the plot's scale holds, and the command
-* reads the first wake_rows
-let later = time ge t_cal
+* the differential voltage from the tone's start to the end of the
+* ring-down, for the gain settling and the ring-down Q_eff, which the command
+* takes from it; wrdata writes as many rows as the plot's scale holds, and
+* the command reads the first wake_rows
+let later = time ge t_on
 let n_from = n_all - floor(mean(later) * n_all + 0.5)
-let t_last = t_off + t_ring
-let kept = time le t_last
-let n_to = floor(mean(kept) * n_all + 0.5) - 1
+let n_to = n_all - 1
 let wake_t = time[$&n_from, $&n_to]
 let wake_vd = v(outp)[$&n_from, $&n_to] - v(outn)[$&n_from, $&n_to]
 let wake_rows = n_to - n_from + 1
 wrdata wake_vd.txt wake_t wake_vd
-print code osc_mv t_cal t_off wake_rows
+print code osc_mv t_cal t_on t_off wake_rows
 quit
 .endc
 "}

@@ -16,11 +16,12 @@
 *   a_leak     differential peak of the leak sinusoid on outp and outn
 *   f_leak     frequency of the leak sinusoid
 *   t_leak     leak on this long after gshort falls with en high
+*   t_leak_end leak off this long after gshort falls
 
 .subckt qfilter vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort
 + f0=2.44e9 l_h=2n c_load=25f q0=20 x_code=0.05 gm_in=8m
 + k_osc=6 det_latch=0 t_det=1n
-+ a_leak=0.5m f_leak=200meg t_leak=400n
++ a_leak=0.5m f_leak=200meg t_leak=250n t_leak_end=740n
 
 .param c_tank = {1/(4*3.141592653589793*3.141592653589793*f0*f0*l_h) - c_load}
 .param r_p = {q0*2*3.141592653589793*f0*l_h}
@@ -37,13 +38,14 @@ Rin rfin vss 50
 Bin tp tn I = {gm_in} * v(rfin,vss) * (1 - v(gshort,vss)/v(vdd,vss))
 
 * leak sinusoid in series with each output
-* The leak waits for the ring-down to end: the ramp counts microseconds in
-* volts from the fall of gshort, and a 2 ns tanh edge turns the leak on at
-* t_leak, so that the gain settling and the ring-down see the tank alone.
+* The leak spans the oscillation window alone: the ramp counts microseconds
+* in volts from the fall of gshort, and 2 ns tanh edges turn the leak on at
+* t_leak and off at t_leak_end, so that the gain settling and the ring-down
+* that follow the window see the tank alone.
 Bramp vss ramp I = 1u * v(en,vss)/v(vdd,vss) * (1 - v(gshort,vss)/v(vdd,vss))
 Cramp ramp vss 1p
 Rramp ramp vss 1e9
-Bgate gate vss V = 0.5 * (1 + tanh((v(ramp,vss) - {t_leak}*1e6) / 2e-3))
+Bgate gate vss V = 0.25 * (1 + tanh((v(ramp,vss) - {t_leak}*1e6) / 2e-3)) * (1 - tanh((v(ramp,vss) - {t_leak_end}*1e6) / 2e-3))
 Bleakp outp tp V = 0.5 * {a_leak} * v(gate,vss) * sin(2*3.141592653589793*{f_leak}*time)
 Bleakn tn outn V = 0.5 * {a_leak} * v(gate,vss) * sin(2*3.141592653589793*{f_leak}*time)
 

@@ -73,17 +73,20 @@ With L = 0, ready rises at edge SETTLE + (k - START)*DWELL + 2*SAMPLES + 7. The 
 
 ## 4 Benches
 
-The wake bench (xschem/wake.sch, run by `python -m qfilter bench filter wake` on both kits) runs qcal in ngspice's d_cosim between an adc_bridge and a dac_bridge. The filter is set to the calibration setting that the sizer states for the corner (the frequency code and vt whose centre lies nearest 2.44 GHz at code 0), vq sits at vq_nom and rfin is terminated in the 50 ohm source. The tank starts from its own thermal noise: a current source across outp and outn whose density at 2.44 GHz is 4kTG, G being the tank's differential loss conductance at the corner from the design point, sampled from trrandom at the run's seed. The bench prints the level as a note (about 40 uV rms of sqrt(kT/C) on SG13G2). The run has three phases, each ended by ngspice's stop condition:
+The wake bench (xschem/wake.sch, run by `python -m qfilter bench filter wake` on both kits) runs qcal in ngspice's d_cosim between an adc_bridge and a dac_bridge. The filter is set to the calibration setting that the sizer states for the corner (the frequency code and vt whose centre lies nearest 2.44 GHz at code 0), vq sits at vq_nom and rfin is terminated in the 50 ohm source. The tank starts from its own thermal noise: a current source across outp and outn whose density at 2.44 GHz is 4kTG, G being the tank's differential loss conductance at the corner from the design point, sampled from trrandom at the run's seed. The bench prints the level as a note (about 40 uV rms of sqrt(kT/C) on SG13G2). The run has four phases, each ended by ngspice's stop condition:
 
 1. Calibration, from the rise of en at 20 ns until ready or fail rises (or 8 us pass).
-2. At ready the noise source stops and a -55 dBm tone at 2.44 GHz is applied for 150 ns, for the gain settling.
-3. The tone stops. The tank rings down, and osc_mv is the largest differential voltage from 0.5 us after ready over a window of 250 ns.
+2. At ready the noise source stops and rfin carries no tone. osc_mv is the largest differential voltage over a window of 250 ns that starts 0.5 us after ready.
+3. A -55 dBm tone at 2.44 GHz is applied for 300 ns, and the gain settling is taken from its start.
+4. The tone stops and the tank rings down for 150 ns.
+
+The tone comes after the oscillation window, not at ready, because at a held Q_eff of several hundred (the code just under the first unstable one) its ring-down is still about a millivolt 0.5 us later, which the window would read as oscillation. The gain settling is a property of the held state, so t_ready adds the settling time measured after the window to the time from en to ready.
 
 The figures are listed below.
 
 | figure | unit | taken as |
 |---|---|---|
-| t_ready_us | us | from the rise of en to ready, plus the time after ready from which every period's peak under the tone stays within 1 dB of the final amplitude |
+| t_ready_us | us | from the rise of en to ready, plus the time from the tone's start after which every period's peak stays within 1 dB of the final amplitude |
 | q_eff | | ring-down Q_eff: periods are delimited by rising zero crossings of the signed differential voltage, and the slope of the logarithm of each period's positive peak against the period count is -pi/Q_eff |
 | osc_mv | mV | largest differential voltage in the oscillation window (listed under as_printed) |
 | code | | held Q code |
