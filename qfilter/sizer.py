@@ -79,14 +79,14 @@ CORE_GMID_FRACTION = 0.6         # core gm/ID against the table's weak-inversion
 
 # peak detector and gate short
 GATE_SHORT_OHM = 30.0            # channel resistance of the input gate short at tt
-DET_UNIT_A = 1e-6                # quiescent current of each rectifier at tt
+DET_UNIT_A = 0.5e-6              # quiescent current of each rectifier at tt
 DET_L_UM = 0.5                   # length of the detector's NMOS and PMOS devices
 DET_RECT_UM = 4.0                # rectifier and bias diode width
-DET_RATIO = 2                    # reference over the rectifiers' quiescent current
+DET_RATIO = 1.25                 # reference over the rectifiers' quiescent current
 DET_MIRROR_UM = 4.0              # PMOS mirror width
 DET_COUPLE_F = 100e-15           # coupling capacitor on each tank side
 DET_FILTER_F = 200e-15           # ripple filter on the mirror's gate
-DET_DECOUPLE_F = 100e-15          # decoupling of the rectifiers' bias
+DET_DECOUPLE_F = 100e-15         # decoupling of the rectifiers' bias
 DET_BIAS_OHM = 40e3              # bias resistor of each rectifier's gate
 
 SEARCH_STARTS = ((8.0, 14.0, 2.5), (10.0, 18.0, 3.0), (6.0, 12.0, 2.0))

@@ -38,7 +38,7 @@ ready is asserted when the code is held and fail is low. It stays low whenever f
 
 The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
 
-The peak detector is a pair of NMOS rectifiers whose gates are coupled to outp and outn through small MIM capacitors and biased at vdet through poly resistors. Their drains share a PMOS mirror, whose output is held against a reference NMOS at vdet that carries twice the rectifiers' quiescent current. With no signal on the tank the reference wins and the comparison node sits low; once the rectified current of the pair exceeds the reference, the node rises and two inverters give det. A filter capacitor on the mirror's gate removes the ripple at twice the tank's frequency. With en low the comparison node is grounded, so det is low. The threshold, stated by the sizer for each corner as the peak differential tank voltage at which det rises, follows from the rectifiers' weak-inversion exponential and so rises with temperature; design/KIT/sizing.md gives it with the bias settling time that sets settle_cycles.
+The peak detector is a pair of NMOS rectifiers whose gates are coupled to outp and outn through small MIM capacitors and biased at vdet through poly resistors. Their drains share a PMOS mirror, whose output is held against a reference NMOS at vdet that carries 1.25 times the rectifiers' quiescent current. With no signal on the tank the reference wins and the comparison node sits low; once the rectified current of the pair exceeds the reference, the node rises and two inverters give det. A filter capacitor on the mirror's gate removes the ripple at twice the tank's frequency. With en low the comparison node is grounded, so det is low. The threshold, stated by the sizer for each corner as the peak differential tank voltage at which det rises, follows from the rectifiers' weak-inversion exponential and so rises with temperature. It must lie under the amplitude at which the tank's oscillation settles one code above the first unstable one, because the cross-coupled devices compress within a few thermal voltages and an oscillation that settles under the threshold is never seen: with a reference of twice the quiescent current, the SKY130 filter at ss_hot held code 11, which oscillated at 94 mV (run 6), so the reference carries 1.25 times the quiescent current of rectifiers biased deeper in weak inversion; design/KIT/sizing.md gives it with the bias settling time that sets settle_cycles.
 
 The gate short is one NMOS between the input pair's gates gp and gn, sized for about 30 ohm at tt. Both gates sit at vb through the balun (gp through its bias resistor, gn through the shunt spiral), so the short keeps their DC bias, and the sizer counts the switch's junctions in the gates' capacitance when it sizes the balun.
 

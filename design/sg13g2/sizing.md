@@ -3,7 +3,7 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 1.589 nH (inductor2, 2 turns, w 4 um, d 160 um), PMOS devices at gm/ID 10.28, input devices at gm/ID 17.77 and a balun step-up of 0.91 (inductor2, 5 turns, w 4 um, d 60 um). Each side carries 1.704 mA at tt. The Q bank steps the negative conductance by 1.166 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 2.251 nH (inductor2, 3 turns, w 8 um, d 120 um), PMOS devices at gm/ID 7.64, input devices at gm/ID 10.39 and a balun step-up of 1.64 (inductor2, 4 turns, w 6 um, d 160 um). Each side carries 1.783 mA at tt. The Q bank steps the negative conductance by 0.914 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
 The bank rules hold the bottom of the Q_eff window at 30.00, the top code's negative conductance 10 % over the loss at every corner and code B's 10 % under it with mismatch, the first of their 4 tiers.
 
@@ -15,15 +15,15 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2995 GHz | 2.2178 GHz | 2.3840 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.5872 GHz | 2.4959 GHz | 2.6784 GHz | +20 % |
-| band_overlap | at least 0 MHz | 28.7 MHz | 20.3 MHz | 37.3 MHz | +25 % |
-| nf | at most 12 dB | 6.91 dB | 8.74 dB | 5.46 dB | +27 % |
-| p1db | at least -30 dBm | -44.1 dBm | -46.3 dBm | -41.8 dBm | -163 % |
-| idd_on | at most 6 mA | 4.531 mA | 4.267 mA | 4.555 mA | +24 % |
-| idd_off | at most 1 uA | 4.09e-02 uA | 4.81e-02 uA | 1.22e-02 uA | +95 % |
-| q_cal | at least 25 | 35.4 to 70.8 | 41.2 to 82.4 | 30.6 to 61.2 | +22 % |
-| nf_q | at least 24 and at most 26 | 3.5 to none | 3.3 to none | 3.6 to none | +591 % |
+| f_low | at most 2.4 GHz | 2.2899 GHz | 2.2009 GHz | 2.3840 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.5987 GHz | 2.4961 GHz | 2.7044 GHz | +20 % |
+| band_overlap | at least 0 MHz | 29.4 MHz | 20.8 MHz | 38.5 MHz | +26 % |
+| nf | at most 12 dB | 5.36 dB | 9.47 dB | 3.85 dB | +21 % |
+| p1db | at least -30 dBm | -44.6 dBm | -46.0 dBm | -42.4 dBm | -160 % |
+| idd_on | at most 6 mA | 4.609 mA | 4.160 mA | 4.646 mA | +23 % |
+| idd_off | at most 1 uA | 1.06e-02 uA | 1.30e-02 uA | 3.66e-03 uA | +99 % |
+| q_cal | at least 25 | 34.8 to 69.7 | 42.1 to 84.2 | 29.7 to 59.4 | +19 % |
+| nf_q | at least 24 and at most 26 | 3.4 to none | 3.2 to none | 3.5 to none | +618 % |
 
 ## 3 Calibration
 
@@ -31,39 +31,39 @@ The sizer states the calibration figures below for each corner at vq_nom. The ba
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 8.341 | 11.683 | 5.881 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.044 | 0.035 | 0.041 |
-| mismatch rise of code-0 G | 6.08e-05 | 5.55e-05 | 6.98e-05 |
-| negative G at code 15 over loss | 2.126 | 1.312 | 3.457 |
-| step per code (mS) | 1.1603 | 0.9961 | 1.3415 |
-| first oscillating code | 7 | 12 | 5 |
-| highest code calibration can hold | 5 | 10 | 3 |
-| Q_eff at the held code | 37.2 | 61.6 | 49.8 |
-| Q_eff window | 35.4 to 70.8 | 41.2 to 82.4 | 30.6 to 61.2 |
+| net G of the tank's loss (mS) | 5.846 | 8.821 | 4.091 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.106 | 0.073 | 0.127 |
+| mismatch rise of code-0 G | 1.13e-04 | 7.62e-05 | 1.34e-04 |
+| negative G at code 15 over loss | 2.230 | 1.241 | 3.689 |
+| step per code (mS) | 0.8318 | 0.6884 | 0.9763 |
+| first oscillating code | 7 | 12 | 4 |
+| highest code calibration can hold | 5 | 10 | 2 |
+| Q_eff at the held code | 51.3 | 44.0 | 34.3 |
+| Q_eff window | 34.8 to 69.7 | 42.1 to 84.2 | 29.7 to 59.4 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
-| centre shift of one Q step (MHz) | 0.24 | 0.19 | 0.30 |
+| centre shift of one Q step (MHz) | 0.20 | 0.16 | 0.26 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 28.7 | 20.3 | 37.3 |
-| supply current, every code (mA) | 4.531 | 4.267 | 4.555 |
-| output common mode (V) | 0.596 | 0.437 | 0.755 |
-| input pair drain (V) | 0.241 | 0.144 | 0.335 |
-| gain at Q_eff 25 (dB) | 25.5 | 24.5 | 26.3 |
-| gamma of input and PMOS devices | 0.75, 1.42 | 0.80, 1.42 | 0.77, 1.42 |
-| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 7 (0, 0), 7 (11, 0), 7 (6, 1.2), 7 (6, 0) | 10 (0, 0), 11 (3, 1.08), 11 (1, 1.08), 10 (1, 0) | 4 (0, 0), 5 (14, 1.32), 5 (11, 1.32), 5 (12, 0) |
-| held code in ngspice, least over the settings | 5 | 8 | 2 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (56.4), 37.6, 40.3, 45.4 | (43.1), 52.3, 62.3, 41.6 | (27.9), 48.3, 53.9, 48.3 |
+| band overlap at the worst Q code (MHz) | 29.4 | 20.8 | 38.5 |
+| supply current, every code (mA) | 4.609 | 4.160 | 4.646 |
+| output common mode (V) | 0.511 | 0.353 | 0.679 |
+| input pair drain (V) | 0.229 | 0.117 | 0.344 |
+| gain at Q_eff 25 (dB) | 29.0 | 26.2 | 30.0 |
+| gamma of input and PMOS devices | 0.87, 1.49 | 1.37, 1.49 | 0.80, 1.48 |
+| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 6 (0, 0), 7 (8, 1.2), 7 (8, 0), 6 (6, 0) | 11 (0, 0), 12 (5, 0), 11 (3, 0), 11 (1, 0) | 4 (0, 0), 4 (14, 1.32), 4 (15, 0), 4 (9, 1.32) |
+| held code in ngspice, least over the settings | 4 | 9 | 2 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (41.9), 43.4, 51.2, 36.2 | (62.5), 79.2, 51.7, 60.7 | (38.3), 35.3, 43.3, 34.3 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 173.4 to 258.0 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 92.6 to 155.3 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting nearest 2.44 GHz (fc, vt) | 6, 1.2 V | 1, 1.08 V | 11, 1.32 V |
-| held code at that setting | 5 | 9 | 3 |
-| detector threshold, peak differential tank voltage (mV) | 217.0 | 258.0 | 173.4 |
-| bias settled to 1 % after en (ns) | 287 | 376 | 222 |
-| tank thermal noise sqrt(kT/C), differential (uV rms) | 39.2 | 43.0 | 34.7 |
+| calibration setting nearest 2.44 GHz (fc, vt) | 8, 0 V | 3, 0 V | 15, 0 V |
+| held code at that setting | 5 | 9 | 2 |
+| detector threshold, peak differential tank voltage (mV) | 122.6 | 155.3 | 92.6 |
+| bias settled to 1 % after en (ns) | 299 | 391 | 230 |
+| tank thermal noise sqrt(kT/C), differential (uV rms) | 46.9 | 51.1 | 41.2 |
 
-The controller runs at 50 MHz. It waits 29 cycles after en (1.5 times the slowest settling above), then dwells 12 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 82 ns at ss_hot, frequency code 1, vt 0 V, Q code 11, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
+The controller runs at 50 MHz. It waits 30 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 63 ns at ss_hot, frequency code 3, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
 ## 4 Model against ngspice
 
@@ -71,9 +71,9 @@ Before its last search the sizer ran ngspice AC on the rendered netlist (the sch
 
 | corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) | supply, model (mA) | supply, ngspice (mA) | NF, model (dB) | NF, ngspice (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4442 | 2.5491 | 7.265 | 5.586 | 0.8773 | 0.7559 | 4.454 | 5.193 | 8.15 | 9.46 |
-| ss_hot | 2.3684 | 2.4475 | 10.367 | 9.163 | 0.8357 | 0.6341 | 4.777 | 4.872 | 9.60 | 11.43 |
-| ff_cold | 2.5264 | 2.6509 | 4.524 | 3.013 | 0.9126 | 0.8903 | 3.929 | 5.200 | 6.82 | 7.77 |
+| tt | 2.4428 | 2.4569 | 9.462 | 7.485 | 1.1376 | 1.0832 | 4.336 | 5.307 | 6.61 | 7.50 |
+| ss_hot | 2.3478 | 2.3549 | 13.492 | 12.431 | 1.0932 | 0.9148 | 4.651 | 4.892 | 9.71 | 11.98 |
+| ff_cold | 2.5499 | 2.5643 | 5.925 | 4.050 | 1.1736 | 1.2512 | 3.825 | 5.272 | 5.16 | 5.65 |
 
 ## 5 Predicted against simulated
 
@@ -81,8 +81,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4475 | 2.4477 | 4 | 24.4 | 22.3 | 6.91 | 6.91 | 4.531 | 4.531 |
-| ss_hot | 2.3556 | 2.3557 | 8 | 24.7 | 23.8 | 8.74 | 8.74 | 4.267 | 4.267 |
-| ff_cold | 2.5420 | 2.5422 | 2 | 27.5 | 23.7 | 5.46 | 5.46 | 4.555 | 4.555 |
+| tt | 2.4467 | 2.4467 | 3 | 20.8 | 19.4 | 5.36 | 5.36 | 4.609 | 4.609 |
+| ss_hot | 2.3454 | 2.3454 | 8 | 21.5 | 21.1 | 9.47 | 9.47 | 4.160 | 4.160 |
+| ff_cold | 2.5534 | 2.5534 | 1 | 21.7 | 19.1 | 3.85 | 3.85 | 4.646 | 4.646 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.

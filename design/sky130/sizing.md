@@ -3,7 +3,7 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 2.280 nH (2.5 turns, w 6 um, s 2 um, d_out 180 um), PMOS devices at gm/ID 9.15, input devices at gm/ID 17.02 and a balun step-up of 0.87 (5.5 turns, w 6 um, s 2 um, d_out 120 um). Each side carries 2.434 mA at tt. The Q bank steps the negative conductance by 1.082 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 2.280 nH (2.5 turns, w 6 um, s 2 um, d_out 180 um), PMOS devices at gm/ID 9.04, input devices at gm/ID 16.72 and a balun step-up of 0.95 (4 turns, w 8 um, s 2 um, d_out 160 um). Each side carries 2.444 mA at tt. The Q bank steps the negative conductance by 1.072 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
 The bank rules hold the bottom of the Q_eff window at 27.50, the top code's negative conductance 5 % over the loss at every corner and code B's 5 % under it with mismatch: tier 3 of 4, because the loss spreads too far over the corners for the first tier (Q_eff window at 30.00, margins of 10 %).
 
@@ -15,15 +15,15 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2658 GHz | 2.1496 GHz | 2.3842 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.6251 GHz | 2.4962 GHz | 2.7488 GHz | +20 % |
-| band_overlap | at least 0 MHz | 29.5 MHz | 23.2 MHz | 35.3 MHz | +29 % |
-| nf | at most 12 dB | 8.34 dB | 10.78 dB | 5.84 dB | +10 % |
-| p1db | at least -30 dBm | -50.2 dBm | -51.5 dBm | -49.4 dBm | -215 % |
-| idd_on | at most 6 mA | 4.830 mA | 4.507 mA | 5.197 mA | +13 % |
-| idd_off | at most 1 uA | 3.02e-02 uA | 7.25e-02 uA | 7.55e-03 uA | +93 % |
-| q_cal | at least 25 | 31.9 to 63.9 | 38.1 to 76.2 | 26.5 to 52.9 | +6 % |
-| nf_q | at least 24 and at most 26 | 2.2 to none | 2.1 to none | 2.3 to none | +1007 % |
+| f_low | at most 2.4 GHz | 2.2650 GHz | 2.1482 GHz | 2.3839 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.6261 GHz | 2.4959 GHz | 2.7507 GHz | +20 % |
+| band_overlap | at least 0 MHz | 29.5 MHz | 23.3 MHz | 35.3 MHz | +29 % |
+| nf | at most 12 dB | 7.72 dB | 10.06 dB | 5.34 dB | +16 % |
+| p1db | at least -30 dBm | -50.8 dBm | -52.2 dBm | -50.0 dBm | -222 % |
+| idd_on | at most 6 mA | 4.890 mA | 4.555 mA | 5.271 mA | +12 % |
+| idd_off | at most 1 uA | 3.02e-02 uA | 7.22e-02 uA | 7.55e-03 uA | +93 % |
+| q_cal | at least 25 | 32.2 to 64.4 | 38.4 to 76.8 | 26.7 to 53.3 | +7 % |
+| nf_q | at least 24 and at most 26 | 2.3 to none | 2.1 to none | 2.3 to none | +994 % |
 
 ## 3 Calibration
 
@@ -31,39 +31,39 @@ The sizer states the calibration figures below for each corner at vq_nom. The ba
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 11.615 | 15.063 | 9.602 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.540 | 0.331 | 0.811 |
-| mismatch rise of code-0 G | 3.04e-05 | 2.52e-05 | 4.00e-05 |
-| negative G at code 15 over loss | 1.645 | 1.067 | 2.405 |
-| step per code (mS) | 0.8954 | 0.7507 | 1.0810 |
+| net G of the tank's loss (mS) | 11.484 | 14.929 | 9.467 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.550 | 0.335 | 0.827 |
+| mismatch rise of code-0 G | 3.24e-05 | 2.69e-05 | 4.24e-05 |
+| negative G at code 15 over loss | 1.658 | 1.073 | 2.428 |
+| step per code (mS) | 0.8888 | 0.7453 | 1.0727 |
 | first oscillating code | 7 | 14 | 3 |
 | highest code calibration can hold | 5 | 12 | 1 |
-| Q_eff at the held code | 39.1 | 46.1 | 34.7 |
-| Q_eff window | 31.9 to 63.9 | 38.1 to 76.2 | 26.5 to 52.9 |
+| Q_eff at the held code | 42.8 | 49.9 | 38.2 |
+| Q_eff window | 32.2 to 64.4 | 38.4 to 76.8 | 26.7 to 53.3 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
-| centre shift of one Q step (MHz) | 0.71 | 0.39 | 1.25 |
+| centre shift of one Q step (MHz) | 0.69 | 0.38 | 1.22 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 29.5 | 23.2 | 35.3 |
-| supply current, every code (mA) | 4.830 | 4.507 | 5.197 |
-| output common mode (V) | 0.962 | 0.825 | 1.091 |
-| input pair drain (V) | 0.373 | 0.274 | 0.467 |
-| gain at Q_eff 25 (dB) | 28.8 | 27.2 | 30.9 |
-| gamma of input and PMOS devices | 1.39, 1.22 | 1.57, 1.14 | 1.18, 1.36 |
-| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 5 (0, 1.8), 7 (10, 1.8), 7 (8, 1.8), 6 (6, 1.8) | 11 (0, 1.62), 12 (4, 1.62), 11 (0, 0), 11 (1, 1.62) | 2 (0, 1.98), 3 (13, 0), 3 (11, 0), 3 (9, 0) |
+| band overlap at the worst Q code (MHz) | 29.5 | 23.3 | 35.3 |
+| supply current, every code (mA) | 4.890 | 4.555 | 5.271 |
+| output common mode (V) | 0.958 | 0.821 | 1.087 |
+| input pair drain (V) | 0.373 | 0.273 | 0.468 |
+| gain at Q_eff 25 (dB) | 29.6 | 28.0 | 31.6 |
+| gamma of input and PMOS devices | 1.41, 1.22 | 1.59, 1.15 | 1.20, 1.37 |
+| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 5 (0, 1.8), 7 (7, 0), 7 (8, 1.8), 6 (6, 1.8) | 11 (0, 1.62), 12 (4, 1.62), 11 (0, 0), 11 (1, 1.62) | 2 (0, 1.98), 3 (13, 0), 3 (14, 1.98), 3 (9, 0) |
 | held code in ngspice, least over the settings | 3 | 9 | 0 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (31.8), 42.3, 51.1, 34.7 | (60.1), 46.6, 42.6, 48.5 | (26.6), 30.5, 33.4, 34.7 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (34.9), 57.6, 57.5, 37.7 | (69.5), 51.2, 46.8, 54.0 | (29.3), 33.0, 35.1, 38.2 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 228.4 to 298.3 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 121.3 to 238.2 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting nearest 2.44 GHz (fc, vt) | 8, 1.8 V | 0, 0 V | 11, 0 V |
+| calibration setting nearest 2.44 GHz (fc, vt) | 8, 1.8 V | 0, 0 V | 14, 1.98 V |
 | held code at that setting | 5 | 9 | 1 |
-| detector threshold, peak differential tank voltage (mV) | 262.4 | 298.3 | 228.4 |
-| bias settled to 1 % after en (ns) | 676 | 728 | 453 |
+| detector threshold, peak differential tank voltage (mV) | 146.9 | 238.2 | 121.3 |
+| bias settled to 1 % after en (ns) | 673 | 730 | 451 |
 | tank thermal noise sqrt(kT/C), differential (uV rms) | 47.1 | 51.6 | 41.5 |
 
-The controller runs at 50 MHz. It waits 55 cycles after en (1.5 times the slowest settling above), then dwells 11 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 67 ns at ss_hot, frequency code 0, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
+The controller runs at 50 MHz. It waits 55 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 59 ns at ss_hot, frequency code 0, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
 ## 4 Model against ngspice
 
@@ -71,9 +71,9 @@ Before its last search the sizer ran ngspice AC on the rendered netlist (the sch
 
 | corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) | supply, model (mA) | supply, ngspice (mA) | NF, model (dB) | NF, ngspice (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.3865 | 2.5533 | 3.314 | 3.325 | 0.4503 | 0.3514 | 4.276 | 4.187 | 7.90 | 9.88 |
-| ss_hot | 2.2926 | 2.4373 | 5.005 | 5.517 | 0.4050 | 0.3000 | 4.098 | 3.887 | 9.80 | 12.69 |
-| ff_cold | 2.4905 | 2.6653 | 1.964 | 1.630 | 0.4964 | 0.4042 | 4.482 | 4.541 | 5.74 | 7.00 |
+| tt | 2.3863 | 2.5403 | 3.315 | 3.250 | 0.4504 | 0.3514 | 4.303 | 4.216 | 7.91 | 9.83 |
+| ss_hot | 2.2911 | 2.4230 | 5.007 | 5.447 | 0.4052 | 0.3002 | 4.124 | 3.912 | 9.81 | 12.61 |
+| ff_cold | 2.4919 | 2.6541 | 1.964 | 1.563 | 0.4964 | 0.4040 | 4.510 | 4.574 | 5.75 | 6.99 |
 
 ## 5 Predicted against simulated
 
@@ -81,8 +81,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4359 | 2.3854 | 4 | 24.2 | 23.5 | 8.34 | 8.34 | 4.830 | 4.830 |
-| ss_hot | 2.3111 | 2.2709 | 11 | 28.7 | 29.3 | 10.78 | 10.78 | 4.507 | 4.507 |
-| ff_cold | 2.5590 | 2.4975 | 0 | 21.0 | 18.9 | 5.84 | 5.84 | 5.197 | 5.197 |
+| tt | 2.4359 | 2.3853 | 4 | 25.7 | 24.7 | 7.72 | 7.72 | 4.890 | 4.890 |
+| ss_hot | 2.3101 | 2.2698 | 10 | 21.7 | 22.1 | 10.06 | 10.06 | 4.555 | 4.555 |
+| ff_cold | 2.5598 | 2.4981 | 0 | 22.3 | 19.8 | 5.34 | 5.34 | 5.271 | 5.271 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.
