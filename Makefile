@@ -7,14 +7,12 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
-# the builds of the two kits share the cores evenly; both sign-off runs
-# together use every core, five eighths for SG13G2, whose wake runs take
-# about twice as long as SKY130's (budget section of doc/qfilter.md)
-NPROC       := $(shell nproc)
-SG_JOBS     := $(shell expr $(NPROC) / 2)
-SKY_JOBS    := $(shell expr $(NPROC) - $(SG_JOBS))
-SG_SIGNOFF  := $(shell n=$$(( ($(NPROC) * 5 + 4) / 8 )); [ $$n -ge $(NPROC) ] && n=$$(( $(NPROC) - 1 )); [ $$n -lt 1 ] && n=1; echo $$n)
-SKY_SIGNOFF := $(shell n=$$(( $(NPROC) - $(SG_SIGNOFF) )); [ $$n -lt 1 ] && n=1; echo $$n)
+# both sign-off runs together use every core, half each: SG13G2's wake runs
+# take about twice as long as SKY130's, but SKY130's dc run at ff_cold comes
+# last and alone (budget section of doc/qfilter.md)
+NPROC    := $(shell nproc)
+SG_JOBS  := $(shell expr $(NPROC) / 2)
+SKY_JOBS := $(shell expr $(NPROC) - $(SG_JOBS))
 
 SPIRAL_SKY130 := layout/spiral_tank_sky130.json
 SPIRAL_SG13G2 := layout/spiral_tank_sg13g2.json
@@ -187,8 +185,8 @@ test: all
 signoff: all
 	@mkdir -p build
 	@status=0; \
-	signoff run signoff/qfilter_sky130.toml -j $(SKY_SIGNOFF) > build/signoff_sky130.txt 2>&1 & sky=$$!; \
-	signoff run signoff/qfilter_sg13g2.toml -j $(SG_SIGNOFF) > build/signoff_sg13g2.txt 2>&1 & sg=$$!; \
+	signoff run signoff/qfilter_sky130.toml -j $(SKY_JOBS) > build/signoff_sky130.txt 2>&1 & sky=$$!; \
+	signoff run signoff/qfilter_sg13g2.toml -j $(SG_JOBS) > build/signoff_sg13g2.txt 2>&1 & sg=$$!; \
 	wait $$sky || status=1; wait $$sg || status=1; \
 	cat build/signoff_sky130.txt build/signoff_sg13g2.txt; \
 	exit $$status

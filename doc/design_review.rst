@@ -36,17 +36,17 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The wake bench calibrates with the tone on, so it holds a lower code than the chip would.
      - high
      - Calibration runs with rfin terminated from trrandom sources at the tank's thermal noise, and the tone is applied at ready.
-     - ``xschem/wake.sch``: the noise source across the tank runs until ready and the tone starts at ready; ``tests/test_wake.py::test_noise_source_gives_kt_over_c_on_the_proof_tank`` holds the source's level to sqrt(kT/C) on the ideal tank of the proofs; run 5.
+     - ``xschem/wake.sch``: the noise source across the tank runs until ready, and the tone comes only after the oscillation window; ``tests/test_wake.py::test_noise_source_gives_kt_over_c_on_the_proof_tank`` holds the source's level to sqrt(kT/C) on the ideal tank of the proofs; run 8.
    * - O5
      - A healthy osc_mv in microvolts, or idd_off_ua below 1 nA, is refused by signoff's unit check.
      - medium
      - The wake bench sets as_printed for osc_mv and the dc bench for idd_off_ua, each checked once against a hand calculation.
-     - The dc half: ``as_printed = ["idd_off_ua"]`` in both configurations, ``tests/test_benches.py::test_dc_off_current_microamps`` (2 pA of leakage reads 5.6e-06 uA, by hand) and run 4. The wake half: ``as_printed = ["osc_mv"]`` on the wake bench of both configurations, ``tests/test_wake_bench.py::test_held_run_figures`` (a 0.5 mV leak on the stub reads 0.5 mV in osc_mv, by hand) and run 5.
+     - The dc half: ``as_printed = ["idd_off_ua"]`` in both configurations, ``tests/test_benches.py::test_dc_off_current_microamps`` (2 pA of leakage reads 5.6e-06 uA, by hand) and run 4. The wake half: ``as_printed = ["osc_mv"]`` on the wake bench of both configurations, ``tests/test_wake_bench.py::test_held_run_figures`` (a 0.5 mV leak on the stub reads 0.5 mV in osc_mv, by hand) and run 8.
    * - L1
      - At ff_cold a start code above the threshold oscillates at once, and the controller backs off from it and leaves the tank oscillating.
      - high
      - The controller starts at code 0, saturates at both ends and raises fail at the top code without det and when code 0 oscillates.
-     - ``rtl/qcal.v`` and its Icarus cases in ``tests/test_qcal.py`` (det high from the first sample, det high at code 0, the top code with no det, a det pulse shorter than the sample count, en falling mid-search, ready low on fail), with every expected code and time computed from the parameters; the sizer states code 0 stable from its ngspice scan; run 5.
+     - ``rtl/qcal.v`` and its Icarus cases in ``tests/test_qcal.py`` (det high from the first sample, det high at code 0, the top code with no det, a det pulse shorter than the sample count, en falling mid-search, ready low on fail), with every expected code and time computed from the parameters; the sizer states code 0 stable from its ngspice scan; run 8.
    * - L2
      - AC analysis shows a finite peak on an unstable tank, so nf and nf_q can pass on an oscillating setting.
      - high
@@ -71,12 +71,12 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - A wake run of 70 to 100 devices over 6 us takes 3 to 4.5 minutes against a budget of 2 core-minutes.
      - medium
      - The banks use binary-weighted single devices, and each run ends once its figures are taken and writes no raw file.
-     - The banks are binary-weighted single devices in ``templates/qfilter.spice.j2``. The wake runs of run 5 are timed in the budget section of the qfilter block description.
+     - The banks are binary-weighted single devices in ``templates/qfilter.spice.j2``. The wake runs of runs 5 and 8 are timed in the budget section of the qfilter block description.
    * - B2
      - About 60 long transients need some 128 core-minutes even at 2 minutes a run, and 16 parallel runs may exhaust memory.
      - medium
      - Each signoff run gets an explicit core count, and the measured minutes go into a budget table per machine.
-     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake rows come from run 5 and the linearity rows wait for their bench.
+     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake rows come from run 8 and the linearity rows wait for their bench.
    * - B3
      - SKY130 was simulated twice.
      - low
@@ -86,7 +86,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The fault reruns form a serial one-core tail, and raw files can push the project past 3 GB and signoff past its time-out.
      - medium
      - cross_half moves to an AC row, backoff_sense is the only fault on the wake bench, and no waveform is kept in the tree.
-     - ``.gitignore`` holds ``*.raw``. cross_half and msb_cap are planted on the schematic rows nf_q and f_low (run 4); backoff_sense is planted on rtl/qcal.v and rebuilt by ``make cosim-KIT`` (run 5).
+     - ``.gitignore`` holds ``*.raw``. cross_half and msb_cap are planted on the schematic rows nf_q and f_low (run 4); backoff_sense is planted on rtl/qcal.v, rebuilt by ``make cosim-KIT``, and caught in run 8 (calibration ends in fail because det never falls, so no_osc prints nothing).
    * - B5
      - The first work steps were too large to finish in three hours.
      - low
@@ -96,7 +96,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - Live tone during calibration. A -30 dBm in-band tone raises det with no oscillation and leaves Q_eff near 24.
      - high
      - The input pair's gates are shorted at their bias from en until the code is held, and the tone case runs in CI.
-     - The gate-short switch in ``templates/qfilter.spice.j2``, driven by qcal's gshort, and the project's rows live_tone_q and live_tone_osc on the bench wake_tone in both configurations (run 5).
+     - The gate-short switch in ``templates/qfilter.spice.j2``, driven by qcal's gshort, and the bench wake_tone with the project's rows live_tone_q and live_tone_osc in both configurations, printed until the layout exists. In run 8 SG13G2 holds Q_eff 27.25 with no oscillation; SKY130 holds 19.99, a listed miss (``qfilter:crossings:live_tone:sky130``).
    * - C2
      - Ready on a failed calibration. ready rises after fail, and a saturated or dead detector can pass the wake rows.
      - high
@@ -141,7 +141,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - A log decrement between successive peaks of abs(v(outp,outn)) doubles Q, so a Q_eff of 13 reads 26 and passes q_cal.
      - high
      - Periods are counted by zero crossings of the signed differential voltage, held once to the ideal tank of the proofs and once to the ac bench.
-     - ``qfilter/wake.py`` counts periods between rising zero crossings and takes each period's positive peak. ``tests/test_wake.py::test_ring_down_of_the_proof_tank_in_ngspice`` holds it to the ideal tank of the proofs (36.4 within 5 %) at the bench's step, ``test_period_peak_is_the_positive_one_not_the_larger_magnitude`` to a waveform whose negative lobes are twice as large, and the project's row ringdown_vs_ac holds it to an AC analysis at the held code at tt in every sign-off run (run 5).
+     - ``qfilter/wake.py`` counts periods between rising zero crossings and takes each period's positive peak. ``tests/test_wake.py::test_ring_down_of_the_proof_tank_in_ngspice`` holds it to the ideal tank of the proofs (36.4 within 5 %) at the bench's step, ``test_period_peak_is_the_positive_one_not_the_larger_magnitude`` to a waveform whose negative lobes are twice as large, and each wake run prints q_ratio, its ring-down Q_eff over the -3 dB Q_eff of an AC analysis at the held code: 1.002 on SG13G2 and 1.008 on SKY130 at tt, and 0.87 to 1.17 over every wake run of run 8 (the project's row ringdown_vs_ac prints it and gates nothing until the layout exists, because signoff judges the qfilter cell's rows on its layout).
    * - I5
      - At ss_hot the 50 ohm source runs at 358 K, so a true noise figure of 12.8 dB reads 11.94 dB and passes.
      - high
@@ -172,3 +172,15 @@ The runs named in the table are listed below.
    * - 4
      - ``make signoff`` on 2026-12-22 (8 cores, 4 jobs a kit) on the design points of ``design/sky130`` and ``design/sg13g2``, the filter judged on its schematic
      - SG13G2 meets f_low, f_high, band_overlap, nf, nf_q, idd_on and idd_off on the schematic at tt, ss_hot and ff_cold; SKY130 meets all of them but idd_on (6.318 mA at ff_cold, see ``signoff/pending``). cross_half is missed on both kits; msb_cap is caught on both kits (f_low/schematic fails). The figures are in ``signoff/pending``.
+   * - 5
+     - ``make -j 2 check`` on 2026-12-22 (8 cores), stopped during the sign-offs
+     - The first wake runs of the design point with the detector at twice its quiescent current. The mismatch samples at tt took 141 to 217 s a run on SKY130 and 301 to 390 s on SG13G2. One SKY130 sample held code 7, one under its first unstable code, at a ring-down Q_eff of 653, and read osc_mv 1.043 mV because the tone at ready was still ringing 0.5 us later; the bench now takes the oscillation window before the tone. The corner runs printed nothing, because the bench asked for SIGNOFF_SEED, which signoff sets only for mismatch samples.
+   * - 6
+     - ``make -j 2 check`` on 2026-12-22 (8 cores), stopped during the sign-offs
+     - SKY130 at ss_hot held code 11 and oscillated at 94 mV: the oscillation settles under the detector's threshold of 298 mV one code above the first unstable one, so det rose two codes late. The runs that ended before the stop (the other five corner runs, ten SKY130 samples and three SG13G2 samples) met q_cal, no_osc and t_ready.
+   * - 7
+     - ``signoff sim CONFIG wake --corner ss_hot`` on both kits and ``signoff sim CONFIG wake_tone --corner tt`` on both kits, 2026-12-22, on the design points with the detector's reference at 1.25 times its current
+     - ss_hot holds code 10 on both kits (Q_eff 114 on SKY130 and 103 on SG13G2, osc_mv 48 and 21 uV). With the -30 dBm tone from en, SG13G2 holds code 4 at Q_eff 27.25 and SKY130 holds code 3 at Q_eff 19.99, so the SKY130 live-tone row is a listed miss.
+   * - 8
+     - ``make -j 2 check`` on 2026-12-22 (8 cores, ``signoff run`` with 5 jobs for SG13G2 and 3 for SKY130, pytest beside them) on the committed design points, the filter judged on its schematic
+     - 372 tests pass. Every specification row's schematic item passes on SG13G2. SKY130 passes every one but idd_on (7.456 mA at ff_cold). The wake rows hold at every corner and over 20 samples: least Q_eff 42.08 and 47.94, largest osc_mv 0.234 and 0.249 mV, longest t_ready 3.285 and 3.780 us (SG13G2 and SKY130). backoff_sense and msb_cap are caught on both kits, cross_half is missed on both. The runs stood at 20 ps of largest step, 250 ns of window and 150 ns of ring-down.

@@ -34,9 +34,9 @@ T_EN = 20e-9                     # en rises
 T_LIMIT = 8e-6                   # calibration given up after this, from en
 T_TONE = 300e-9                  # tone on after the window, for the gain settling
 T_QUIET = 500e-9                 # oscillation window starts after ready
-T_WINDOW = 250e-9                # length of the oscillation window
-T_RING = 150e-9                  # ring-down kept after the tone stops
-T_STEP_MAX = 20e-12              # largest time step, 20 a period
+T_WINDOW = 150e-9                # length of the oscillation window
+T_RING = 100e-9                  # ring-down kept after the tone stops
+T_STEP_MAX = 25e-12              # largest time step, 16 a period
 # Each sample of the noise source is a breakpoint that costs ngspice steps, so
 # the samples are held for 1.47 periods of the tank and their amplitude is
 # raised by the sinc at 2.44 GHz; the tank sees only the density near its

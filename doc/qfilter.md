@@ -76,9 +76,11 @@ With L = 0, ready rises at edge SETTLE + (k - START)*DWELL + 2*SAMPLES + 7. The 
 The wake bench (xschem/wake.sch, run by `python -m qfilter bench filter wake` on both kits) runs qcal in ngspice's d_cosim between an adc_bridge and a dac_bridge. The filter is set to the calibration setting that the sizer states for the corner (the frequency code and vt whose centre lies nearest 2.44 GHz at code 0), vq sits at vq_nom and rfin is terminated in the 50 ohm source. The tank starts from its own thermal noise: a current source across outp and outn whose density at 2.44 GHz is 4kTG, G being the tank's differential loss conductance at the corner from the design point, sampled from trrandom at the run's seed. The bench prints the level as a note (about 40 uV rms of sqrt(kT/C) on SG13G2). The run has four phases, each ended by ngspice's stop condition:
 
 1. Calibration, from the rise of en at 20 ns until ready or fail rises (or 8 us pass).
-2. At ready the noise source stops and rfin carries no tone. osc_mv is the largest differential voltage over a window of 250 ns that starts 0.5 us after ready.
+2. At ready the noise source stops and rfin carries no tone. osc_mv is the largest differential voltage over a window of 150 ns that starts 0.5 us after ready.
 3. A -55 dBm tone at 2.44 GHz is applied for 300 ns, and the gain settling is taken from its start.
-4. The tone stops and the tank rings down for 150 ns.
+4. The tone stops and the tank rings down for 100 ns.
+
+The largest time step is 25 ps, 16 points a period. The trapezoidal rule keeps the boundary of stability where it is, so the calibration finds the same codes at any step, and it reads a ring-down Q_eff about 2.4 % high and the ring 1.2 % low at this step; the ideal tank of the equation proofs rung down at the bench's step stays within the 5 % of its test.
 
 The tone comes after the oscillation window, not at ready, because at a held Q_eff of several hundred (the code just under the first unstable one) its ring-down is still about a millivolt 0.5 us later, which the window would read as oscillation. The gain settling is a property of the held state, so t_ready adds the settling time measured after the window to the time from en to ready.
 
@@ -101,15 +103,23 @@ The spiral windings are extracted with capacitance only, because the spiral mode
 
 ## 6 Budget
 
-The figures below are wall times measured on the present 8-core machine on 2026-12-21 and 2026-12-22; the runs named are those of the design review's run table. The filter benches tune, ac and dc each run once per corner; the [[fault]] entries cross_half and msb_cap rerun ac and tune at every corner.
+The figures below are wall times measured on the present 8-core machine on 2026-12-21 and 2026-12-22; the runs named are those of the design review's run table. The filter benches tune, ac and dc each run once per corner, and the wake bench once per corner and once per mismatch sample (20 at tt); wake_tone runs once at tt. The [[fault]] entries cross_half and msb_cap rerun ac and tune at every corner, and backoff_sense reruns the wake bench at every corner.
 
-| step | runs | SKY130 | SG13G2 |
+| step | runs a kit | SKY130 | SG13G2 |
 |---|---|---|---|
-| gm/ID tables (`make`, 4 ngspice runs at once) | 6 tables a kit | 49 to 83 s of ngspice a table, 1 min 41 s wall | 29 to 42 s a table, 39 s wall |
-| sizer (`make`, both kits side by side, 2 or 3 ngspice runs at once) | 1 | 12 to 15 min | 11 to 13 min |
-| tune bench, one core (run 4) | 3 | 33, 22 and 196 s at tt, ss_hot, ff_cold | 29, 37 and 101 s |
-| ac bench, one core (run 4) | 3 | 21, 12 and 145 s | 28, 11 and 47 s |
-| dc bench, one core (run 4) | 3 | 88, 22 and 803 s | 19, 19 and 23 s |
-| faults cross_half and msb_cap (run 4, 4 jobs) | 6 | 160 s | 101 s |
+| gm/ID tables (`make`, 4 ngspice runs at once) | 6 tables | 49 to 83 s of ngspice a table, 1 min 41 s wall | 29 to 42 s a table, 39 s wall |
+| sizer (`make`, both kits side by side, 4 search processes a kit) | 1 | about 7.5 min | about 7.5 min (8 min 47 s alone on a loaded machine, against 16 to 18 min with one search process) |
+| tune bench, one core (run 8) | 3 | 11, 25 and 281 s at tt, ss_hot, ff_cold | 18, 33 and 55 s |
+| ac bench, one core (run 8) | 3 | 8, 9 and 191 s | 8, 8 and 22 s |
+| dc bench, one core (run 8) | 3 | 15, 14 and about 800 s | 15, 13 and 32 s |
+| wake bench, one core (run 8, 20 ps largest step) | 3 corners | 206, 249 and 136 s | 365, 432 and 325 s |
+| wake bench at tt under mismatch (run 8) | 20 samples | 157 to 190 s, 175 s on average | 305 to 392 s, 349 s on average |
+| wake_tone at tt (run 8) | 1 | 189 s | about 360 s |
+| spec check of signoff, whole (run 8) | | 45 min on 3 cores | 32 min on 5 cores |
+| faults, whole (run 8) | 3 | 8.6 min on 3 cores | 16 min on 5 cores |
 
-At ff_cold (-40 C) every SKY130 operating point falls back to gmin and source stepping, which sets the SKY130 total: its filter benches add up to about 22 core-minutes and its faults to about 7, against about 5 and 3 on SG13G2. On a 2-core machine with one core a kit that is about 29 minutes for the SKY130 sign-off, after about 6 minutes of tables, 14 of sizing and 4 of tests: some 53 minutes in all, inside the 60 of CI but with little room. The wake, linearity and layout rows of the architecture's budget are not measured yet, because their benches and layouts do not exist.
+A SG13G2 wake run costs about twice a SKY130 one: the PSP models of the kit take about twice the time per step, and each run takes some 25,000 steps a microsecond at the largest step of 20 ps. The SKY130 sign-off is set by its ff_cold runs instead: at -40 C every SKY130 operating point falls back to gmin and source stepping, so its dc run at ff_cold takes about 13 minutes alone, and it comes last because signoff runs the benches in the order of the specification's rows.
+
+Run 8 put 5 cores on SG13G2 and 3 on SKY130; the sign-offs took 48 and 54 minutes, and `make -j 2 check` 53 min 39 s in all; before the sign-offs CI spends about 2 minutes on the tables, 7.5 on the sizers and under a minute on the controller libraries and decks, and pytest runs beside the sign-offs. That is some 65 minutes on the 8-core machine, above the 60 of CI. The clean-clone run of .ci/run (closing note of this stop) gives each kit 4 cores, and its wake runs take a largest step of 25 ps, 16 points a period, which cuts their steps by about a fifth, and a shorter oscillation window and ring-down (150 and 100 ns after 250 and 150 ns). Its figures replace these once measured.
+
+On a 2-core machine, with one core a kit, the SG13G2 sign-off alone holds some 170 core-minutes of wake runs at the step of run 8, so CI there would take about three and a half hours. No row, corner or sample count is cut; the step, the settling of the SKY130 bias (its settle count is 55 cycles, 1.1 us, against 30 on SG13G2) and the SKY130 ff_cold operating points are where the time can be won.
