@@ -35,7 +35,8 @@ FIGURES = {
     "tune": ["top_code", "f_low_ghz", "f_high_ghz", "overlap_mhz"],
     "ac":   ["nf_db", "q_eff", "gain_db", "f0_ghz", "q_code", "vq"],
     "dc":   ["idd_on_ma", "idd_off_ua"],
-    "wake": ["t_ready_us", "q_eff", "osc_mv", "code", "f_ring_ghz", "q_ac", "q_ratio"],
+    "wake": ["t_ready_us", "q_eff", "osc_mv", "code", "f_ring_ghz", "q_ac", "q_ratio",
+             "f_ac_ghz", "recentred"],
 }
 KIT_DIRS = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 SLOTS = 4                       # corners the tune deck can match

@@ -20,11 +20,12 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, controller, filterbench, kits
+from . import bench, controller, filterbench, kits, recentre
 
 KB = 1.380649e-23
 RS = 50.0
@@ -196,22 +197,33 @@ def noise_amps(temp_c: float, g_s: float) -> float:
     return math.sqrt(4.0 * KB * (temp_c + 273.15) * g_s / (2.0 * NOISE_TS * sinc2))
 
 
+def calibration_parameters(design: filterbench.Design, corner: filterbench.Corner,
+                           temp: float, live_dbm: float | None, first: recentre.Setting,
+                           plan: recentre.Plan | None) -> dict[str, float]:
+    """Values of the calibration part that the wake and linearity decks share."""
+    w = corner.wake
+    t_start = plan.t_en_on if plan else T_EN
+    values = dict(t_en=T_EN, f_clk=design.clock_mhz * 1e6, t_limit=t_start + T_LIMIT,
+                  t_step_max=T_STEP_MAX, noise_ts=NOISE_TS, noise_i=noise_amps(temp, w.tank_g_s),
+                  tone_v_en=0.0 if live_dbm is None else tone_volts(live_dbm))
+    values.update(recentre.schedule_parameters(first, plan))
+    return values
+
+
 def parameters(design: filterbench.Design, corner: filterbench.Corner,
-               live_dbm: float | None) -> list[str]:
-    """The run's .param lines."""
+               live_dbm: float | None, temp: float | None = None,
+               first: recentre.Setting | None = None,
+               plan: recentre.Plan | None = None) -> list[str]:
+    """The wake run's .param lines."""
     w = corner.wake
     if w is None:
         raise filterbench.DesignError(f"corner {corner.name} of {design.path} holds no "
                                       "wake setting; the sizer writes it")
-    values = dict(
-        t_en=T_EN, f_clk=None, wake_vt=w.vt,
-        t_limit=T_EN + T_LIMIT, t_tone=T_TONE, t_quiet=T_QUIET, t_window=T_WINDOW,
-        t_ring=T_RING, t_step_max=T_STEP_MAX, f_tone=F_TONE, tone_v=tone_volts(TONE_DBM),
-        tone_v_en=0.0 if live_dbm is None else tone_volts(live_dbm),
-        noise_ts=NOISE_TS, noise_i=noise_amps(corner.temp, w.tank_g_s))
-    for k in range(4):
-        values[f"wake_fc{k}"] = (w.fcode >> k) & 1
-    values["f_clk"] = design.clock_mhz * 1e6
+    first = first or recentre.Setting(w.fcode, w.vt)
+    values = calibration_parameters(design, corner, corner.temp if temp is None else temp,
+                                    live_dbm, first, plan)
+    values.update(t_tone=T_TONE, t_quiet=T_QUIET, t_window=T_WINDOW, t_ring=T_RING,
+                  f_tone=F_TONE, tone_v=tone_volts(TONE_DBM))
     return [f".param {k} = {v:.10g}" for k, v in values.items()]
 
 
@@ -246,9 +258,21 @@ def run_seed(header_path: str) -> int:
     return int(value)
 
 
-def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
-    """Run the wake bench at signoff's corner; return its figures and the
-    bench's notes."""
+@dataclass
+class Context:
+    """What every run of a calibrated bench at signoff's corner shares."""
+    design: filterbench.Design
+    corner: filterbench.Corner
+    temp: float
+    workdir: Path
+    deck_text: str
+    includes: list[str]
+    options: list[str]
+
+
+def prepare(deck_name: str, design_path) -> Context:
+    """Read signoff's environment and the design point, and write the DUT
+    with its spiral models into the run folder."""
     env = bench.environment(["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR",
                              "SIGNOFF_CORNER"])
     seed = run_seed(env["SIGNOFF_HEADER"])
@@ -258,6 +282,16 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
         raise filterbench.DesignError(f"{design.path} holds no corner "
                                       f"{env['SIGNOFF_CORNER']}")
     corner = by_name[env["SIGNOFF_CORNER"]]
+    if corner.wake is None:
+        raise filterbench.DesignError(f"corner {corner.name} of {design.path} holds no "
+                                      "wake setting; the sizer writes it")
+    temp = corner.temp
+    if os.environ.get("SIGNOFF_TEMP"):
+        try:
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError:
+            raise bench.BenchError("SIGNOFF_TEMP must be a number, got "
+                                   f"{os.environ['SIGNOFF_TEMP']!r}") from None
     workdir = Path(env["SIGNOFF_DIR"])
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -268,7 +302,7 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
     except controller.LibraryError as err:
         raise bench.BenchError(str(err)) from None
 
-    deck_text = filterbench.kit_deck("wake", design)
+    deck_text = filterbench.kit_deck(deck_name, design)
     netlist = filterbench.read_netlist(env["SIGNOFF_NETLIST"])
     includes = [env["SIGNOFF_HEADER"]]
     if kits.get(design.kit).marker_device is not None:
@@ -278,29 +312,100 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
     dut.write_text(netlist)
     includes.append(dut.name)
     # the run's own seed, so that the noise source repeats for each sample
-    options = [f".option seed={seed}"] + parameters(design, corner, live_dbm)
-    options.append(f'.model qcal d_cosim simulation="{library / controller.LIBRARY}"')
-    deck = workdir / "wake.spice"
-    deck.write_text(filterbench.compose(deck_text, includes, options))
+    options = [f".option seed={seed}",
+               f'.model qcal d_cosim simulation="{library / controller.LIBRARY}"']
+    return Context(design, corner, temp, workdir, deck_text, includes, options)
 
-    waveform = workdir / "wake_vd.txt"
-    waveform.unlink(missing_ok=True)
-    log = bench.ngspice(deck, workdir)
-    notes = [line.strip() for line in log.splitlines() if line.startswith("wake: ")]
+
+def calibration_notes(log: str, prefix: str) -> list[str]:
+    """The deck's own notes, with the reason of a failed calibration."""
+    notes = [line.strip() for line in log.splitlines() if line.startswith(prefix)]
     for note in list(notes):
-        failed = FAIL_NOTE.match(note)
+        failed = FAIL_NOTE.match(note.replace(prefix, "wake: ", 1))
         if failed:
             code, risen = int(float(failed.group(1))), float(failed.group(2)) > 0
-            notes.append("wake: " + ("code 0 oscillates, or det never fell after a back-off "
-                                     "to code 0" if risen and code == 0 else
-                                     "det never fell after the back-off" if risen else
-                                     "the top code was reached with no det"))
-    w = corner.wake
-    notes.append(f"wake: tank noise {noise_amps(corner.temp, w.tank_g_s):.4g} A rms a sample "
+            notes.append(prefix + ("code 0 oscillates, or det never fell after a back-off "
+                                   "to code 0" if risen and code == 0 else
+                                   "det never fell after the back-off" if risen else
+                                   "the top code was reached with no det"))
+    return notes
+
+
+def calibrate(ctx: Context, deck_name: str, params, prefix: str):
+    """Run the bench's deck, re-centring once where the held centre lies off
+    2.44 GHz.  params(first, plan) gives the run's .param lines.  Returns the
+    log of the run whose figures count (None where no calibration held or
+    the centre could not be brought in), the notes and a dict of the held
+    state: code, f_ac, q_ac, recentred."""
+    w = ctx.corner.wake
+    first = recentre.Setting(w.fcode, w.vt)
+    deck = ctx.workdir / f"{deck_name}.spice"
+    notes = []
+
+    def simulate(plan):
+        lines = params(first, plan)
+        deck.write_text(filterbench.compose(ctx.deck_text, ctx.includes,
+                                            ctx.options[:1] + lines + ctx.options[1:]))
+        log = bench.ngspice(deck, ctx.workdir)
+        notes.extend(calibration_notes(log, prefix))
+        t_cal, code = _log_value(log, "t_cal"), _log_value(log, "code")
+        if t_cal is None or code is None:
+            return log, None, None, None
+        return log, t_cal, int(round(code)), recentre.Checker(
+            ctx.workdir, ctx.includes, lines, int(round(code)), ctx.design.vq_nom)
+
+    log, t_cal, code, check = simulate(None)
+    if check is None:
+        return None, notes, {}
+    f_ac, q_ac = check(first)
+    held = dict(code=code, f_ac=f_ac, q_ac=q_ac, recentred=0)
+    if not recentre.off_centre(f_ac):
+        return log, notes, held
+
+    notes.append(f"{prefix}held centre {recentre.describe_shift(f_ac)} at "
+                 f"{first.describe()}, so the filter is re-centred")
+    try:
+        setting, f_aim = recentre.retune(check, first, f_ac, ctx.corner.vdd
+                                         if not os.environ.get("SIGNOFF_VDD")
+                                         else float(os.environ["SIGNOFF_VDD"]))
+    except recentre.CentreError as err:
+        notes.append(f"{prefix}{err}, so no figure is printed")
+        return None, notes, held
+    notes.append(f"{prefix}re-centred to {setting.describe()}, {f_aim / 1e9:.4f} GHz at "
+                 f"code {code} by {check.runs} AC checks; the second calibration starts "
+                 f"{(recentre.T_COUNT + recentre.T_EN_LOW) * 1e9:.0f} ns after the first "
+                 "ready")
+    log, t_cal2, code2, check2 = simulate(recentre.plan_after(t_cal, setting))
+    if check2 is None:
+        return None, notes, {}
+    f_ac, q_ac = check2(setting)
+    held = dict(code=code2, f_ac=f_ac, q_ac=q_ac, recentred=1)
+    if recentre.off_centre(f_ac):
+        notes.append(f"{prefix}after the second calibration the held centre is still "
+                     f"{recentre.describe_shift(f_ac)}, so no figure is printed")
+        return None, notes, held
+    return log, notes, held
+
+
+def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
+    """Run the wake bench at signoff's corner; return its figures and the
+    bench's notes."""
+    ctx = prepare("wake", design_path)
+    waveform = ctx.workdir / "wake_vd.txt"
+    waveform.unlink(missing_ok=True)
+
+    def params(first, plan):
+        return parameters(ctx.design, ctx.corner, live_dbm, ctx.temp, first, plan)
+
+    log, notes, held = calibrate(ctx, "wake", params, "wake: ")
+    w = ctx.corner.wake
+    notes.append(f"wake: tank noise {noise_amps(ctx.temp, w.tank_g_s):.4g} A rms a sample "
                  f"of {NOISE_TS * 1e12:g} ps (4kTG with G {w.tank_g_s * 1e3:.4g} mS), "
-                 f"sqrt(kT/C) {math.sqrt(KB * (corner.temp + 273.15) / w.tank_c_f) * 1e6:.1f} "
+                 f"sqrt(kT/C) {math.sqrt(KB * (ctx.temp + 273.15) / w.tank_c_f) * 1e6:.1f} "
                  "uV rms")
     figures = {}
+    if log is None:
+        return figures, notes
     t_cal, t_on, t_off = (_log_value(log, name) for name in ("t_cal", "t_on", "t_off"))
     code, osc = _log_value(log, "code"), _log_value(log, "osc_mv")
     rows = _log_value(log, "wake_rows")
@@ -309,14 +414,15 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
 
     # the deck printed its figures only with ready high, fail low and det
     # risen; a figure that cannot be taken from the waveform is left out
-    figures.update(osc_mv=osc, code=code)
+    figures.update(osc_mv=osc, code=code, f_ac_ghz=held["f_ac"] / 1e9,
+                   recentred=held["recentred"])
     t, v = read_waveform(waveform, int(round(rows)))
     waveform.unlink()
     try:
         settle = gain_settling(t, v, t_on, t_off)
         figures["t_ready_us"] = (t_cal - T_EN + settle) * 1e6
-        notes.append(f"wake: ready {(t_cal - T_EN) * 1e6:.3f} us after en, gain within "
-                     f"{SETTLE_DB:g} dB {settle * 1e9:.1f} ns after a tone starts")
+        notes.append(f"wake: ready {(t_cal - T_EN) * 1e6:.3f} us after the first rise of en, "
+                     f"gain within {SETTLE_DB:g} dB {settle * 1e9:.1f} ns after a tone starts")
     except MeasureError as err:
         notes.append(f"wake: no t_ready_us: {err}")
     try:
@@ -327,18 +433,9 @@ def run(design_path, live_dbm: float | None = None) -> tuple[dict, list[str]]:
 
     # a second simulation: AC at the held code, Q_eff from the -3 dB
     # bandwidth as the ac bench takes it
-    ac_deck = workdir / "wake_ac.spice"
-    ac_deck.write_text(bench.render(
-        "wake_ac.spice.j2", code=int(round(code)),
-        bits=[(int(round(code)) >> k) & 1 for k in range(4)], includes=includes,
-        params=options[1:-1] + [f".param vq_nom = {design.vq_nom:.10g}"]))
-    ac = filterbench.read_figures(bench.ngspice(ac_deck, workdir), ["q_ac"])[0]
-    if "q_ac" in ac:
-        figures["q_ac"] = ac["q_ac"]
-        if "q_eff" in figures:
-            figures["q_ratio"] = figures["q_eff"] / ac["q_ac"]
-    else:
-        notes.append("wake: the AC check at the held code printed no q_ac")
+    figures["q_ac"] = held["q_ac"]
+    if "q_eff" in figures:
+        figures["q_ratio"] = figures["q_eff"] / held["q_ac"]
     return figures, notes
 
 
@@ -346,7 +443,8 @@ def bench_command(design_path, live_dbm: float | None = None) -> int:
     """python -m qfilter bench filter wake DESIGN [--tone-dbm P]"""
     try:
         figures, notes = run(design_path, live_dbm)
-    except (filterbench.DesignError, MeasureError, controller.CalibrationError) as err:
+    except (filterbench.DesignError, MeasureError, controller.CalibrationError,
+            recentre.CentreError) as err:
         print(f"qfilter bench: {err}", file=sys.stderr)
         return 2
     for note in notes:

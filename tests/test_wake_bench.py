@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from qfilter import bench, controller, filterbench, postlayout, wake
+from qfilter import bench, controller, filterbench, postlayout, recentre, wake
 from qfilter.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -280,6 +280,71 @@ def test_held_run_figures(held):
 def test_run_deck_fixes_the_noise_seed(held):
     text = (held.workdir / "wake.spice").read_text()
     assert re.search(r"^\.options?\b.*\bseed\s*=\s*\d", text, re.M | re.I)
+
+
+# -----------------------------------------------------------------------------
+# Re-centring
+# -----------------------------------------------------------------------------
+
+# The bare tank sits at 2.52 GHz.  At the design point's frequency code 0 and
+# vt 0.9 V the varactor pulls it to 2.50 GHz and, over the whole of vt, to no
+# lower than 2.48 GHz, so retune() must move to code 1, where 2.44 GHz lies
+# near vt 1.5 V.
+RECENTRE = dict(f0=2.52e9, c_vt=35.6e-15, c_fc=80e-15)
+
+
+def stub_centre(p, fcode: int, vt: float) -> float:
+    added = p["c_vt"] * vt + p["c_fc"] * fcode
+    return p["f0"] / math.sqrt(1.0 + added * (2 * math.pi * p["f0"]) ** 2 * p["l_h"])
+
+
+@pytest.fixture(scope="module")
+def recentred(tmp_path_factory, library_root, decks) -> Outcome:
+    return run_wake(tmp_path_factory.mktemp("recentred"), library_root, decks,
+                    stub_params(**RECENTRE))
+
+
+def test_recentre_case_needs_a_code_move():
+    p = stub_params(**RECENTRE)
+    w = filterbench.load_design(SIZES).corners[0].wake
+    assert stub_centre(p, w.fcode, w.vt) > recentre.F0 + 4 * recentre.TOLERANCE_HZ
+    assert stub_centre(p, w.fcode, 1.8) > recentre.F0 + recentre.TOLERANCE_HZ
+    assert stub_centre(p, w.fcode + 1, 0.0) > recentre.F0 > stub_centre(p, w.fcode + 1, 1.8)
+
+
+def test_recentred_run_figures(recentred):
+    recentred.check()
+    assert recentred.status == 0, recentred.err
+    names = [line.split(" = ")[0] for line in recentred.out.splitlines()]
+    assert names == filterbench.FIGURES["wake"], recentred.err
+    values = postlayout.figures(recentred.out, filterbench.FIGURES["wake"])
+    assert values["recentred"] == 1
+    assert abs(values["f_ac_ghz"] * 1e9 - recentre.F0) <= recentre.TOLERANCE_HZ
+    assert "re-centred to frequency code 1" in recentred.err, recentred.err
+
+
+def test_recentred_run_counts_from_the_first_en(recentred):
+    # the second calibration starts T_COUNT + T_EN_LOW after the first ready,
+    # and takes as long as the first one on the stub
+    recentred.check()
+    p = stub_params(**RECENTRE)
+    k = int(p["k_osc"])
+    first = edge_time(ready_edge(k, p))
+    values, missing = filterbench.read_figures(recentred.log, ["t_cal"])
+    assert not missing
+    second = first + recentre.T_COUNT + recentre.T_EN_LOW + (first - wake.T_EN)
+    assert values["t_cal"] == pytest.approx(second, abs=2 / clock_hz())
+    figures = postlayout.figures(recentred.out, ["t_ready_us"])
+    assert figures["t_ready_us"] * 1e-6 > values["t_cal"] - wake.T_EN
+
+
+def test_centre_out_of_reach_prints_nothing(tmp_path, library_root, decks):
+    result = run_wake(tmp_path, library_root, decks, stub_params(f0=2.60e9))
+    result.check()
+    assert result.status == 0, result.err
+    assert result.out.strip() == ""
+    assert "no setting brings the held centre within" in result.err
+    assert "so no figure is printed" in result.err
 
 
 # -----------------------------------------------------------------------------

@@ -41,7 +41,7 @@ pulse's breakpoints beside the noise source's samples stall ngspice's time step}
 C {vsource.sym} -860 -420 0 0 {name=Vdd value="dc \{vdd\}"}
 C {lab_pin.sym} -860 -450 0 0 {name=l19 lab=vdd}
 C {gnd.sym} -860 -390 0 0 {name=l20 lab=0}
-C {bsource.sym} -760 -420 0 0 {name=Ben VAR=V FUNC="\{vdd\} * 0.5 * (1 + tanh((time - \{t_en\}) / 0.25n))" m=1}
+C {bsource.sym} -760 -420 0 0 {name=Ben VAR=V FUNC="\{vdd\} * 0.5 * (1 + tanh((time - \{t_en\}) / 0.25n)) * (1 - 0.5 * (1 + tanh((time - \{t_en_off\}) / 0.25n)) + 0.5 * (1 + tanh((time - \{t_en_on\}) / 0.25n)))" m=1}
 C {lab_pin.sym} -760 -450 0 0 {name=l21 lab=en}
 C {gnd.sym} -760 -390 0 0 {name=l22 lab=0}
 C {vsource.sym} -660 -420 0 0 {name=Vclk value="sin(\{vdd / 2\} \{vdd / 2\} \{f_clk\} 0 0 -90)"}
@@ -104,6 +104,14 @@ C {code.sym} 300 -200 0 0 {name=control only_toplevel=false value="* Newton star
 .nodeset v(outp)=\{vdd/2\} v(outn)=\{vdd/2\}
 * times of the run, written by the wake command bench
 .csparam t_en = \{t_en\}
+.csparam t_en_on = \{t_en_on\}
+.csparam t_switch = \{t_switch\}
+.csparam recentre = \{recentre\}
+.csparam re_fc0 = \{vdd * re_fc0\}
+.csparam re_fc1 = \{vdd * re_fc1\}
+.csparam re_fc2 = \{vdd * re_fc2\}
+.csparam re_fc3 = \{vdd * re_fc3\}
+.csparam re_vt = \{re_vt\}
 .csparam t_limit = \{t_limit\}
 .csparam t_tone = \{t_tone\}
 .csparam t_quiet = \{t_quiet\}
@@ -117,19 +125,38 @@ set num_threads=1
 set noaskquit
 save v(outp) v(outn) v(det) v(ready) v(fail) v(qc0) v(qc1) v(qc2) v(qc3)
 
+* Phase 0, re-centring runs only: the first calibration repeats, en falls
+* once the centre is counted, and the new setting is applied while en is low
+let t_from = t_en
+if recentre gt 0
+  stop when time > $&t_switch
+  tran 10p 20u 0 $&t_step_max
+  alter vfc0 dc = $&re_fc0
+  alter vfc1 dc = $&re_fc1
+  alter vfc2 dc = $&re_fc2
+  alter vfc3 dc = $&re_fc3
+  alter vvt dc = $&re_vt
+  let t_from = t_en_on
+  delete all
+end
+
 * Phase 1: calibration, until ready or fail rises or the time limit passes.
 * Each stop condition is deleted before the next phase sets its own.
 stop when v(ready) > $&half
 stop when v(fail) > $&half
 stop when time > $&t_limit
-tran 10p 20u 0 $&t_step_max
+if recentre gt 0
+  resume
+else
+  tran 10p 20u 0 $&t_step_max
+end
 let n_cal = length(time)
 let t_cal = time[n_cal - 1]
 let ready_end = v(ready)[n_cal - 1]
 let fail_end = v(fail)[n_cal - 1]
 let code = 8 * (v(qc3)[n_cal - 1] gt half) + 4 * (v(qc2)[n_cal - 1] gt half)
 let code = code + 2 * (v(qc1)[n_cal - 1] gt half) + (v(qc0)[n_cal - 1] gt half)
-meas tran det_max max v(det) from=$&t_en to=$&t_cal
+meas tran det_max max v(det) from=$&t_from to=$&t_cal
 let det_rose = det_max gt half
 if fail_end gt half
   echo wake: fail rose at $&t_cal s at code $&code with det risen $&det_rose so no figure is printed

@@ -4,7 +4,10 @@
 *
 * The parameters below are the defaults, which the tests rewrite per case:
 *
-*   f0         tank centre with the bench load, at every code
+*   f0         tank centre with the bench load, at every Q code, with no
+*              capacitance added by vt and the frequency code
+*   c_vt       capacitance added per volt of vt
+*   c_fc       capacitance added per step of the frequency code
 *   l_h        differential tank inductance
 *   c_load     differential load of the bench (50 fF on each side)
 *   q0         tank Q without enhancement, which sets Rp
@@ -20,7 +23,7 @@
 
 .subckt qfilter vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort
 + f0=2.44e9 l_h=2n c_load=25f q0=20 x_code=0.05 gm_in=8m
-+ k_osc=6 det_latch=0 t_det=1n
++ k_osc=6 det_latch=0 t_det=1n c_vt=0 c_fc=0
 + a_leak=0.5m f_leak=200meg t_leak=250n t_leak_end=740n
 
 .param c_tank = {1/(4*3.141592653589793*3.141592653589793*f0*f0*l_h) - c_load}
@@ -32,6 +35,14 @@ Ln tn vss {l_h/2}
 Ct tp tn {c_tank}
 Rp tp tn {r_p}
 Bneg tp tn I = -v(en,vss)/v(vdd,vss) * {x_code}*(v(qc0,vss) + 2*v(qc1,vss) + 4*v(qc2,vss) + 8*v(qc3,vss))/v(vdd,vss) / {r_p} * v(tp,tn)
+
+* tuning: a copy of the tank voltage drives a 1 pF unit capacitor, and its
+* current, scaled by the setting, flows across the tank, so that the added
+* capacitance holds in the AC check as well as in the transient
+Ecopy tcopy vss tp tn 1
+Vunit tcopy tunit 0
+Cunit tunit vss 1p
+Btune tp tn I = ({c_vt}*v(vt,vss) + {c_fc}*(v(fc0,vss) + 2*v(fc1,vss) + 4*v(fc2,vss) + 8*v(fc3,vss))/v(vdd,vss)) / 1p * i(Vunit)
 
 * input
 Rin rfin vss 50
