@@ -35,7 +35,7 @@ TEMPLATES := $(wildcard templates/*.j2)
 # filter design points, decks and gm/ID tables
 GMID_SKY130 := build/gmid/sky130/.done
 GMID_SG13G2 := build/gmid/ihp-sg13g2/.done
-BENCHES     := tune ac dc wake
+BENCHES     := tune ac dc wake linearity
 XSCHEM_NETS := $(BENCHES:%=build/benches/xschem/%.spice)
 
 FILTER_SKY130 := build/design/sky130/sizes.json \

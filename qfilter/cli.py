@@ -10,8 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import (bench, cells, controller, equations, filterbench, gmid, kits, netlist,
-               postlayout, proof, sizer, spiral, wake)
+from . import (bench, cells, controller, equations, filterbench, gmid, kits, linearity,
+               netlist, postlayout, proof, sizer, spiral, wake)
 
 SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
               "ihp-sg13g2": "spiral_tank_sg13g2.spice.j2"}
@@ -133,6 +133,8 @@ def cmd_bench(args) -> int:
         return wake.bench_command(args.design, args.tone_dbm)
     if args.tone_dbm is not None:
         raise bench.BenchError("--tone-dbm applies to the wake bench only")
+    if args.name == "filter" and args.cell == "linearity":
+        return linearity.bench_command(args.design)
     if args.name == "filter":
         return filterbench.bench_command(args.cell, args.design)
     values = bench.spiral_bench(args.cell)
@@ -217,7 +219,7 @@ def parser() -> argparse.ArgumentParser:
     p = sub.add_parser("bench", help="a command bench, run under signoff")
     p.add_argument("name", choices=["spiral", "filter"])
     p.add_argument("cell", metavar="CELL|BENCH", help="spiral cell file, or filter bench "
-                   "(tune, ac, dc, wake)")
+                   "(tune, ac, dc, wake, linearity)")
     p.add_argument("design", nargs="?", help="design point sizes.json (filter benches)")
     p.add_argument("--tone-dbm", type=float, help="wake bench: an in-band tone of this "
                    "power on rfin from en onward")

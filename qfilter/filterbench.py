@@ -37,6 +37,7 @@ FIGURES = {
     "dc":   ["idd_on_ma", "idd_off_ua"],
     "wake": ["t_ready_us", "q_eff", "osc_mv", "code", "f_ring_ghz", "q_ac", "q_ratio",
              "f_ac_ghz", "recentred"],
+    "linearity": ["p1db_dbm", "iip3_dbm", "gain_db", "code", "f_ac_ghz", "recentred"],
 }
 KIT_DIRS = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 SLOTS = 4                       # corners the tune deck can match

@@ -38,6 +38,7 @@ T_QUIET = 500e-9                 # oscillation window starts after ready
 T_WINDOW = 150e-9                # length of the oscillation window
 T_RING = 100e-9                  # ring-down kept after the tone stops
 T_STEP_MAX = 25e-12              # largest time step, 16 a period
+T_STORE_BEFORE = 1e-9            # a re-centring run keeps its points from this before en rises
 # Each sample of the noise source is a breakpoint that costs ngspice steps, so
 # the samples are held for 1.47 periods of the tank and their amplitude is
 # raised by the sinc at 2.44 GHz; the tank sees only the density near its
@@ -204,6 +205,7 @@ def calibration_parameters(design: filterbench.Design, corner: filterbench.Corne
     w = corner.wake
     t_start = plan.t_en_on if plan else T_EN
     values = dict(t_en=T_EN, f_clk=design.clock_mhz * 1e6, t_limit=t_start + T_LIMIT,
+                  t_store=plan.t_en_on - T_STORE_BEFORE if plan else 0.0,
                   t_step_max=T_STEP_MAX, noise_ts=NOISE_TS, noise_i=noise_amps(temp, w.tank_g_s),
                   tone_v_en=0.0 if live_dbm is None else tone_volts(live_dbm))
     values.update(recentre.schedule_parameters(first, plan))
@@ -358,7 +360,7 @@ def calibrate(ctx: Context, deck_name: str, params, prefix: str):
     if check is None:
         return None, notes, {}
     f_ac, q_ac = check(first)
-    held = dict(code=code, f_ac=f_ac, q_ac=q_ac, recentred=0)
+    held = dict(code=code, f_ac=f_ac, q_ac=q_ac, recentred=0, setting=first)
     if not recentre.off_centre(f_ac):
         return log, notes, held
 
@@ -379,7 +381,7 @@ def calibrate(ctx: Context, deck_name: str, params, prefix: str):
     if check2 is None:
         return None, notes, {}
     f_ac, q_ac = check2(setting)
-    held = dict(code=code2, f_ac=f_ac, q_ac=q_ac, recentred=1)
+    held = dict(code=code2, f_ac=f_ac, q_ac=q_ac, recentred=1, setting=setting)
     if recentre.off_centre(f_ac):
         notes.append(f"{prefix}after the second calibration the held centre is still "
                      f"{recentre.describe_shift(f_ac)}, so no figure is printed")

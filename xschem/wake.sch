@@ -50,19 +50,19 @@ C {gnd.sym} -660 -390 0 0 {name=l24 lab=0}
 C {vsource.sym} -560 -420 0 0 {name=Vvq value="dc \{vq_nom\}"}
 C {lab_pin.sym} -560 -450 0 0 {name=l25 lab=vq}
 C {gnd.sym} -560 -390 0 0 {name=l26 lab=0}
-C {vsource.sym} -460 -420 0 0 {name=Vvt value="dc \{wake_vt\}"}
+C {bsource.sym} -460 -420 0 0 {name=Bvt VAR=V FUNC="\{wake_vt\} + (\{re_vt\} - \{wake_vt\}) * 0.5 * (1 + tanh((time - \{t_switch\}) / 0.25n))" m=1}
 C {lab_pin.sym} -460 -450 0 0 {name=l27 lab=vt}
 C {gnd.sym} -460 -390 0 0 {name=l28 lab=0}
-C {vsource.sym} -360 -420 0 0 {name=Vfc0 value="dc \{vdd * wake_fc0\}"}
+C {bsource.sym} -360 -420 0 0 {name=Bfc0 VAR=V FUNC="\{vdd\} * (\{wake_fc0\} + (\{re_fc0\} - \{wake_fc0\}) * 0.5 * (1 + tanh((time - \{t_switch\}) / 0.25n)))" m=1}
 C {lab_pin.sym} -360 -450 0 0 {name=l29 lab=fc0}
 C {gnd.sym} -360 -390 0 0 {name=l30 lab=0}
-C {vsource.sym} -260 -420 0 0 {name=Vfc1 value="dc \{vdd * wake_fc1\}"}
+C {bsource.sym} -260 -420 0 0 {name=Bfc1 VAR=V FUNC="\{vdd\} * (\{wake_fc1\} + (\{re_fc1\} - \{wake_fc1\}) * 0.5 * (1 + tanh((time - \{t_switch\}) / 0.25n)))" m=1}
 C {lab_pin.sym} -260 -450 0 0 {name=l31 lab=fc1}
 C {gnd.sym} -260 -390 0 0 {name=l32 lab=0}
-C {vsource.sym} -160 -420 0 0 {name=Vfc2 value="dc \{vdd * wake_fc2\}"}
+C {bsource.sym} -160 -420 0 0 {name=Bfc2 VAR=V FUNC="\{vdd\} * (\{wake_fc2\} + (\{re_fc2\} - \{wake_fc2\}) * 0.5 * (1 + tanh((time - \{t_switch\}) / 0.25n)))" m=1}
 C {lab_pin.sym} -160 -450 0 0 {name=l33 lab=fc2}
 C {gnd.sym} -160 -390 0 0 {name=l34 lab=0}
-C {vsource.sym} -60 -420 0 0 {name=Vfc3 value="dc \{vdd * wake_fc3\}"}
+C {bsource.sym} -60 -420 0 0 {name=Bfc3 VAR=V FUNC="\{vdd\} * (\{wake_fc3\} + (\{re_fc3\} - \{wake_fc3\}) * 0.5 * (1 + tanh((time - \{t_switch\}) / 0.25n)))" m=1}
 C {lab_pin.sym} -60 -450 0 0 {name=l35 lab=fc3}
 C {gnd.sym} -60 -390 0 0 {name=l36 lab=0}
 T {50 ohm source with a tone of set amplitude, the next stage's load and the tank's thermal noise} -900 300 0 0 0.25 0.25 {}
@@ -105,14 +105,9 @@ C {code.sym} 300 -200 0 0 {name=control only_toplevel=false value="* Newton star
 * times of the run, written by the wake command bench
 .csparam t_en = \{t_en\}
 .csparam t_en_on = \{t_en_on\}
-.csparam t_switch = \{t_switch\}
 .csparam recentre = \{recentre\}
-.csparam re_fc0 = \{vdd * re_fc0\}
-.csparam re_fc1 = \{vdd * re_fc1\}
-.csparam re_fc2 = \{vdd * re_fc2\}
-.csparam re_fc3 = \{vdd * re_fc3\}
-.csparam re_vt = \{re_vt\}
 .csparam t_limit = \{t_limit\}
+.csparam t_store = \{t_store\}
 .csparam t_tone = \{t_tone\}
 .csparam t_quiet = \{t_quiet\}
 .csparam t_window = \{t_window\}
@@ -125,31 +120,24 @@ set num_threads=1
 set noaskquit
 save v(outp) v(outn) v(det) v(ready) v(fail) v(qc0) v(qc1) v(qc2) v(qc3)
 
-* Phase 0, re-centring runs only: the first calibration repeats, en falls
-* once the centre is counted, and the new setting is applied while en is low
+* A re-centring run repeats the first calibration, en falls once the
+* centre is counted, the sources above switch to the new setting while en
+* is low, and en rises again: det is watched from that rise.  Only the
+* points from t_store on are kept, because ngspice 45 has been seen to read
+* past the end of its vectors when a transient stops with more than 2^17
+* points stored.
 let t_from = t_en
 if recentre gt 0
-  stop when time > $&t_switch
-  tran 10p 20u 0 $&t_step_max
-  alter vfc0 dc = $&re_fc0
-  alter vfc1 dc = $&re_fc1
-  alter vfc2 dc = $&re_fc2
-  alter vfc3 dc = $&re_fc3
-  alter vvt dc = $&re_vt
   let t_from = t_en_on
-  delete all
 end
 
-* Phase 1: calibration, until ready or fail rises or the time limit passes.
-* Each stop condition is deleted before the next phase sets its own.
-stop when v(ready) > $&half
-stop when v(fail) > $&half
+* Phase 1: calibration, until ready or fail rises after t_from or the time
+* limit passes.  Each stop condition is deleted before the next phase sets
+* its own.
+stop when v(ready) > $&half when time > $&t_from
+stop when v(fail) > $&half when time > $&t_from
 stop when time > $&t_limit
-if recentre gt 0
-  resume
-else
-  tran 10p 20u 0 $&t_step_max
-end
+tran 10p 20u $&t_store $&t_step_max
 let n_cal = length(time)
 let t_cal = time[n_cal - 1]
 let ready_end = v(ready)[n_cal - 1]

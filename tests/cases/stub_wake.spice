@@ -13,6 +13,7 @@
 *   q0         tank Q without enhancement, which sets Rp
 *   x_code     gmn*Rp added per Q code step
 *   gm_in      transconductance from rfin to the tank, off while gshort is high
+*   a3         its cubic term: the current is gm_in*(v - a3*v^3) of v(rfin)
 *   k_osc      lowest code at which det rises (16: never, 0: from en)
 *   det_latch  1 keeps det high once it has risen, until en falls
 *   t_det      RC time constant of det
@@ -22,7 +23,7 @@
 *   t_leak_end leak off this long after gshort falls
 
 .subckt qfilter vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 vq vt det gshort
-+ f0=2.44e9 l_h=2n c_load=25f q0=20 x_code=0.05 gm_in=8m
++ f0=2.44e9 l_h=2n c_load=25f q0=20 x_code=0.05 gm_in=8m a3=0
 + k_osc=6 det_latch=0 t_det=1n c_vt=0 c_fc=0
 + a_leak=0.5m f_leak=200meg t_leak=250n t_leak_end=740n
 
@@ -46,7 +47,7 @@ Btune tp tn I = ({c_vt}*v(vt,vss) + {c_fc}*(v(fc0,vss) + 2*v(fc1,vss) + 4*v(fc2,
 
 * input
 Rin rfin vss 50
-Bin tp tn I = {gm_in} * v(rfin,vss) * (1 - v(gshort,vss)/v(vdd,vss))
+Bin tp tn I = {gm_in} * (v(rfin,vss) - {a3}*v(rfin,vss)*v(rfin,vss)*v(rfin,vss)) * (1 - v(gshort,vss)/v(vdd,vss))
 
 * leak sinusoid in series with each output
 * The leak spans the oscillation window alone: the ramp counts microseconds

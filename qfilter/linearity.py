@@ -1,0 +1,345 @@
+# =============================================================================
+# linearity.py  --  linearity bench: compression and two-tone intercept
+# =============================================================================
+"""The linearity bench calibrates the filter as the wake bench does, with
+the same re-centring, and then runs the deck (xschem/linearity.sch) once
+more with the held code and setting applied and rfin driven from a 50 ohm
+source.  A pair of tones 10 MHz either side of 2.44 GHz runs first, at two
+levels, and then a single tone at 2.44 GHz rises in steps of STEP_DB up to
+TOP_DBM.  The deck writes the differential output, and this module takes
+every amplitude from it by a Fourier integral over whole periods, each
+window following a settling time:
+
+  tone pair   100 ns after 150 ns, then after 60 ns (a period of 10 MHz)
+  step        20 periods of 2.44 GHz (8.2 ns) after 40 ns, 3 dB apart
+
+The waveform is integrated exactly as the straight lines between ngspice's
+time points, so that the uneven time step leaks little of the tones into
+the empty bins that the floor is read from.  The tones run holds the code
+with the controller out of the loop, as the receiver does once ready is
+high, and the figures print only where the calibration run held a code
+with ready high, fail low and det risen."""
+
+from __future__ import annotations
+
+import json
+import math
+import sys
+
+import numpy as np
+
+from . import bench, controller, filterbench, recentre, wake
+from .wake import MeasureError
+
+# tones
+F_TONE = 2.44e9                  # single tone, the centre
+F_ONE = 2.43e9                   # the pair, 10 MHz either side
+F_TWO = 2.45e9
+F_SPACING = F_TWO - F_ONE
+FLOOR_BINS = (2.42e9, 2.44e9, 2.46e9)    # no product of the pair falls here
+
+# run plan
+T_PAIR_SETTLE = (150e-9, 60e-9)  # the first level also waits for the input to settle after ready
+T_PAIR_WINDOW = 2.0 / F_SPACING    # 100 ns, a period of 10 MHz, the tones' common divisor
+PAIR_BELOW = (16.0, 12.0)        # each tone's level under the sizer's p1db estimate
+T_STEP_SETTLE = 40e-9
+STEP_PERIODS = 20
+T_STEP_WINDOW = STEP_PERIODS / F_TONE
+STEP_DB = 3.0
+START_BELOW = 15.0               # first step under the sizer's p1db estimate
+TOP_DBM = -10.0                  # last step
+T_END_MARGIN = 1e-9              # the tones run ends this long after the last window
+# The trapezoidal rule pulls the tank's resonance down by (w h)^2 / 12, 1 %
+# at the 20 ps steps that the calibration takes, and at larger amplitudes the
+# step control takes shorter steps, which reads as a gain expansion of
+# tenths of a dB.  At 15 ps the step stays at its largest at every level,
+# and the pull is 0.4 %, the same at every level.
+T_TONES_STEP_MAX = 15e-12
+
+# measures
+REFERENCE_DB = 0.2               # the first two steps agree within this
+SHORTFALL_1DB = 1 - 10 ** (-1 / 20)
+DRIFT_DB = 0.2                   # a step's last two windows agree within this
+SLOPE = (2.4, 3.6)               # dB of a product per dB of the pair
+FLOOR_MARGIN_DB = 20.0           # empty bins this far under the weaker product
+PAIR_DRIFT_DB = 0.2              # the pair's halves of window agree within this
+
+
+# -----------------------------------------------------------------------------
+# Fourier measure
+# -----------------------------------------------------------------------------
+
+def phasor(t, v, f: float, t_from: float, t_to: float) -> complex:
+    """Complex amplitude at f of the waveform over [t_from, t_to]: twice
+    the mean of v(t) exp(-j 2 pi f t), the waveform taken as straight lines
+    between its points, so that the integral is exact for that form."""
+    t, v = wake._checked(t, v)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"the window {t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns lies "
+                           f"outside the waveform's {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
+    inside = (t > t_from) & (t < t_to)
+    tt = np.concatenate(([t_from], t[inside], [t_to]))
+    vv = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
+    w = 2.0 * math.pi * f
+    e = np.exp(-1j * w * tt)
+    h = np.diff(tt)
+    s = np.diff(vv) / h
+    de = e[1:] - e[:-1]
+    total = np.sum(vv[:-1] * de / (-1j * w) + s * (h * e[1:] / (-1j * w) + de / w ** 2))
+    return complex(2.0 * total / (t_to - t_from))
+
+
+def amplitude(t, v, f: float, t_from: float, t_to: float) -> float:
+    return abs(phasor(t, v, f, t_from, t_to))
+
+
+def db(x: float) -> float:
+    if not x > 0:
+        raise MeasureError("an amplitude of zero has no level in dB")
+    return 20.0 * math.log10(x)
+
+
+# -----------------------------------------------------------------------------
+# Compression
+# -----------------------------------------------------------------------------
+
+def step_windows(t_start: float, count: int) -> list[tuple[float, float]]:
+    """End of the previous window and end of the last window of each step."""
+    span = T_STEP_SETTLE + T_STEP_WINDOW
+    return [(t_start + (k + 1) * span - T_STEP_WINDOW, t_start + (k + 1) * span)
+            for k in range(count)]
+
+
+def step_gains(t, v, t_start: float, levels_dbm) -> tuple[list[float], list[float]]:
+    """Gain of each step in dB, from the source EMF to the differential
+    fundamental, and the change of that gain over the window before."""
+    gains, drifts = [], []
+    for (a, b), level in zip(step_windows(t_start, len(levels_dbm)), levels_dbm):
+        emf = wake.tone_volts(level)
+        last = amplitude(t, v, F_TONE, a, b)
+        before = amplitude(t, v, F_TONE, a - T_STEP_WINDOW, a)
+        gains.append(db(last / emf))
+        drifts.append(db(last) - db(before))
+    return gains, drifts
+
+
+def compression_point(levels_dbm, gains_db, drifts_db) -> float:
+    """Input level at which the gain has fallen 1 dB under that of the
+    first step, between the two steps that bracket it."""
+    if not len(levels_dbm) == len(gains_db) == len(drifts_db):
+        raise MeasureError("levels, gains and drifts differ in count")
+    if len(gains_db) < 3:
+        raise MeasureError(f"the deck ran {len(gains_db)} steps, too few to find compression")
+    g0 = gains_db[0]
+    if abs(gains_db[1] - g0) > REFERENCE_DB:
+        raise MeasureError(f"the gain moves by {gains_db[1] - g0:+.2f} dB between the first "
+                           f"two steps at {levels_dbm[0]:.1f} and {levels_dbm[1]:.1f} dBm, so "
+                           "the small-signal gain is not found")
+    for k in range(1, len(gains_db)):
+        if gains_db[k] <= g0 - 1.0:
+            for j in range(k + 1):
+                if abs(drifts_db[j]) > DRIFT_DB:
+                    raise MeasureError(f"the step at {levels_dbm[j]:.1f} dBm had not settled: "
+                                       f"its last window differs by {drifts_db[j]:+.2f} dB "
+                                       "from the one before")
+            # the shortfall of the gain, 1 - g/g0, is taken as straight in
+            # the input power between the two steps, as a third-order term
+            # makes it, so that 3 dB steps lose little to the curvature
+            x0, x1 = 10 ** (levels_dbm[k - 1] / 10), 10 ** (levels_dbm[k] / 10)
+            y0 = 1 - 10 ** ((gains_db[k - 1] - g0) / 20)
+            y1 = 1 - 10 ** ((gains_db[k] - g0) / 20)
+            x = x0 + (SHORTFALL_1DB - y0) * (x1 - x0) / (y1 - y0)
+            return float(10 * math.log10(x))
+    raise MeasureError(f"no compression within the input range: the gain at "
+                       f"{levels_dbm[-1]:.1f} dBm is {gains_db[-1] - g0:+.2f} dB from that of "
+                       "the first step")
+
+
+# -----------------------------------------------------------------------------
+# Two-tone intercept
+# -----------------------------------------------------------------------------
+
+def pair_window(t_start: float, index: int) -> tuple[float, float]:
+    end = t_start + sum(T_PAIR_SETTLE[:index + 1]) + (index + 1) * T_PAIR_WINDOW
+    return end - T_PAIR_WINDOW, end
+
+
+def pair_products(t, v, t_from: float, t_to: float) -> dict[str, float]:
+    """Amplitudes of the tones, the third-order products and the floor."""
+    lower, upper = 2 * F_ONE - F_TWO, 2 * F_TWO - F_ONE
+    values = {"one": amplitude(t, v, F_ONE, t_from, t_to),
+              "two": amplitude(t, v, F_TWO, t_from, t_to),
+              "lower": amplitude(t, v, lower, t_from, t_to),
+              "upper": amplitude(t, v, upper, t_from, t_to),
+              "floor": max(amplitude(t, v, f, t_from, t_to) for f in FLOOR_BINS)}
+    middle = 0.5 * (t_from + t_to)
+    values["one_drift"] = (db(amplitude(t, v, F_ONE, middle, t_to))
+                           - db(amplitude(t, v, F_ONE, t_from, middle)))
+    return values
+
+
+def intercept(levels_dbm, products) -> tuple[float, list[str]]:
+    """Input third-order intercept from two levels of the pair: at the lower
+    level, P + (fundamental - product) / 2 for each product, each taken
+    against the tone next to it, and the lesser of the two.  The products
+    must rise 3 dB a dB between the levels and stand clear of the floor."""
+    if len(levels_dbm) != 2 or len(products) != 2:
+        raise MeasureError("the intercept needs the pair at two levels")
+    notes = []
+    for level, p in zip(levels_dbm, products):
+        if abs(p["one_drift"]) > PAIR_DRIFT_DB:
+            raise MeasureError(f"the pair at {level:.1f} dBm had not settled: the tone at "
+                               f"{F_ONE / 1e9:g} GHz moves by {p['one_drift']:+.2f} dB within "
+                               "its window")
+        weaker = min(p["lower"], p["upper"])
+        if db(weaker) - db(max(p["floor"], 1e-30)) < FLOOR_MARGIN_DB:
+            raise MeasureError(f"the products at {level:.1f} dBm lie within "
+                               f"{FLOOR_MARGIN_DB:g} dB of the numerical floor "
+                               f"({db(weaker) - db(max(p['floor'], 1e-30)):.1f} dB above it)")
+    rise = levels_dbm[1] - levels_dbm[0]
+    if rise <= 0:
+        raise MeasureError("the pair's second level must lie over its first")
+    for name in ("lower", "upper"):
+        slope = (db(products[1][name]) - db(products[0][name])) / rise
+        notes.append(f"{name} product rises {slope:.2f} dB a dB")
+        if not SLOPE[0] <= slope <= SLOPE[1]:
+            raise MeasureError(f"the {name} product rises {slope:.2f} dB a dB of the pair, "
+                               f"outside {SLOPE[0]:g} to {SLOPE[1]:g}, so it is not third order")
+    p = products[0]
+    lower = levels_dbm[0] + (db(p["one"]) - db(p["lower"])) / 2.0
+    upper = levels_dbm[0] + (db(p["two"]) - db(p["upper"])) / 2.0
+    notes.append(f"intercept {lower:.2f} dBm from the lower product, {upper:.2f} dBm from "
+                 "the upper")
+    return min(lower, upper), notes
+
+
+# -----------------------------------------------------------------------------
+# Run plan
+# -----------------------------------------------------------------------------
+
+def estimate_dbm(design_path, corner: str) -> float:
+    """The sizer's p1db estimate at the corner, or at tt where the design
+    point has none for it."""
+    try:
+        predicted = json.loads(open(design_path).read())["predicted"]
+        table = predicted[corner] if corner in predicted else predicted["tt"]
+        value = float(table["p1db_dbm"])
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise filterbench.DesignError(f"{design_path} holds no p1db estimate for corner "
+                                      f"{corner} or tt ({err})") from None
+    if not math.isfinite(value):
+        raise filterbench.DesignError(f"{design_path}: the p1db estimate is not finite")
+    return value
+
+
+def plan(estimate: float) -> dict[str, float]:
+    """Levels of the pair and of the steps, in dBm a tone."""
+    start = STEP_DB * math.floor((estimate - START_BELOW) / STEP_DB)
+    steps = int(math.floor((TOP_DBM - start) / STEP_DB + 1e-9)) + 1
+    return dict(pair1=round(estimate - PAIR_BELOW[0], 1), pair2=round(estimate - PAIR_BELOW[1], 1),
+                start=start, steps=steps)
+
+
+def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None = None
+               ) -> list[str]:
+    """The .param lines of a calibration run, or of the tones run at the
+    held code where `code` is given."""
+    values = wake.calibration_parameters(ctx.design, ctx.corner, ctx.temp, None, first, plan_)
+    t_pair1 = T_PAIR_SETTLE[0] + T_PAIR_WINDOW
+    t_steps = pair_window(0.0, 1)[1]
+    t_span = T_STEP_SETTLE + T_STEP_WINDOW
+    values.update(tones=0 if code is None else 1, f_tone=F_TONE, f_one=F_ONE, f_two=F_TWO,
+                  pair_v1=wake.tone_volts(levels["pair1"]),
+                  pair_v2=wake.tone_volts(levels["pair2"]),
+                  step_v0=wake.tone_volts(levels["start"]), step_ratio=10 ** (STEP_DB / 20.0),
+                  step_max=levels["steps"], t_pair1=t_pair1, t_steps=t_steps, t_span=t_span,
+                  t_done=t_steps + levels["steps"] * t_span + T_END_MARGIN)
+    for k in range(4):
+        values[f"held_qc{k}"] = 0 if code is None else (code >> k) & 1
+    if code is not None:
+        values["t_step_max"] = T_TONES_STEP_MAX
+    return [f".param {k} = {v:.10g}" for k, v in values.items()]
+
+
+# -----------------------------------------------------------------------------
+# Command bench
+# -----------------------------------------------------------------------------
+
+def run(design_path) -> tuple[dict, list[str]]:
+    """Run the linearity bench at signoff's corner; return its figures and
+    the bench's notes."""
+    ctx = wake.prepare("linearity", design_path)
+    estimate = estimate_dbm(design_path, ctx.corner.name)
+    levels = plan(estimate)
+    log, notes, held = wake.calibrate(
+        ctx, "linearity", lambda first, plan_: parameters(ctx, levels, first, plan_),
+        "linearity: ")
+    notes.append(f"linearity: sizer's p1db estimate {estimate:.1f} dBm, so the pair runs at "
+                 f"{levels['pair1']:.1f} and {levels['pair2']:.1f} dBm a tone and the steps "
+                 f"from {levels['start']:.1f} to {TOP_DBM:.0f} dBm by {STEP_DB:g} dB")
+    figures = {}
+    if log is None:
+        return figures, notes
+    figures.update(code=held["code"], f_ac_ghz=held["f_ac"] / 1e9,
+                   recentred=held["recentred"])
+
+    # the tones at the held code and setting
+    waveform = ctx.workdir / "linearity_vd.txt"
+    waveform.unlink(missing_ok=True)
+    deck = ctx.workdir / "linearity_tones.spice"
+    lines = parameters(ctx, levels, held["setting"], None, held["code"])
+    deck.write_text(filterbench.compose(ctx.deck_text, ctx.includes,
+                                        ctx.options[:1] + lines + ctx.options[1:]))
+    tones_log = bench.ngspice(deck, ctx.workdir)
+    rows = wake._log_value(tones_log, "lin_rows")
+    if rows is None:
+        notes.append("linearity: the tones run printed no lin_rows, so no figure is printed")
+        return {}, notes
+    t, v = wake.read_waveform(waveform, int(round(rows)))
+    waveform.unlink()
+
+    # compression from the single tone's steps
+    step_levels = [levels["start"] + k * STEP_DB for k in range(levels["steps"])]
+    try:
+        gains, drifts = step_gains(t, v, pair_window(0.0, 1)[1], step_levels)
+        figures["gain_db"] = gains[0] + db(2.0)
+        notes.append("linearity: steps " + ", ".join(
+            f"{p:.0f} dBm {g - gains[0]:+.2f} dB" for p, g in zip(step_levels, gains)))
+        figures["p1db_dbm"] = compression_point(step_levels, gains, drifts)
+    except MeasureError as err:
+        notes.append(f"linearity: no p1db_dbm: {err}")
+
+    # intercept from the pair
+    try:
+        products = [pair_products(t, v, *pair_window(0.0, i)) for i in range(2)]
+        figures["iip3_dbm"], more = intercept([levels["pair1"], levels["pair2"]], products)
+        notes += [f"linearity: {line}" for line in more]
+    except MeasureError as err:
+        notes.append(f"linearity: no iip3_dbm: {err}")
+    return figures, notes
+
+
+def bench_command(design_path) -> int:
+    """python -m qfilter bench filter linearity DESIGN"""
+    if not design_path:
+        print("qfilter bench: the filter benches need the design point", file=sys.stderr)
+        return 2
+    try:
+        figures, notes = run(design_path)
+    except (filterbench.DesignError, MeasureError, controller.CalibrationError,
+            recentre.CentreError) as err:
+        print(f"qfilter bench: {err}", file=sys.stderr)
+        return 2
+    for note in notes:
+        print(note, file=sys.stderr)
+    names = filterbench.FIGURES["linearity"]
+    for name in names:
+        if name in figures:
+            print(f"{name} = {figures[name]:.10g}")
+    sys.stdout.flush()
+    missing = [n for n in names if n not in figures]
+    if missing:
+        print(f"qfilter bench: linearity printed no {', '.join(missing)}", file=sys.stderr)
+    if figures or any(note.endswith("so no figure is printed") for note in notes):
+        return 0
+    return 1
