@@ -8,8 +8,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
 # both sign-off runs together use every core, half each: SG13G2's wake runs
-# take about twice as long as SKY130's, but SKY130's dc run at ff_cold comes
-# last and alone (budget section of doc/qfilter.md)
+# take about twice as long as SKY130's
 NPROC    := $(shell nproc)
 SG_JOBS  := $(shell expr $(NPROC) / 2)
 SKY_JOBS := $(shell expr $(NPROC) - $(SG_JOBS))

@@ -42,6 +42,25 @@ SLOTS = 4                       # corners the tune deck can match
 UNUSED_TEMP = -1000.0           # temperature of a slot that no corner fills
 TOP_CODE = 15                   # highest coarse Q code of the 4-bit bank
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+DUT = "xdut"                    # instance of the filter in every bench
+
+# Newton's starting voltages on SKY130 nets of the filter, in volts. At -40 C
+# the first iteration never settles (not in 5000 iterations) on the
+# weak-inversion core or on the switch node of each frequency bit that is
+# on, so every operating point fell back to gmin stepping and, past that,
+# to ngspice's transient operating point, which stops after 10 us before
+# the bias has settled. The core starts from its ff_cold solution and each
+# switch node from ground, where it rests while its bit is on and from
+# which it rises to vdd without trouble while the bit is off. At the warmer
+# corners Newton converges from its own start; a nodeset there would only
+# move the solution within reltol, which the ac bench's vq search can carry
+# past 0.1 % in Q_eff, so the lines go in only under COLD_C.
+COLD_C = 0.0
+NODESETS = {
+    "sky130": [("pc", 0.68), ("pg", 0.80), ("rs", 0.079), ("rb", 0.0002),
+               ("fa0", 0.0), ("fb0", 0.0), ("fa1", 0.0), ("fb1", 0.0),
+               ("fa2", 0.0), ("fb2", 0.0), ("fa3", 0.0), ("fb3", 0.0)],
+}
 
 
 class DesignError(ValueError):
@@ -263,6 +282,23 @@ def deck(name: str, design: Design, netlist: str, source: str) -> str:
     return "\n".join([title] + parameters(design) + lines[1:]) + "\n"
 
 
+def nodesets(kit: str, temp: float) -> list[str]:
+    """.nodeset lines of the kit at temperature `temp`, one a net, so that a
+    net that a netlist lacks costs ngspice's warning and no more."""
+    if temp >= COLD_C:
+        return []
+    return [f".nodeset v({DUT}.{net})={volts:g}" for net, volts in NODESETS.get(kit, ())]
+
+
+def corner_temp() -> float:
+    """Temperature of signoff's corner; a run without one counts as warm."""
+    text = os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        return float(text)
+    except ValueError:
+        return COLD_C
+
+
 def compose(deck_text: str, includes: list[str], options: list[str] = ()) -> str:
     """A run deck: the kit deck with the given files included after its
     title, and the given option lines after them."""
@@ -387,7 +423,8 @@ def run(name: str, design_path) -> tuple[dict[str, float], list[str], list[str]]
     dut = workdir / "dut.spice"
     dut.write_text(placed)
     run_deck = workdir / f"{name}.spice"
-    run_deck.write_text(compose(deck_text, [env["SIGNOFF_HEADER"]] + models + [dut.name]))
+    run_deck.write_text(compose(deck_text, [env["SIGNOFF_HEADER"]] + models + [dut.name],
+                                nodesets(design.kit, corner_temp())))
     print(f"{name}: {CELL} read as {form}, spiral models in their "
           f"{'before' if form == 'schematic' else 'after'}-layout form", file=sys.stderr)
 

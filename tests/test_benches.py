@@ -497,6 +497,25 @@ def test_command_runs_dc(command, capsys):
     assert values["idd_on_ma"] == pytest.approx(3.75 + 2 * 1.8e-9 * 1e3, rel=1e-4)
 
 
+@pytest.mark.parametrize("temp, count", [("-40", 12), ("27", 0), ("", 0)])
+def test_command_deck_nodesets(command, tmp_path, monkeypatch, capsys, temp, count):
+    # one .nodeset line a net at a cold corner, so that the stub's missing
+    # nets are skipped one by one; none at a warm corner or without one
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    p = stub_params(i_on=3e-3, i_qstep=50e-6, i_fstep=0.0, r_vq=1e9, r_vt=1e9)
+    command(marker_stub(p))
+    assert main(["bench", "filter", "dc", str(SIZES)]) == 0
+    assert "idd_on_ma" in capsys.readouterr().out
+    deck = (tmp_path / "run" / "dc.spice").read_text().splitlines()
+    lines = [line for line in deck if line.startswith(".nodeset v(xdut.")]
+    assert len(lines) == count
+    if count:
+        assert lines == filterbench.nodesets("sky130", -40.0)
+        assert ".nodeset v(xdut.rs)=0.079" in lines and ".nodeset v(xdut.fa3)=0" in lines
+        assert deck.index(lines[0]) < deck.index("**.subckt dc")
+    assert filterbench.nodesets("ihp-sg13g2", -40.0) == []
+
+
 def test_command_missing_figure_fails(command, capsys):
     # with the spiral's own loss beside Rp, code 1 is stable and code 2 is not
     command(marker_stub(stub_params(l_h=2.2376e-9, q0=stub_q0_at(8.0), x_code=1.2, x_vq=0.0,

@@ -118,8 +118,8 @@ The figures below are wall times measured on the present 8-core machine on 2026-
 | spec check of signoff, whole (run 8) | | 45 min on 3 cores | 32 min on 5 cores |
 | faults, whole (run 8) | 3 | 8.6 min on 3 cores | 16 min on 5 cores |
 
-A SG13G2 wake run costs about twice a SKY130 one: the PSP models of the kit take about twice the time per step, and each run takes some 25,000 steps a microsecond at the largest step of 20 ps. The SKY130 sign-off is set by its ff_cold runs instead: at -40 C every SKY130 operating point falls back to gmin and source stepping, so its dc run at ff_cold takes about 13 minutes alone, and it comes last because signoff runs the benches in the order of the specification's rows.
+A SG13G2 wake run costs about twice a SKY130 one: the PSP models of the kit take about twice the time per step, and each run takes some 25,000 steps a microsecond at the largest step of 20 ps. In run 8 the SKY130 sign-off was set by its ff_cold runs instead. At -40 C Newton's first iteration never settled on the weak-inversion bias core or on the switch node of any frequency bit that is on, so every operating point fell back to gmin and source stepping and then to ngspice's transient operating point, which stops after 10 us before the bias has settled. Those states also gave run 8's idd_on of 7.456 mA, reached at Q code 6 and frequency code 7 with vq and vt at vdd, where a converged operating point draws 5.181 mA. At corners under 0 C the SKY130 filter benches now start Newton from a `.nodeset` on those nets (the core at its ff_cold solution, each switch node at ground), which qfilter/filterbench.py adds to the run deck. Every operating point of tune and ac at ff_cold then converges directly, and dc leaves only its 64 powered-down points to dynamic gmin stepping. The warmer corners run the decks unchanged. Run alone with `signoff sim` on one core each, beside other ngspice runs on the machine, tune, ac and dc took 9, 9 and 33 s at ff_cold, and idd_on read 5.271 mA, the same at every code.
 
 Run 8 put 5 cores on SG13G2 and 3 on SKY130; the sign-offs took 48 and 54 minutes, and `make -j 2 check` 53 min 39 s in all; before the sign-offs CI spends about 2 minutes on the tables, 7.5 on the sizers and under a minute on the controller libraries and decks, and pytest runs beside the sign-offs. That is some 65 minutes on the 8-core machine, above the 60 of CI. The clean-clone run of .ci/run (closing note of this stop) gives each kit 4 cores, and its wake runs take a largest step of 25 ps, 16 points a period, which cuts their steps by about a fifth, and a shorter oscillation window and ring-down (150 and 100 ns after 250 and 150 ns). Its figures replace these once measured.
 
-On a 2-core machine, with one core a kit, the SG13G2 sign-off alone holds some 170 core-minutes of wake runs at the step of run 8, so CI there would take about three and a half hours. No row, corner or sample count is cut; the step, the settling of the SKY130 bias (its settle count is 55 cycles, 1.1 us, against 30 on SG13G2) and the SKY130 ff_cold operating points are where the time can be won.
+On a 2-core machine, with one core a kit, the SG13G2 sign-off alone holds some 170 core-minutes of wake runs at the step of run 8, so CI there would take about three and a half hours. No row, corner or sample count is cut; the step and the settling of the SKY130 bias (its settle count is 55 cycles, 1.1 us, against 30 on SG13G2) are where the time can be won.
