@@ -55,6 +55,7 @@ T_END_MARGIN = 1e-9              # the tones run ends this long after the last w
 # tenths of a dB.  At 15 ps the step stays at its largest at every level,
 # and the pull is 0.4 %, the same at every level.
 T_TONES_STEP_MAX = 15e-12
+T_EN_TONES = -1e-6               # en already high when the tones run starts
 
 # measures
 REFERENCE_DB = 0.2               # the first two steps agree within this
@@ -257,7 +258,8 @@ def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None =
     for k in range(4):
         values[f"held_qc{k}"] = 0 if code is None else (code >> k) & 1
     if code is not None:
-        values["t_step_max"] = T_TONES_STEP_MAX
+        # en high from the operating point, so that the bias starts settled
+        values.update(t_step_max=T_TONES_STEP_MAX, t_en=T_EN_TONES)
     return [f".param {k} = {v:.10g}" for k, v in values.items()]
 
 
