@@ -76,7 +76,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - About 60 long transients need some 128 core-minutes even at 2 minutes a run, and 16 parallel runs may exhaust memory.
      - medium
      - Each signoff run gets an explicit core count, and the measured minutes go into a budget table per machine.
-     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake rows come from run 8 and the linearity rows wait for their bench.
+     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake rows come from run 8 and the linearity rows from run 9.
    * - B3
      - SKY130 was simulated twice.
      - low
@@ -106,7 +106,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - Centre detuned by the Q code. A 40 fF Q step moves the centre by 34 MHz, so p1db reads about 6 dB high.
      - high
      - The benches retune and recalibrate until the centre lies within a tenth of the bandwidth of 2.44 GHz, or print nothing.
-     - Not built, pending ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
+     - ``qfilter/recentre.py`` with the wake and linearity benches (section 4.1 of the qfilter block description). ``tests/test_wake_bench.py::test_recentred_run_figures`` re-centres a stub tank that sits 60 MHz high by moving one frequency code, ``test_centre_out_of_reach_prints_nothing`` prints nothing for one that no setting reaches, and ``tests/test_recentre.py`` covers the search on a model tank in both senses of the varactor; run 9.
    * - C4
      - Retune after calibration. Rp rises by 6.8 % from 2.40 to 2.48 GHz, so a code held at gmn*Rp 0.95 oscillates.
      - high
@@ -136,7 +136,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - One Q step of 34 MHz against a 9.8 MHz tolerance lets re-centring loop, and t_ready from the second en rise hides the first calibration.
      - high
      - The sizer keeps one Q step under a tenth of the bandwidth, the benches re-centre at most once and t_ready counts from the first en rise.
-     - The sizer's half: the row q_step_shift of its margins and the centre shift of one Q step in each ``design/KIT/sizing.md``. The benches' half is not built, pending ``qfilter:benches:sky130:centre`` and ``qfilter:benches:sg13g2:centre``.
+     - The sizer's half: the row q_step_shift of its margins and the centre shift of one Q step in each ``design/KIT/sizing.md``. The benches' half: the retuning re-centres once and prints nothing when still off centre, and ``tests/test_wake_bench.py::test_recentred_run_counts_from_the_first_en`` holds t_ready of a re-centred stub run to the time from the first rise of en.
    * - I4
      - A log decrement between successive peaks of abs(v(outp,outn)) doubles Q, so a Q_eff of 13 reads 26 and passes q_cal.
      - high

@@ -13,6 +13,9 @@ window following a settling time:
   tone pair   100 ns after 150 ns, then after 60 ns (a period of 10 MHz)
   step        20 periods of 2.44 GHz (8.2 ns) after 40 ns, 3 dB apart
 
+A held tank of high Q_eff settles for longer: at least 8, 6 and 6 of its
+time constants 2 Q_eff / w, from the AC check's Q_eff.
+
 The waveform is integrated exactly as the straight lines between ngspice's
 time points, so that the uneven time step leaks little of the tones into
 the empty bins that the floor is read from.  The tones run holds the code
@@ -39,10 +42,11 @@ F_SPACING = F_TWO - F_ONE
 FLOOR_BINS = (2.42e9, 2.44e9, 2.46e9)    # no product of the pair falls here
 
 # run plan
-T_PAIR_SETTLE = (150e-9, 60e-9)  # the first level also waits for the input to settle after ready
+T_PAIR_SETTLE = (150e-9, 60e-9)  # least settling of the pair's two levels
 T_PAIR_WINDOW = 2.0 / F_SPACING    # 100 ns, a period of 10 MHz, the tones' common divisor
 PAIR_BELOW = (16.0, 12.0)        # each tone's level under the sizer's p1db estimate
-T_STEP_SETTLE = 40e-9
+T_STEP_SETTLE = 40e-9            # least settling of a step
+SETTLE_TAUS = (8.0, 6.0, 6.0)    # and at least this many tank time constants
 STEP_PERIODS = 20
 T_STEP_WINDOW = STEP_PERIODS / F_TONE
 STEP_DB = 3.0
@@ -104,18 +108,33 @@ def db(x: float) -> float:
 # Compression
 # -----------------------------------------------------------------------------
 
-def step_windows(t_start: float, count: int) -> list[tuple[float, float]]:
+def settling(q_eff: float) -> tuple[float, float, float]:
+    """Settling before the pair's two windows and before each step's: the
+    least times, or a number of time constants 2 Q_eff / w of the held
+    tank, whichever is longer (a time constant is 16 ns at Q_eff 120)."""
+    if not q_eff > 0:
+        raise MeasureError(f"the held Q_eff {q_eff!r} sets no settling time")
+    tau = q_eff / (math.pi * F_TONE)
+    least = T_PAIR_SETTLE + (T_STEP_SETTLE,)
+    return tuple(max(t, n * tau) for t, n in zip(least, SETTLE_TAUS))
+
+
+SETTLE_LEAST = T_PAIR_SETTLE + (T_STEP_SETTLE,)
+
+
+def step_windows(t_start: float, count: int, settle=SETTLE_LEAST) -> list[tuple[float, float]]:
     """End of the previous window and end of the last window of each step."""
-    span = T_STEP_SETTLE + T_STEP_WINDOW
+    span = settle[2] + T_STEP_WINDOW
     return [(t_start + (k + 1) * span - T_STEP_WINDOW, t_start + (k + 1) * span)
             for k in range(count)]
 
 
-def step_gains(t, v, t_start: float, levels_dbm) -> tuple[list[float], list[float]]:
+def step_gains(t, v, t_start: float, levels_dbm, settle=SETTLE_LEAST
+               ) -> tuple[list[float], list[float]]:
     """Gain of each step in dB, from the source EMF to the differential
     fundamental, and the change of that gain over the window before."""
     gains, drifts = [], []
-    for (a, b), level in zip(step_windows(t_start, len(levels_dbm)), levels_dbm):
+    for (a, b), level in zip(step_windows(t_start, len(levels_dbm), settle), levels_dbm):
         emf = wake.tone_volts(level)
         last = amplitude(t, v, F_TONE, a, b)
         before = amplitude(t, v, F_TONE, a - T_STEP_WINDOW, a)
@@ -160,8 +179,8 @@ def compression_point(levels_dbm, gains_db, drifts_db) -> float:
 # Two-tone intercept
 # -----------------------------------------------------------------------------
 
-def pair_window(t_start: float, index: int) -> tuple[float, float]:
-    end = t_start + sum(T_PAIR_SETTLE[:index + 1]) + (index + 1) * T_PAIR_WINDOW
+def pair_window(t_start: float, index: int, settle=SETTLE_LEAST) -> tuple[float, float]:
+    end = t_start + sum(settle[:index + 1]) + (index + 1) * T_PAIR_WINDOW
     return end - T_PAIR_WINDOW, end
 
 
@@ -241,14 +260,14 @@ def plan(estimate: float) -> dict[str, float]:
                 start=start, steps=steps)
 
 
-def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None = None
-               ) -> list[str]:
+def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None = None,
+               settle=SETTLE_LEAST) -> list[str]:
     """The .param lines of a calibration run, or of the tones run at the
     held code where `code` is given."""
     values = wake.calibration_parameters(ctx.design, ctx.corner, ctx.temp, None, first, plan_)
-    t_pair1 = T_PAIR_SETTLE[0] + T_PAIR_WINDOW
-    t_steps = pair_window(0.0, 1)[1]
-    t_span = T_STEP_SETTLE + T_STEP_WINDOW
+    t_pair1 = settle[0] + T_PAIR_WINDOW
+    t_steps = pair_window(0.0, 1, settle)[1]
+    t_span = settle[2] + T_STEP_WINDOW
     values.update(tones=0 if code is None else 1, f_tone=F_TONE, f_one=F_ONE, f_two=F_TWO,
                   pair_v1=wake.tone_volts(levels["pair1"]),
                   pair_v2=wake.tone_volts(levels["pair2"]),
@@ -289,7 +308,8 @@ def run(design_path) -> tuple[dict, list[str]]:
     waveform = ctx.workdir / "linearity_vd.txt"
     waveform.unlink(missing_ok=True)
     deck = ctx.workdir / "linearity_tones.spice"
-    lines = parameters(ctx, levels, held["setting"], None, held["code"])
+    settle = settling(held["q_ac"])
+    lines = parameters(ctx, levels, held["setting"], None, held["code"], settle)
     deck.write_text(filterbench.compose(ctx.deck_text, ctx.includes,
                                         ctx.options[:1] + lines + ctx.options[1:]))
     tones_log = bench.ngspice(deck, ctx.workdir)
@@ -303,7 +323,7 @@ def run(design_path) -> tuple[dict, list[str]]:
     # compression from the single tone's steps
     step_levels = [levels["start"] + k * STEP_DB for k in range(levels["steps"])]
     try:
-        gains, drifts = step_gains(t, v, pair_window(0.0, 1)[1], step_levels)
+        gains, drifts = step_gains(t, v, pair_window(0.0, 1, settle)[1], step_levels, settle)
         figures["gain_db"] = gains[0] + db(2.0)
         notes.append("linearity: steps " + ", ".join(
             f"{p:.0f} dBm {g - gains[0]:+.2f} dB" for p, g in zip(step_levels, gains)))
@@ -313,7 +333,7 @@ def run(design_path) -> tuple[dict, list[str]]:
 
     # intercept from the pair
     try:
-        products = [pair_products(t, v, *pair_window(0.0, i)) for i in range(2)]
+        products = [pair_products(t, v, *pair_window(0.0, i, settle)) for i in range(2)]
         figures["iip3_dbm"], more = intercept([levels["pair1"], levels["pair2"]], products)
         notes += [f"linearity: {line}" for line in more]
     except MeasureError as err:

@@ -247,3 +247,21 @@ def test_estimate_falls_back_to_tt(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text('{"predicted": {"tt": {"p1db_dbm": -48.5}}}')
     assert linearity.estimate_dbm(path, "cold_low") == -48.5
+
+
+def test_settling_least_at_low_q():
+    assert linearity.settling(25.0) == linearity.SETTLE_LEAST
+
+
+def test_settling_grows_with_q():
+    tau = 120.0 / (math.pi * F_TONE)
+    settle = linearity.settling(120.0)
+    assert settle == pytest.approx((max(150e-9, 8 * tau), 6 * tau, 6 * tau))
+    assert linearity.step_windows(0.0, 2, settle)[1][1] == pytest.approx(
+        2 * (6 * tau + linearity.T_STEP_WINDOW))
+
+
+@pytest.mark.parametrize("q", [0.0, -3.0, math.nan])
+def test_settling_refuses_a_bad_q(q):
+    with pytest.raises(MeasureError, match="sets no settling time"):
+        linearity.settling(q)

@@ -95,7 +95,32 @@ The figures are listed below.
 | f_ring_ghz | GHz | ring-down frequency |
 | q_ac, q_ratio | | Q_eff from the -3 dB bandwidth of an AC analysis at the held code and setting (a second simulation in the same run), and q_eff over q_ac |
 
-The wake and linearity benches print their figures only when ready is high, fail is low and det rose during the calibration. After ready they measure the centre frequency and, where it lies more than a tenth of the bandwidth from 2.44 GHz, adjust fc and vt and calibrate again before measuring, so that p1db and the ring-down Q_eff are taken at 2.44 GHz. The same benches run once with a -30 dBm in-band tone during the calibration.
+The wake and linearity benches print their figures only when ready is high, fail is low and det rose during the calibration. The same calibration runs once with a -30 dBm in-band tone from en (the bench wake_tone).
+
+### 4.1 Re-centring
+
+After ready both benches take the centre of the held filter from an AC analysis at the held code and setting, the same analysis that gives q_ac. It stands for the receiver's count of 256 tank cycles (105 ns) once the code is held, and the transient cannot give it, because the trapezoidal rule reads the tank about 1 % low at the bench's step. Where the centre lies more than 9.76 MHz (a tenth of the bandwidth at Q_eff 25) from 2.44 GHz, a new setting is found by further AC analyses at the held code: on one frequency code vt is found by false position between 0 and vdd, and where 2.44 GHz lies outside that code's range the code moves by one, up for a lower centre, at most three times. The deck then runs once more with the same seed. The first calibration repeats, en falls 105 ns after the first ready, the fc and vt sources switch to the new setting 150 ns later while en is low, and en rises 200 ns after it fell, which starts the second calibration. t_ready still counts from the first rise of en, and det is watched from the second. A filter whose centre still lies off after the second calibration, or for which no setting reaches 2.44 GHz, prints no figure. The benches print f_ac_ghz and recentred (0 or 1).
+
+ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A normal wake run stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us, but the bench does not count them.
+
+### 4.2 Linearity bench
+
+The linearity bench (xschem/linearity.sch, run by `python -m qfilter bench filter linearity`) calibrates as the wake bench does, with the same re-centring, and prints code, f_ac_ghz and recentred. The deck then runs a second time with the held code and setting applied by sources and the controller out of the loop, as the receiver holds them once ready is high. en is high from the operating point, so that the bias starts settled, the gate short is open, and rfin is driven from the 50 ohm source:
+
+1. Two tones of equal power at 2.43 and 2.45 GHz, 16 dB under the sizer's p1db estimate for 150 ns, then 12 dB under it for 60 ns. Each level is followed by a window of 100 ns, a whole period of the tones' common divisor of 10 MHz.
+2. A single tone at 2.44 GHz, starting 15 dB under the estimate (on a multiple of 3 dB) and rising by 3 dB up to -10 dBm. Each step settles for 40 ns and is followed by a window of 20 periods (8.2 ns).
+
+Every amplitude is a Fourier integral over its window, with the waveform taken as straight lines between ngspice's time points, so that the integral is exact for that form and the uneven step leaks little of the tones into other bins. The largest step of this run is 15 ps: the trapezoidal rule pulls the tank's resonance down by (w h)^2 / 12, 1 % at the 20 ps steps of the calibration, and there the step control shortens the steps at larger amplitudes, which reads as a gain expansion of tenths of a dB; at 15 ps every step is at the largest at every level, and the pull is 0.4 % at every level.
+
+The figures are listed below.
+
+| figure | unit | taken as |
+|---|---|---|
+| gain_db | dB | fundamental at the first step over half the source EMF |
+| p1db_dbm | dBm | available input power at which the gain has fallen 1 dB under that of the first step. The shortfall 1 - g/g0 is interpolated straight in input power between the two steps that bracket it, as a third-order term makes it |
+| iip3_dbm | dBm | at the lower level of the pair, P + (tone - product)/2, each third-order product (2.41 and 2.47 GHz) against the tone next to it, the lesser of the two |
+
+A figure is left out, with the reason in the log, where the first two steps differ by more than 0.2 dB (no small-signal gain), where a step up to the crossing differs by more than 0.2 dB from the window before it (not settled), where no step reaches 1 dB of compression, where a product rises by less than 2.4 or more than 3.6 dB a dB between the pair's levels, where a product lies within 20 dB of the largest of the empty bins at 2.42, 2.44 and 2.46 GHz (the numerical floor), or where the tone at 2.43 GHz moves by more than 0.2 dB between the halves of its window.
 
 ## 5 Extraction
 
