@@ -7,10 +7,10 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
-# both sign-off runs together use every core, half each: SG13G2's wake runs
-# take about twice as long as SKY130's
+# both sign-off runs together use every core, five eighths for SG13G2, whose
+# wake and linearity runs take about twice as long as SKY130's
 NPROC    := $(shell nproc)
-SG_JOBS  := $(shell expr $(NPROC) / 2)
+SG_JOBS  := $(shell expr \( $(NPROC) \* 5 + 4 \) / 8)
 SKY_JOBS := $(shell expr $(NPROC) - $(SG_JOBS))
 
 SPIRAL_SKY130 := layout/spiral_tank_sky130.json

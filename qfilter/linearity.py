@@ -2,16 +2,17 @@
 # linearity.py  --  linearity bench: compression and two-tone intercept
 # =============================================================================
 """The linearity bench calibrates the filter as the wake bench does, with
-the same re-centring, and then runs the deck (xschem/linearity.sch) once
+the same re-centring, and then runs the deck (xschem/linearity.sch) twice
 more with the held code and setting applied and rfin driven from a 50 ohm
-source.  A pair of tones 10 MHz either side of 2.44 GHz runs first, at two
-levels, and then a single tone at 2.44 GHz rises in steps of STEP_DB up to
-TOP_DBM.  The deck writes the differential output, and this module takes
+source.  In the first a single tone at 2.44 GHz rises in steps of STEP_DB
+up to TOP_DBM; in the second a pair of tones 10 MHz either side of 2.44 GHz
+runs at two levels under the p1db that the steps gave.  The deck writes the differential output, and this module takes
 every amplitude from it by a Fourier integral over whole periods, each
 window following a settling time:
 
+  step        20 periods of 2.44 GHz (8.2 ns) after 40 ns, 3 dB apart,
+              the first after 150 ns
   tone pair   100 ns after 150 ns, then after 60 ns (a period of 10 MHz)
-  step        20 periods of 2.44 GHz (8.2 ns) after 40 ns, 3 dB apart
 
 A held tank of high Q_eff settles for longer: at least 8, 6 and 6 of its
 time constants 2 Q_eff / w, from the AC check's Q_eff.
@@ -44,7 +45,7 @@ FLOOR_BINS = (2.42e9, 2.44e9, 2.46e9)    # no product of the pair falls here
 # run plan
 T_PAIR_SETTLE = (150e-9, 60e-9)  # least settling of the pair's two levels
 T_PAIR_WINDOW = 2.0 / F_SPACING    # 100 ns, a period of 10 MHz, the tones' common divisor
-PAIR_BELOW = (16.0, 12.0)        # each tone's level under the sizer's p1db estimate
+PAIR_BELOW = (14.0, 10.0)        # each tone's level under the measured p1db
 T_STEP_SETTLE = 40e-9            # least settling of a step
 SETTLE_TAUS = (8.0, 6.0, 6.0)    # and at least this many tank time constants
 STEP_PERIODS = 20
@@ -253,27 +254,41 @@ def estimate_dbm(design_path, corner: str) -> float:
 
 
 def plan(estimate: float) -> dict[str, float]:
-    """Levels of the pair and of the steps, in dBm a tone."""
+    """Levels of the steps, and of the pair where no p1db is measured, in
+    dBm a tone."""
     start = STEP_DB * math.floor((estimate - START_BELOW) / STEP_DB)
     steps = int(math.floor((TOP_DBM - start) / STEP_DB + 1e-9)) + 1
-    return dict(pair1=round(estimate - PAIR_BELOW[0], 1), pair2=round(estimate - PAIR_BELOW[1], 1),
-                start=start, steps=steps)
+    return dict(start=start, steps=steps, **pair_levels(estimate))
+
+
+def pair_levels(p1db: float) -> dict[str, float]:
+    return dict(pair1=round(p1db - PAIR_BELOW[0], 1), pair2=round(p1db - PAIR_BELOW[1], 1))
 
 
 def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None = None,
-               settle=SETTLE_LEAST) -> list[str]:
-    """The .param lines of a calibration run, or of the tones run at the
-    held code where `code` is given."""
+               settle=SETTLE_LEAST, part: str = "steps") -> list[str]:
+    """The .param lines of a calibration run, or, where `code` is given, of
+    a tones run at the held code: the steps from the operating point, or the
+    pair at its two levels."""
     values = wake.calibration_parameters(ctx.design, ctx.corner, ctx.temp, None, first, plan_)
-    t_pair1 = settle[0] + T_PAIR_WINDOW
-    t_steps = pair_window(0.0, 1, settle)[1]
     t_span = settle[2] + T_STEP_WINDOW
+    if part == "steps":
+        t_pair1, t_steps = 0.0, settle[0]
+        t_done = t_steps + levels["steps"] * t_span + T_END_MARGIN
+    elif part == "pair":
+        t_pair1 = settle[0] + T_PAIR_WINDOW
+        t_steps = pair_window(0.0, 1, settle)[1] + T_END_MARGIN
+        t_done = t_steps
+    else:
+        raise ValueError(f"no tones run {part!r}")
     values.update(tones=0 if code is None else 1, f_tone=F_TONE, f_one=F_ONE, f_two=F_TWO,
                   pair_v1=wake.tone_volts(levels["pair1"]),
                   pair_v2=wake.tone_volts(levels["pair2"]),
                   step_v0=wake.tone_volts(levels["start"]), step_ratio=10 ** (STEP_DB / 20.0),
                   step_max=levels["steps"], t_pair1=t_pair1, t_steps=t_steps, t_span=t_span,
-                  t_done=t_steps + levels["steps"] * t_span + T_END_MARGIN)
+                  t_done=t_done)
+    if part == "steps":
+        values.update(pair_v1=0.0, pair_v2=0.0)
     for k in range(4):
         values[f"held_qc{k}"] = 0 if code is None else (code >> k) & 1
     if code is not None:
@@ -286,6 +301,22 @@ def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None =
 # Command bench
 # -----------------------------------------------------------------------------
 
+def tones_run(ctx: wake.Context, held: dict, levels: dict, settle, part: str):
+    """One tones run at the held code; its waveform, or None."""
+    waveform = ctx.workdir / "linearity_vd.txt"
+    waveform.unlink(missing_ok=True)
+    deck = ctx.workdir / f"linearity_{part}.spice"
+    lines = parameters(ctx, levels, held["setting"], None, held["code"], settle, part)
+    deck.write_text(filterbench.compose(ctx.deck_text, ctx.includes,
+                                        ctx.options[:1] + lines + ctx.options[1:]))
+    rows = wake._log_value(bench.ngspice(deck, ctx.workdir), "lin_rows")
+    if rows is None:
+        return None
+    t, v = wake.read_waveform(waveform, int(round(rows)))
+    waveform.unlink()
+    return t, v
+
+
 def run(design_path) -> tuple[dict, list[str]]:
     """Run the linearity bench at signoff's corner; return its figures and
     the bench's notes."""
@@ -295,35 +326,24 @@ def run(design_path) -> tuple[dict, list[str]]:
     log, notes, held = wake.calibrate(
         ctx, "linearity", lambda first, plan_: parameters(ctx, levels, first, plan_),
         "linearity: ")
-    notes.append(f"linearity: sizer's p1db estimate {estimate:.1f} dBm, so the pair runs at "
-                 f"{levels['pair1']:.1f} and {levels['pair2']:.1f} dBm a tone and the steps "
+    notes.append(f"linearity: sizer's p1db estimate {estimate:.1f} dBm, so the steps run "
                  f"from {levels['start']:.1f} to {TOP_DBM:.0f} dBm by {STEP_DB:g} dB")
     figures = {}
     if log is None:
         return figures, notes
     figures.update(code=held["code"], f_ac_ghz=held["f_ac"] / 1e9,
                    recentred=held["recentred"])
-
-    # the tones at the held code and setting
-    waveform = ctx.workdir / "linearity_vd.txt"
-    waveform.unlink(missing_ok=True)
-    deck = ctx.workdir / "linearity_tones.spice"
     settle = settling(held["q_ac"])
-    lines = parameters(ctx, levels, held["setting"], None, held["code"], settle)
-    deck.write_text(filterbench.compose(ctx.deck_text, ctx.includes,
-                                        ctx.options[:1] + lines + ctx.options[1:]))
-    tones_log = bench.ngspice(deck, ctx.workdir)
-    rows = wake._log_value(tones_log, "lin_rows")
-    if rows is None:
-        notes.append("linearity: the tones run printed no lin_rows, so no figure is printed")
-        return {}, notes
-    t, v = wake.read_waveform(waveform, int(round(rows)))
-    waveform.unlink()
 
     # compression from the single tone's steps
+    waveform = tones_run(ctx, held, levels, settle, "steps")
+    if waveform is None:
+        notes.append("linearity: the steps run printed no lin_rows, so no figure is printed")
+        return {}, notes
+    t, v = waveform
     step_levels = [levels["start"] + k * STEP_DB for k in range(levels["steps"])]
     try:
-        gains, drifts = step_gains(t, v, pair_window(0.0, 1, settle)[1], step_levels, settle)
+        gains, drifts = step_gains(t, v, settle[0], step_levels, settle)
         figures["gain_db"] = gains[0] + db(2.0)
         notes.append("linearity: steps " + ", ".join(
             f"{p:.0f} dBm {g - gains[0]:+.2f} dB" for p, g in zip(step_levels, gains)))
@@ -331,7 +351,16 @@ def run(design_path) -> tuple[dict, list[str]]:
     except MeasureError as err:
         notes.append(f"linearity: no p1db_dbm: {err}")
 
-    # intercept from the pair
+    # intercept from the pair, under the measured p1db where there is one
+    levels.update(pair_levels(figures.get("p1db_dbm", estimate)))
+    notes.append(f"linearity: the pair runs at {levels['pair1']:.1f} and "
+                 f"{levels['pair2']:.1f} dBm a tone, {PAIR_BELOW[0]:g} and {PAIR_BELOW[1]:g} dB "
+                 f"under the {'measured p1db' if 'p1db_dbm' in figures else 'estimate'}")
+    waveform = tones_run(ctx, held, levels, settle, "pair")
+    if waveform is None:
+        notes.append("linearity: the pair run printed no lin_rows, so no iip3_dbm")
+        return figures, notes
+    t, v = waveform
     try:
         products = [pair_products(t, v, *pair_window(0.0, i, settle)) for i in range(2)]
         figures["iip3_dbm"], more = intercept([levels["pair1"], levels["pair2"]], products)

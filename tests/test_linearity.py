@@ -225,7 +225,7 @@ def test_intercept_zero_product_fails():
 def test_plan_levels():
     levels = linearity.plan(-50.8)
     assert levels["start"] == -66.0
-    assert levels["pair1"] == pytest.approx(-66.8) and levels["pair2"] == pytest.approx(-62.8)
+    assert levels["pair1"] == pytest.approx(-64.8) and levels["pair2"] == pytest.approx(-60.8)
     last = levels["start"] + (levels["steps"] - 1) * linearity.STEP_DB
     assert linearity.TOP_DBM - linearity.STEP_DB < last <= linearity.TOP_DBM
 
