@@ -265,3 +265,15 @@ def test_settling_grows_with_q():
 def test_settling_refuses_a_bad_q(q):
     with pytest.raises(MeasureError, match="sets no settling time"):
         linearity.settling(q)
+
+
+def test_intercept_reads_each_product_against_its_tone():
+    # the tone at 2.45 GHz 6 dB under the one at 2.43 GHz: the lower product
+    # 2f1 - f2 is read against 2.43 GHz, the upper against 2.45 GHz
+    levels, prods = pair(-40.0, -40.0)
+    for p in prods:
+        p["two"] *= 0.5
+    value, notes = linearity.intercept(levels, prods)
+    text = " ".join(notes)
+    assert "intercept -40.00 dBm from the lower product, -43.01 dBm from the upper" in text
+    assert value == pytest.approx(-40.0 - 3.0103, abs=1e-3)

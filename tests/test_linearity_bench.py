@@ -119,8 +119,9 @@ def test_cubic_figures(cubic):
     assert names == filterbench.FIGURES["linearity"], cubic.err
     values = postlayout.figures(cubic.out, filterbench.FIGURES["linearity"])
     assert values["recentred"] == 0
-    # half a power of 2 would move p1db by 3 dB
-    assert values["p1db_dbm"] == pytest.approx(hand_p1db(A3), abs=0.3), cubic.err
+    # the first step at -57 dBm is itself 0.02 dB compressed, which moves the
+    # figure 0.2 dB up; a power off by 2 would move it by 3 dB
+    assert values["p1db_dbm"] == pytest.approx(hand_p1db(A3), abs=0.5), cubic.err
 
 
 def test_cubic_intercept_against_each_product(cubic):

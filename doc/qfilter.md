@@ -122,6 +122,22 @@ The figures are listed below.
 
 A figure is left out, with the reason in the log, where the first two steps differ by more than 0.2 dB (no small-signal gain), where a step up to the crossing differs by more than 0.2 dB from the window before it (not settled), where no step reaches 1 dB of compression, where a product rises by less than 2.4 or more than 3.6 dB a dB between the pair's levels, where a product lies within 20 dB of the largest of the empty bins at 2.42, 2.44 and 2.46 GHz (the numerical floor), or where the tone at 2.43 GHz moves by more than 0.2 dB between the halves of its window.
 
+### 4.3 Hand checks of the linearity figures
+
+The bench's measures are held to a hand calculation on the behavioural stub of the wake tests, whose input stage draws gm_in(v - a3 v^3) from the matched rfin and whose tank is linear (`tests/test_linearity_bench.py`). With a3 = 14497 V^-2 the fundamental falls by 1 dB where 3/4 a3 A^2 = 1 - 10^(-1/20), which is -40.00 dBm, and the products meet the tones at A^2 = 4/(3 a3), -30.36 dBm. Each product is read against the tone next to it, so the tank's response at the product and at that tone enters the figure; at the 15 ps step the trapezoidal rule places the stub's tank 10 MHz under 2.44 GHz, which makes the hand intercepts -30.05 dBm from the lower product and -29.58 dBm from the upper. The bench reads p1db -39.71 dBm, and intercepts of -29.84 and -29.45 dBm (a run of that test on 2026-12-22). A power off by a factor of 2 would move either figure by 3 dB, which the test's limits of 0.5 dB on p1db and 0.3 dB on each intercept catch. A product taken against the other tone would move its intercept by only 0.3 dB on this stub, because the tank barely tells tones 20 MHz apart, so the stub does not catch that swap; `tests/test_linearity.py::test_intercept_reads_each_product_against_its_tone` does, with tones 6 dB apart.
+
+The input pair's own transfer curve gives the hand estimate for the filter. From the gm/ID table of each kit at tt, at the input device's current and drain voltage of the design point, the third-order coefficient g3 = (1/6) d^3 I/dV^3 and g1 give a gate amplitude at the intercept of sqrt(4/3 |g1/g3|), which the balun's step-up refers to rfin. The figures are listed below, beside the sizer's estimate, which takes the compression of the cross-coupled PMOS devices alone, and the bench's figures at tt (run 9).
+
+| figure at tt | SKY130 | SG13G2 |
+|---|---|---|
+| input device bias, gm/ID (sizing) | 16.7, VGS 0.729 V | 10.4, VGS 0.616 V |
+| g3 of one input device | +874 mA/V^3 | +1.6 mA/V^3 |
+| input pair alone: IIP3, P1dB at rfin | -1.6, -11.2 dBm | +17.5, +7.8 dBm |
+| sizer's p1db estimate (cross-coupled PMOS) | -50.8 dBm | -44.6 dBm |
+| bench: p1db, iip3 | -37.8, -29.4 dBm | -31.8, -20.7 dBm |
+
+Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sits close to the zero of g3, so its own intercept is large and uncertain. Either way the input pair alone would compress 26 dB (SKY130) and 40 dB (SG13G2) above the filter. The filter's compression is therefore set by the tank and the cross-coupled pair, whose amplitude at the held Q_eff is about 32 dB above rfin, and the sizer's estimate of that mechanism lies 13 dB under the bench on both kits. The hand estimate from the input pair does not predict the filter's figures, and it is stated here as the bound that it is.
+
 ## 5 Extraction
 
 The spiral windings are extracted with capacitance only, because the spiral model's series R holds their loss. Everything else of the filter (the spiral leads, the capacitor and Q banks, their wiring and the supply routing) is placed in a child cell that is extracted with resistance and capacitance, and the filter benches use that netlist. The post-layout spiral model adds (spiral_cscale - 1) times its own winding capacitance, half at each end, so that the capacitance corner acts on the extracted filter.
