@@ -184,3 +184,9 @@ The runs named in the table are listed below.
    * - 8
      - ``make -j 2 check`` on 2026-12-22 (8 cores, ``signoff run`` with 5 jobs for SG13G2 and 3 for SKY130, pytest beside them) on the committed design points, the filter judged on its schematic
      - 372 tests pass. Every specification row's schematic item passes on SG13G2. SKY130 passes every one but idd_on (7.456 mA at ff_cold). The wake rows hold at every corner and over 20 samples: least Q_eff 42.08 and 47.94, largest osc_mv 0.234 and 0.249 mV, longest t_ready 3.285 and 3.780 us (SG13G2 and SKY130). backoff_sense and msb_cap are caught on both kits, cross_half is missed on both. The runs stood at 20 ps of largest step, 250 ns of window and 150 ns of ring-down.
+   * - 9
+     - ``signoff sim CONFIG linearity --corner tt,ss_hot,ff_cold --samples 0 -j 2`` on both kits and ``signoff sim CONFIG wake --corner tt --samples 0`` on SKY130, 2026-12-22, on a machine loaded with other runs
+     - p1db is missed on the schematic of both kits: -37.77, -43.81 and -33.65 dBm on SKY130 and -31.80, -44.21 and -34.48 dBm on SG13G2 at tt, ss_hot and ff_cold. iip3 reads -29.36 and -34.36 dBm on SKY130 and -20.75 and -30.53 dBm on SG13G2 at tt and ss_hot; at ff_cold a product rises 1.66 (SKY130) and 2.39 (SG13G2) dB a dB, so no iip3 is printed there. The SKY130 filter at ss_hot is re-centred (frequency code 1, vt 0 V, 2.4417 GHz at code 10, 8 AC checks, second ready at 7.887 us). A linearity run took 5 to 14 minutes on SKY130 and 10 to 13 on SG13G2 on the loaded machine. The SKY130 wake run at tt reads the same figures as in run 8 with the re-centring sources in the deck.
+   * - 10
+     - ``signoff sim signoff/qfilter_sky130.toml tune``, ``ac`` and ``dc`` at each corner, one core each, 2026-12-22, before and after the cold-corner nodesets
+     - tt and ss_hot are unchanged. At ff_cold tune, ac and dc took 9, 10 and 33 s against 237, 180 and 1088 s, and idd_on reads 5.271 mA against 7.456 mA, which was a transient operating point; a 40 us power-up transient at the worst code settles to 5.182 mA.
