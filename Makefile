@@ -46,7 +46,7 @@ FILTER_SG13G2 := build/design/sg13g2/sizes.json \
 COSIM := build/cosim/sky130/qcal.so build/cosim/sg13g2/qcal.so
 
 .PHONY: all test signoff check clean design render-sky130 render-sg13g2 \
-        cosim-sky130 cosim-sg13g2 test-rtl
+        cosim-sky130 cosim-sg13g2 test-rtl long
 
 all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2) $(COSIM)
 
@@ -191,6 +191,25 @@ signoff: all
 	exit $$status
 
 check: test signoff
+
+# -----------------------------------------------------------------------------
+# Long forms, outside CI: the filter benches over finer sweeps of temperature
+# and supply at the typical process, and the linearity bench over supply
+# -----------------------------------------------------------------------------
+
+LONG_JOBS ?= $(NPROC)
+LONG_TEMPS := -40,-10,27,55,85
+
+long: all
+	@mkdir -p build/long
+	signoff sim signoff/qfilter_sky130.toml tune ac dc --corner tt --samples 0 \
+	    --at temp=$(LONG_TEMPS) -j $(LONG_JOBS) --out build/long/sky130_temp
+	signoff sim signoff/qfilter_sg13g2.toml tune ac dc --corner tt --samples 0 \
+	    --at temp=$(LONG_TEMPS) -j $(LONG_JOBS) --out build/long/sg13g2_temp
+	signoff sim signoff/qfilter_sky130.toml tune ac dc linearity --corner tt --samples 0 \
+	    --at vdd=1.62,1.71,1.89,1.98 -j $(LONG_JOBS) --out build/long/sky130_vdd
+	signoff sim signoff/qfilter_sg13g2.toml tune ac dc linearity --corner tt --samples 0 \
+	    --at vdd=1.08,1.14,1.26,1.32 -j $(LONG_JOBS) --out build/long/sg13g2_vdd
 
 clean:
 	rm -rf build

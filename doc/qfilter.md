@@ -161,6 +161,12 @@ The figures below are wall times measured on the present 8-core machine on 2026-
 
 A SG13G2 wake run costs about twice a SKY130 one: the PSP models of the kit take about twice the time per step, and each run takes some 25,000 steps a microsecond at the largest step of 20 ps. In run 8 the SKY130 sign-off was set by its ff_cold runs instead. At -40 C Newton's first iteration never settled on the weak-inversion bias core or on the switch node of any frequency bit that is on, so every operating point fell back to gmin and source stepping and then to ngspice's transient operating point, which stops after 10 us before the bias has settled. Those states also gave run 8's idd_on of 7.456 mA, reached at Q code 6 and frequency code 7 with vq and vt at vdd, where a converged operating point draws 5.181 mA. At corners under 0 C the SKY130 filter benches now start Newton from a `.nodeset` on those nets (the core at its ff_cold solution, each switch node at ground), which qfilter/filterbench.py adds to the run deck. Every operating point of tune and ac at ff_cold then converges directly, and dc leaves only its 64 powered-down points to dynamic gmin stepping. The warmer corners run the decks unchanged. Run alone with `signoff sim` on one core each, beside other ngspice runs on the machine, tune, ac and dc took 9, 9 and 33 s at ff_cold, and idd_on read 5.271 mA, the same at every code.
 
-Run 8 put 5 cores on SG13G2 and 3 on SKY130; the sign-offs took 48 and 54 minutes, and `make -j 2 check` 53 min 39 s in all; before the sign-offs CI spends about 2 minutes on the tables, 7.5 on the sizers and under a minute on the controller libraries and decks, and pytest runs beside the sign-offs. That is some 65 minutes on the 8-core machine, above the 60 of CI. The clean-clone run of .ci/run (closing note of this stop) gives each kit 4 cores, and its wake runs take a largest step of 25 ps, 16 points a period, which cuts their steps by about a fifth, and a shorter oscillation window and ring-down (150 and 100 ns after 250 and 150 ns). Its figures replace these once measured.
+The linearity bench runs once per corner. Its calibration costs what the wake bench's does; the steps and the pair run at 15 ps for about 1.5 us after it. A re-centring run calibrates twice, which the SKY130 filter needs at ss_hot, so that corner's wake and linearity runs take about twice their time. The table below gives run 9's linearity times on a machine loaded with about eleven other ngspice runs, which stretch every figure.
 
-On a 2-core machine, with one core a kit, the SG13G2 sign-off alone holds some 170 core-minutes of wake runs at the step of run 8, so CI there would take about three and a half hours. No row, corner or sample count is cut; the step and the settling of the SKY130 bias (its settle count is 55 cycles, 1.1 us, against 30 on SG13G2) are where the time can be won.
+| linearity run (run 9, loaded) | SKY130 | SG13G2 |
+|---|---|---|
+| calibration, at tt, ss_hot, ff_cold | 175, 701 and 133 s | 276, 403 and 194 s |
+| steps and pair | 176, 141 and 168 s | 295, 398 and 384 s |
+| whole run | 351, 842 and 301 s | 571, 801 and 578 s |
+
+Counted in core-minutes at the unloaded speeds of runs 8 to 10, a SG13G2 sign-off holds some 160 (93 of them the 20 wake samples, about 23 the linearity runs and about 20 the faults) and a SKY130 sign-off some 95, after about 10 minutes of tables, sizers and libraries. make signoff therefore gives SG13G2 five eighths of the cores: on 8 cores that is 5 and 3, some 32 minutes each and about 45 minutes for CI with the longest single runs at the end, and on 2 cores one each, about 2 h 50 min for CI, set by SG13G2. No row, corner or sample count is cut. The clean-clone run of .ci/run whose times the closing note of this stop gives replaces these estimates.
