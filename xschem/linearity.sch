@@ -91,19 +91,19 @@ C {bsource.sym} -160 400 0 0 {name=Bnoise VAR=I FUNC="(1 - \{tones\}) * \{noise_
 C {lab_pin.sym} -160 370 0 0 {name=l51 lab=outn}
 C {lab_pin.sym} -160 430 0 0 {name=l52 lab=outp}
 T {the calibration run passes the controller's code and gate short on; the tones run holds the code that the calibration held, with the short open} 160 -420 0 0 0.25 0.25 {}
-C {bsource.sym} 200 -340 0 0 {name=Bqc0 VAR=V FUNC="\{tones\} > 0.5 ? \{vdd * held_qc0\} : v(cq0)" m=1}
+C {bsource.sym} 200 -340 0 0 {name=Bqc0 VAR=V FUNC="(1 - \{tones\}) * v(cq0) + \{tones * vdd * held_qc0\}" m=1}
 C {lab_pin.sym} 200 -370 0 0 {name=l61 lab=qc0}
 C {gnd.sym} 200 -310 0 0 {name=l62 lab=0}
-C {bsource.sym} 300 -340 0 0 {name=Bqc1 VAR=V FUNC="\{tones\} > 0.5 ? \{vdd * held_qc1\} : v(cq1)" m=1}
+C {bsource.sym} 300 -340 0 0 {name=Bqc1 VAR=V FUNC="(1 - \{tones\}) * v(cq1) + \{tones * vdd * held_qc1\}" m=1}
 C {lab_pin.sym} 300 -370 0 0 {name=l63 lab=qc1}
 C {gnd.sym} 300 -310 0 0 {name=l64 lab=0}
-C {bsource.sym} 400 -340 0 0 {name=Bqc2 VAR=V FUNC="\{tones\} > 0.5 ? \{vdd * held_qc2\} : v(cq2)" m=1}
+C {bsource.sym} 400 -340 0 0 {name=Bqc2 VAR=V FUNC="(1 - \{tones\}) * v(cq2) + \{tones * vdd * held_qc2\}" m=1}
 C {lab_pin.sym} 400 -370 0 0 {name=l65 lab=qc2}
 C {gnd.sym} 400 -310 0 0 {name=l66 lab=0}
-C {bsource.sym} 500 -340 0 0 {name=Bqc3 VAR=V FUNC="\{tones\} > 0.5 ? \{vdd * held_qc3\} : v(cq3)" m=1}
+C {bsource.sym} 500 -340 0 0 {name=Bqc3 VAR=V FUNC="(1 - \{tones\}) * v(cq3) + \{tones * vdd * held_qc3\}" m=1}
 C {lab_pin.sym} 500 -370 0 0 {name=l67 lab=qc3}
 C {gnd.sym} 500 -310 0 0 {name=l68 lab=0}
-C {bsource.sym} 600 -340 0 0 {name=Bgshort VAR=V FUNC="\{tones\} > 0.5 ? 0 : v(cgshort)" m=1}
+C {bsource.sym} 600 -340 0 0 {name=Bgshort VAR=V FUNC="(1 - \{tones\}) * v(cgshort)" m=1}
 C {lab_pin.sym} 600 -370 0 0 {name=l69 lab=gshort}
 C {gnd.sym} 600 -310 0 0 {name=l70 lab=0}
 C {code.sym} 300 -560 0 0 {name=controller only_toplevel=false value="* qcal in d_cosim between the bridges; the command bench adds the
