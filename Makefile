@@ -47,7 +47,7 @@ FILTER_SG13G2 := build/design/sg13g2/sizes.json \
 COSIM := build/cosim/sky130/qcal.so build/cosim/sg13g2/qcal.so
 
 .PHONY: all test signoff check clean design render-sky130 render-sg13g2 \
-        cosim-sky130 cosim-sg13g2 test-rtl
+        cosim-sky130 cosim-sg13g2 test-rtl mc
 
 all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2) $(COSIM)
 
@@ -192,6 +192,33 @@ signoff: all
 	exit $$status
 
 check: test signoff
+
+# -----------------------------------------------------------------------------
+# Mismatch: the wake bench at tt on signoff's fixed seeds, both kits together
+# -----------------------------------------------------------------------------
+
+MC_SAMPLES  ?= 60
+MC_SKY_JOBS ?= $(shell expr $(NPROC) / 2)
+MC_SG_JOBS  ?= $(shell expr $(NPROC) / 2)
+
+# Runs on what `make all` has built, and builds nothing itself: a fresh
+# worktree's sources are newer than a copied build tree, so prerequisites
+# would start the sizer again.  signoff empties each --out folder first, so
+# its own output is kept one level up.
+mc:
+	@mkdir -p build/mc
+	@status=0; \
+	signoff sim signoff/qfilter_sky130.toml wake --corner tt --samples $(MC_SAMPLES) \
+	    -j $(MC_SKY_JOBS) --out build/mc/sky130 > build/mc/sim_sky130.txt 2>&1 & sky=$$!; \
+	signoff sim signoff/qfilter_sg13g2.toml wake --corner tt --samples $(MC_SAMPLES) \
+	    -j $(MC_SG_JOBS) --out build/mc/sg13g2 > build/mc/sim_sg13g2.txt 2>&1 & sg=$$!; \
+	wait $$sky || status=1; wait $$sg || status=1; \
+	for kit in sky130 sg13g2; do \
+	    $(PY) -m qfilter mc-report --limits signoff/qfilter_$$kit.limits.toml \
+	        --run build/mc/$$kit --samples $(MC_SAMPLES) -o build/mc/$$kit/summary.md \
+	        || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

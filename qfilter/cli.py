@@ -10,8 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import (bench, cells, controller, equations, filterbench, gmid, kits, netlist,
-               postlayout, proof, sizer, spiral, wake)
+from . import (bench, cells, controller, equations, filterbench, gmid, kits, montecarlo,
+               netlist, postlayout, proof, sizer, spiral, wake)
 
 SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
               "ihp-sg13g2": "spiral_tank_sg13g2.spice.j2"}
@@ -141,6 +141,18 @@ def cmd_bench(args) -> int:
     return 0
 
 
+def cmd_mc_report(args) -> int:
+    command = (f"python -m qfilter mc-report --limits {args.limits} --run {args.folder} "
+               f"--samples {args.samples} --corner {args.corner} -o {args.output}")
+    text, verdicts = montecarlo.report(Path(args.limits), Path(args.folder), args.samples,
+                                       args.corner, command)
+    write_atomic(args.output, text)
+    for v in verdicts:
+        print(f"{args.folder}: {v.row.name} {'met' if v.met else 'missed'}, "
+              f"{v.failed} of {args.samples} samples failed")
+    return 0
+
+
 # -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
@@ -222,6 +234,14 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--tone-dbm", type=float, help="wake bench: an in-band tone of this "
                    "power on rfin from en onward")
     p.set_defaults(run=cmd_bench)
+
+    p = sub.add_parser("mc-report", help="summary of a mismatch run of the wake bench")
+    p.add_argument("--limits", required=True, help="limits file with the mismatch rows")
+    p.add_argument("--run", dest="folder", required=True, help="--out folder of signoff sim")
+    p.add_argument("--samples", type=int, required=True, help="samples that signoff ran")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("-o", "--output", required=True, help="summary to write (markdown)")
+    p.set_defaults(run=cmd_mc_report)
     return top
 
 
@@ -231,7 +251,7 @@ def main(argv=None) -> int:
         return args.run(args)
     except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError,
             gmid.GmidError, netlist.DesignError, filterbench.DesignError,
-            controller.CalibrationError) as err:
+            controller.CalibrationError, montecarlo.ReportError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 2
     except (bench.BenchError, postlayout.NetlistError, proof.ProofError,
