@@ -1,0 +1,70 @@
+# qfilter long runs
+
+The long runs hold the calibrated filter (qfilter with its controller qcal, on the schematic netlist of the committed design point) over more samples than the sign-off takes. Each run is started by hand with its own make target and is not part of `make`, `make check` or CI. Its outputs stay under build/ and are never committed.
+
+## 1 Mismatch
+
+### 1.1 Run
+
+`make mc` runs the wake bench of each kit at the typical corner with device mismatch, both kits side by side:
+
+```
+signoff sim signoff/qfilter_KIT.toml wake --corner tt --samples 60 -j N --out build/mc/KIT
+```
+
+N is MC_SKY_JOBS for SKY130 and MC_SG_JOBS for SG13G2, each half the cores by default. signoff draws the samples from its fixed seeds 1 to 60, so every run of the target simulates the same 60 samples, and it also runs the bench once at tt without mismatch (the nominal column below). `python -m qfilter mc-report` then reads the log of every sample and signoff's spec/values.csv and spec/table.md, and writes build/mc/KIT/summary.md. Each sample is judged against the mismatch rows q_cal_mc, no_osc_mc and t_ready_mc of signoff/qfilter_KIT.limits.toml. A sample that printed no figure counts as a failure of every row that judges that figure, and a missing or garbled file stops the report.
+
+The results below come from one run of `make mc MC_SKY_JOBS=2 MC_SG_JOBS=3` on 2026-12-22, on the tree of commit e890044 of branch mc-runs, whose design point, benches and controller library are those of 6923a33. The Makefile's call of the report was changed after the simulations had started, so that step failed in the run itself, and both summaries were then written by hand with the command of the committed target. The machine was shared with other simulations throughout, at a load of 7 to 10 on 8 cores, so the wall times below are longer than on an idle machine.
+
+| kit | cores | runs | start (UTC) | end (UTC) | wall time |
+|---|---|---|---|---|---|
+| SKY130 | 2 | 60 samples and 1 nominal | 16:53 | 18:32 | 1 h 39 min |
+| SG13G2 | 3 | 60 samples and 1 nominal | 16:53 | 18:51 | 1 h 57 min |
+
+Every one of the 120 samples printed every figure of the bench, no run failed, and every sample met q_cal_mc, no_osc_mc and t_ready_mc on both kits. signoff's own tables of the same runs agree, with each mismatch row met on the schematic.
+
+### 1.2 SKY130
+
+The figures of the SKY130 wake bench over the 60 samples are given below. Sigma is the sample standard deviation.
+
+| figure | unit | least | mean | sigma | greatest | nominal |
+|---|---|---|---|---|---|---|
+| q_eff | | 32.03 | 67.03 | 22.3 | 132.9 | 51.51 |
+| t_ready_us | us | 2.635 | 2.848 | 0.090 | 3.035 | 2.815 |
+| osc_mv | mV | 0.0099 | 0.078 | 0.062 | 0.303 | 0.031 |
+| code | | 4 | 5.22 | 0.52 | 6 | 5 |
+| q_ratio | | 0.886 | 1.028 | 0.081 | 1.199 | 1.012 |
+| f_ac_ghz | GHz | 2.4352 | 2.4377 | 0.0013 | 2.4408 | 2.4384 |
+| recentred | | 0 | 0 | 0 | 0 | 0 |
+
+The held code was 4 in 3 samples, 5 in 41 and 6 in 16, and no sample was re-centred. The mismatch rows and the sample of least margin of each are listed below.
+
+| row | limit | worst sample | worst | margin |
+|---|---|---|---|---|
+| q_cal_mc | Q_eff at least 25 | 11 | 32.03 | 7.03 |
+| no_osc_mc | at most 1 mV | 37 | 0.303 mV | 0.697 mV |
+| t_ready_mc | at most 5 us | 48 | 3.035 us | 1.965 us |
+
+### 1.3 SG13G2
+
+The figures of the SG13G2 wake bench over the 60 samples are given below.
+
+| figure | unit | least | mean | sigma | greatest | nominal |
+|---|---|---|---|---|---|---|
+| q_eff | | 39.85 | 79.56 | 33.4 | 186.0 | 44.81 |
+| t_ready_us | us | 2.339 | 2.453 | 0.331 | 4.937 | 2.359 |
+| osc_mv | mV | 0.0079 | 0.100 | 0.066 | 0.250 | 0.020 |
+| code | | 5 | 5.50 | 0.50 | 6 | 5 |
+| q_ratio | | 0.874 | 1.007 | 0.079 | 1.189 | 1.014 |
+| f_ac_ghz | GHz | 2.4383 | 2.4479 | 0.0015 | 2.4496 | 2.4490 |
+| recentred | | 0 | 0.017 | 0.129 | 1 | 0 |
+
+The held code was 5 in 30 samples and 6 in 30. The mismatch rows and the sample of least margin of each are listed below.
+
+| row | limit | worst sample | worst | margin |
+|---|---|---|---|---|
+| q_cal_mc | Q_eff at least 25 | 56 | 39.85 | 14.85 |
+| no_osc_mc | at most 1 mV | 25 | 0.250 mV | 0.750 mV |
+| t_ready_mc | at most 5 us | 3 | 4.937 us | 0.064 us |
+
+Sample 3 is the one sample of either kit that was re-centred. Its first calibration held the centre 10.39 MHz above 2.44 GHz, past the tolerance of 9.76 MHz, so the bench moved vt to 0.783 V at frequency code 8 and calibrated again. t_ready counts from the first rise of en, so it holds both calibrations and the re-centring, and reads 4.937 us against 2.34 to 2.50 us for the other samples. Note that the nominal SG13G2 filter already holds its centre 9.0 MHz high, and 15 of the other 59 samples held it within 1 MHz of the tolerance (6.5 to 9.63 MHz high in all 59). The one re-centring left t_ready_mc only 64 ns of margin.
