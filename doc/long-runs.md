@@ -100,12 +100,12 @@ The rows judged at each crossing are listed below, with the worst figure of each
 | live_tone_q (at least 25, printed) | 15.5, missed | 17.1, missed | 21.8, missed | 18.6, missed | 14.5, missed | 41.8 | 32.5 |
 | p1db (at least -30 dBm) | -40.86, missed | -43.57, missed | - (c) | -41.85, missed (d) | -29.54 | -32.01, missed | -40.09, missed |
 
-(a) The tune bench matches the held code of a corner by its temperature and supply, so at a crossing it finds no corner of the design point and prints nothing. The tuning range is therefore not judged at the crossings.
+(a) The tune bench matches the held code of a corner by its temperature and supply, so at a crossing it finds no corner of the design point, or takes one whose held code lies above the crossing's top stable code (SKY130 cases 2 and 4), and prints nothing. The tuning range is therefore not judged at the crossings.
 (b) SKY130 at 85 C and 1.98 V: the wake run printed nothing. Its linearity run re-centred from frequency code 14 to 12 and then stopped with ngspice's "timestep too small" at 5.904 us on the branch of the gate-short source during the second calibration, in two runs. The cause is not found.
 (c) As (b).
 (d) spiral_rscale 0.85 alone, see 2.1.
 
-SKY130 case 5 and SG13G2 cases 4 and 5 of the benches tune to wake_tone left no table, and the linearity runs of SKY130 case 5 and SG13G2 cases 4 and 5 were not finished or not read before this record was written, so they are not reported.
+SKY130 case 5 was stopped before signoff wrote its table. Its bench logs give f_low 2.359 GHz, f_high 2.766 GHz, overlap 33.7 MHz, nf 5.57 dB, nf_q 24.98, idd_on 5.271 mA, idd_off 0.00056 uA, q_cal 38.3, no_osc 0.019 mV and t_ready 5.155 us (missed, as for the other re-centring runs); its wake_tone run and its linearity run (spiral_rscale 1.15 alone) gave -33.64 dBm of p1db and no live-tone figure before the stop. For SG13G2 cases 4 and 5 signoff refused the spiral scales for the tune, ac and dc decks, which never name them (the scales act in the kit's inductor model file), so nothing ran there; the wake runs of case 4 were stopped with no figure, and its linearity run was not finished.
 
-Every miss above is a case of the project's own pending row qfilter:crossings, which stays open. The misses fall in four groups. t_ready exceeds 5 us where a re-centring run repeats the calibration at slow devices, because both calibrations count. idd_on exceeds 6 mA and SG13G2's idd_off exceeds 1 uA fast and hot. The SKY130 live-tone Q_eff stays under 25 at every crossing, as at tt. p1db is missed as at the named corners. None of the causes is mended yet.
+Every miss above is a case of the project's own pending row qfilter:crossings, which stays open. The misses fall in four groups. t_ready exceeds 5 us where a run re-centres, because the wake bench starts from the setting that the design point stores for the named corner, which lies 19 to 81 MHz off 2.44 GHz at a crossing, and both calibrations count; the first calibration alone was ready in 2.35 to 3.21 us. idd_on exceeds 6 mA and SG13G2's idd_off exceeds 1 uA fast and hot. The SKY130 live-tone Q_eff stays under 25 at every crossing, as at tt. p1db is missed as at the named corners. None of the causes is mended yet.
 
