@@ -7,11 +7,15 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
-# both sign-off runs together use every core, five eighths for SG13G2, whose
-# wake and linearity runs take about twice as long as SKY130's
+# both sign-off runs together take one job more than the cores: three
+# quarters for SG13G2, whose wake and linearity runs take about twice as long
+# as SKY130's, and three eighths for SKY130, rounded up.  SKY130 ends some
+# 15 minutes first, and SG13G2's jobs then have the cores to themselves
+# (run 11: on five and three jobs SKY130's three cores stood idle for the
+# last 15 minutes)
 NPROC    := $(shell nproc)
-SG_JOBS  := $(shell expr \( $(NPROC) \* 5 + 4 \) / 8)
-SKY_JOBS := $(shell expr $(NPROC) - $(SG_JOBS))
+SG_JOBS  := $(shell expr \( $(NPROC) \* 3 + 3 \) / 4)
+SKY_JOBS := $(shell expr \( $(NPROC) \* 3 + 7 \) / 8)
 
 SPIRAL_SKY130 := layout/spiral_tank_sky130.json
 SPIRAL_SG13G2 := layout/spiral_tank_sg13g2.json
@@ -45,7 +49,7 @@ FILTER_SG13G2 := build/design/sg13g2/sizes.json \
 # calibration controller libraries for ngspice's d_cosim
 COSIM := build/cosim/sky130/qcal.so build/cosim/sg13g2/qcal.so
 
-.PHONY: all test signoff check clean design render-sky130 render-sg13g2 \
+.PHONY: all test signoff check clean design margins render-sky130 render-sg13g2 \
         cosim-sky130 cosim-sg13g2 test-rtl long mc
 
 all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2) $(COSIM)
@@ -237,6 +241,21 @@ mc:
 	        || status=1; \
 	done; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Margins: the worst schematic figure of each binding row against its limit,
+# from the sign-off runs that `make check` leaves in build/signoff
+# -----------------------------------------------------------------------------
+
+margins:
+	$(PY) -m qfilter margins \
+	    --limits sky130 signoff/qfilter_sky130.limits.toml \
+	    --limits ihp-sg13g2 signoff/qfilter_sg13g2.limits.toml \
+	    --run sky130 $(MARGINS_RUN) build/signoff/qfilter_sky130 \
+	    --run ihp-sg13g2 $(MARGINS_RUN) build/signoff/qfilter_sg13g2 \
+	    -o doc/margins.md
+
+MARGINS_RUN ?= signoff
 
 clean:
 	rm -rf build

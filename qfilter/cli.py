@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import (bench, cells, controller, equations, filterbench, gmid, kits, linearity,
+from . import (bench, cells, controller, equations, filterbench, gmid, kits, linearity, margins,
                montecarlo, netlist, postlayout, proof, sizer, spiral, wake)
 
 SCHEMATICS = {"sky130": "spiral_tank_sky130.spice.j2",
@@ -155,6 +155,32 @@ def cmd_mc_report(args) -> int:
     return 0
 
 
+def cmd_margins(args) -> int:
+    limits = dict(args.limits)
+    runs: dict[str, dict[str, Path]] = {}
+    for kit, name, folder in args.runs:
+        if kit not in limits:
+            raise margins.MarginError(f"--run names kit {kit}, which no --limits gives")
+        runs.setdefault(kit, {})[name] = Path(folder)
+    missing = [k for k in limits if k not in runs]
+    if missing:
+        raise margins.MarginError(f"no --run for kit {', '.join(missing)}")
+    command = "python -m qfilter margins " + " ".join(
+        [f"--limits {k} {f}" for k, f in args.limits] +
+        [f"--run {k} {n} {f}" for k, n, f in args.runs]) + f" -o {args.output}"
+    text, found = margins.report([(k, Path(f), runs[k]) for k, f in args.limits], command)
+    write_atomic(args.output, text + "\n")
+    for kit, rows in found.items():
+        for w in rows:
+            if w.value is None:
+                print(f"{kit}: {w.row.name} has no schematic figure")
+            elif w.thin:
+                print(f"{kit}: {w.row.name} margin {w.margin:.4g} {w.row.unit}"
+                      + ("" if w.share is None else f" ({w.share * 100:.1f} %)")
+                      + f" at {w.where} in {w.run}")
+    return 0
+
+
 # -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
@@ -244,6 +270,15 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--corner", default="tt")
     p.add_argument("-o", "--output", required=True, help="summary to write (markdown)")
     p.set_defaults(run=cmd_mc_report)
+
+    p = sub.add_parser("margins", help="worst schematic figure of each binding row "
+                       "against its limit, from sign-off runs")
+    p.add_argument("--limits", nargs=2, action="append", required=True,
+                   metavar=("KIT", "FILE"), help="a kit's limits file")
+    p.add_argument("--run", dest="runs", nargs=3, action="append", required=True,
+                   metavar=("KIT", "NAME", "FOLDER"), help="a sign-off run folder of the kit")
+    p.add_argument("-o", "--output", required=True, help="report to write (markdown)")
+    p.set_defaults(run=cmd_margins)
     return top
 
 
@@ -253,7 +288,8 @@ def main(argv=None) -> int:
         return args.run(args)
     except (spiral.SpiralError, cells.CellError, kits.KitError, equations.EquationError,
             gmid.GmidError, netlist.DesignError, filterbench.DesignError,
-            controller.CalibrationError, montecarlo.ReportError) as err:
+            controller.CalibrationError, montecarlo.ReportError,
+            margins.MarginError) as err:
         print(f"qfilter {args.command}: {err}", file=sys.stderr)
         return 2
     except (bench.BenchError, postlayout.NetlistError, proof.ProofError,

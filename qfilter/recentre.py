@@ -25,7 +25,7 @@ T_COUNT = COUNT_CYCLES / F0              # from ready to the fall of en
 T_EN_LOW = 200e-9                        # en low between the calibrations
 T_SWITCH = 150e-9                        # new setting applied this long after en falls
 FCODE_MOVES = 3                          # frequency codes tried on either side
-VT_STEPS = 6                             # varactor voltages tried on one code
+VT_STEPS = 8                             # varactor voltages tried on one code
 NEVER = 1.0                              # a time past the end of every run
 
 
@@ -111,11 +111,16 @@ class Checker:
         return values["f_ac"], values["q_ac"]
 
 
-def retune(check, start: Setting, f_start: float, vdd: float) -> tuple[Setting, float]:
+def retune(check, start: Setting, f_start: float, vdd: float,
+           aim: float = 0.5 * TOLERANCE_HZ) -> tuple[Setting, float]:
     """The setting whose centre at the held code lies nearest F0, found by
-    AC checks: on one frequency code the varactor voltage is found by false
-    position between the ends of its range; where F0 lies outside that range
-    the code moves one step, up for less frequency, and so on."""
+    AC checks: on one frequency code the varactor voltage is found between
+    the ends of its range by false position in its Illinois form, which
+    halves the weight of an end kept twice, so that a centre that is not
+    monotonic in vt (the SG13G2 varactor at ff_cold peaks near 0.7 V) still
+    closes in; it stops once a centre lies within aim of F0.  Where F0 lies
+    outside the code's range the code moves one step, up for less
+    frequency, and so on."""
     best = (abs(f_start - F0), start, f_start)
     fcode = start.fcode
     for _ in range(FCODE_MOVES + 1):
@@ -126,18 +131,25 @@ def retune(check, start: Setting, f_start: float, vdd: float) -> tuple[Setting, 
             best = min(best, (abs(f - F0), Setting(fcode, vt), f), key=lambda b: b[0])
         (v_a, f_a), (v_b, f_b) = ends
         if (f_a - F0) * (f_b - F0) <= 0:
+            g_a, g_b = f_a - F0, f_b - F0
+            kept = 0
             for _ in range(VT_STEPS):
-                if f_a == f_b:
+                if best[0] <= aim or g_a == g_b:
                     break
-                vt = v_a + (F0 - f_a) * (v_b - v_a) / (f_b - f_a)
+                vt = v_a - g_a * (v_b - v_a) / (g_b - g_a)
                 f = check(Setting(fcode, vt))[0]
                 best = min(best, (abs(f - F0), Setting(fcode, vt), f), key=lambda b: b[0])
-                if best[0] <= 0.5 * TOLERANCE_HZ:
-                    break
-                if (f - F0) * (f_a - F0) > 0:
-                    v_a, f_a = vt, f
+                g = f - F0
+                if g * g_a > 0:
+                    v_a, g_a = vt, g
+                    if kept == 1:
+                        g_b *= 0.5
+                    kept = 1
                 else:
-                    v_b, f_b = vt, f
+                    v_b, g_b = vt, g
+                    if kept == -1:
+                        g_a *= 0.5
+                    kept = -1
             break
         step = 1 if min(f_a, f_b) > F0 else -1
         if not 0 <= fcode + step <= filterbench.TOP_CODE:

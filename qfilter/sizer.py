@@ -39,7 +39,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize
 
-from . import bench, equations, filterbench, gmid, kits, netlist, postlayout, spiral
+from . import bench, equations, filterbench, gmid, kits, netlist, postlayout, recentre, spiral
 
 F0 = 2.44e9
 W0 = 2.0 * math.pi * F0
@@ -1761,12 +1761,135 @@ def detect(kit_name: str, plan: Plan, kcs: dict, settings: dict, folder: Path,
         return dict(pool.map(one, list(kcs)))
 
 
+class CentreCheck:
+    """AC check of the filter at one Q code and any setting, by the deck of
+    the wake bench's own check (templates/wake_ac.spice.j2): the centre is
+    the geometric mean of the -3 dB points of the differential impedance,
+    with rfin on 50 ohm and the benches' output loads."""
+
+    def __init__(self, kit: kits.Kit, kc: KitCorner, text: str, models: str, code: int,
+                 vq: float, folder: Path):
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(Path(os.environ["PDK_ROOT"]) / gmid.SPICEINIT[kit.name],
+                        folder / ".spiceinit")
+        dut_path = folder / "dut.spice"
+        dut_path.write_text(_header(kit, kc.corner) + models + "\n" + text)
+        self.kit, self.folder, self.code, self.vq = kit, folder, code, vq
+        self.includes = [str(dut_path.resolve())]
+        self.runs = 0
+
+    def __call__(self, setting) -> tuple[float, float]:
+        params = [f".param vq_nom = {self.vq:.10g}", f".param wake_vt = {setting.vt:.10g}"]
+        params += [f".param wake_fc{k} = {(setting.fcode >> k) & 1}" for k in range(BITS)]
+        deck = self.folder / f"ac_{self.runs}.spice"
+        deck.write_text(bench.render(
+            "wake_ac.spice.j2", code=self.code,
+            bits=[(self.code >> k) & 1 for k in range(BITS)], includes=self.includes,
+            params=params))
+        self.runs += 1
+        log = bench.ngspice(deck, self.folder, self.kit.spice_env)
+        values, missing = filterbench.read_figures(log, ["f_ac", "q_ac"])
+        if missing:
+            raise recentre.CentreError(f"the sizer's AC check at code {self.code}, "
+                                       f"{setting.describe()}, printed no {', '.join(missing)}")
+        return values["f_ac"], values["q_ac"]
+
+
+CENTRE_ROUNDS = 3                # setting and held code found again at most this often
+# the design point aims closer than the benches' re-centring (half the
+# tolerance), since the code that calibration holds in a transient may lie
+# one above the scan's, about 1.7 MHz lower
+CENTRE_AIM_HZ = 0.2 * recentre.TOLERANCE_HZ
+
+
+def scan_one(kit: kits.Kit, plan: Plan, kc: KitCorner, name: str, setting: tuple,
+             folder: Path) -> dict:
+    """ngspice scan of every Q code at one setting, as scan() runs it."""
+    text, models = dut(plan.design)
+    fcode, vt = setting
+    deck = SCAN_DECK.format(
+        corner=name, fcode=fcode, vt=f"{vt:.10g}", header=_header(kit, kc.corner),
+        models=models, netlist=text, vq=plan.design["controls"]["vq_nom"],
+        vdd=f"{kc.corner.vdd:g}",
+        fsources="\n".join(f"Vf{k} fc{k} 0 {{vdd*{(fcode >> k) & 1}}}" for k in range(BITS)),
+        load=f"{LOAD_F:g}", start=0.6 * F0, stop=1.4 * F0)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(Path(os.environ["PDK_ROOT"]) / gmid.SPICEINIT[kit.name],
+                    folder / ".spiceinit")
+    (folder / "deck.spice").write_text(deck)
+    log = bench.ngspice(folder / "deck.spice", folder, kit.spice_env)
+    codes = {}
+    for line in log.splitlines():
+        m = SCAN_LINE.match(line.strip())
+        if m:
+            codes[int(m.group(1))] = None if m.group(4) else (float(m.group(2)),
+                                                              float(m.group(3)))
+    if "scan: done" not in log or sorted(codes) != list(range(CODES)):
+        raise SizingError(f"the code scan at {name}, frequency code {fcode}, vt {vt:.4g} V "
+                          f"printed {len(codes)} of {CODES} codes")
+    return codes
+
+
+def wake_settings(kit_name: str, plan: Plan, kcs: dict, cal: dict, folder: Path,
+                  jobs: int) -> dict:
+    """Per corner the calibration setting (frequency code, vt) whose centre
+    at the code that calibration holds there lies nearest 2.44 GHz in
+    ngspice, so that the benches need no second calibration at the named
+    corners.  It starts from the model's setting nearest 2.44 GHz at code 0,
+    takes the held code there from the scan, finds the setting by the
+    benches' own retuning (recentre.retune) at that code, aiming within
+    CENTRE_AIM_HZ, scans the codes at the new setting for its held code, and
+    repeats while the held code moves, at most CENTRE_ROUNDS times."""
+    kit = kits.get(kit_name)
+    text, models = dut(plan.design)
+    vq = plan.design["controls"]["vq_nom"]
+    backoff = cal["backoff"]
+
+    def one(name):
+        kc = kcs[name]
+        start = nearest_setting(kit, plan, kc, F0)
+        first = cal["first"][name].get(start)
+        if first is None:
+            first = first_unstable(scan_one(kit, plan, kc, name, start, folder / name / "scan0"))
+        code = max(min(first, CODES) - backoff, 0)
+        setting = recentre.Setting(*start)
+        for rnd in range(CENTRE_ROUNDS):
+            check = CentreCheck(kit, kc, text, models, code, vq, folder / name / f"ac{rnd}")
+            f_held, _ = check(setting)
+            if abs(f_held - F0) > CENTRE_AIM_HZ:
+                try:
+                    setting, f_held = recentre.retune(check, setting, f_held, kc.corner.vdd,
+                                                      aim=CENTRE_AIM_HZ)
+                except recentre.CentreError as err:
+                    raise SizingError(f"at {name}: {err}") from None
+            key = (setting.fcode, setting.vt)
+            if key in cal["first"][name]:
+                new_first = cal["first"][name][key]
+            else:
+                new_first = first_unstable(scan_one(kit, plan, kc, name, key,
+                                                    folder / name / f"scan{rnd + 1}"))
+            new_code = max(min(new_first, CODES) - backoff, 0)
+            if new_code == code:
+                return name, dict(fcode=setting.fcode, vt=setting.vt, code=code,
+                                  f_held=f_held, rounds=rnd + 1)
+            code = new_code
+        raise SizingError(f"at {name} the held code still moves after {CENTRE_ROUNDS} "
+                          f"rounds of centring (code {code}, {setting.describe()})")
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return dict(pool.map(one, list(kcs)))
+
+
 def tank_noise(kit: kits.Kit, plan: Plan, kc: KitCorner, fcode: int, vt: float) -> dict:
     """Loss conductance and capacitance of the differential tank at code 0,
     and its thermal noise voltage sqrt(kT/C)."""
     op = operating(kit, plan, kc)
     g_diff = 0.5 * g_loss(kit, plan, kc, op)
-    c_diff = 0.5 * c_side(kit, plan, kc, op, 0, fcode, vt_is_high_c(kc, vt))
+    # a varactor voltage between the ends takes the capacitance in proportion
+    c_ends = {v: 0.5 * c_side(kit, plan, kc, op, 0, fcode, vt_is_high_c(kc, v))
+              for v in (0.0, kc.corner.vdd)}
+    share = min(max(vt / kc.corner.vdd, 0.0), 1.0)
+    c_diff = c_ends[0.0] + share * (c_ends[kc.corner.vdd] - c_ends[0.0])
     kelvin = kc.corner.temp_c + 273.15
     return dict(g_s=g_diff, c_f=c_diff, v_rms=math.sqrt(KB * kelvin / c_diff))
 
@@ -1903,15 +2026,10 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     plan.derived["noise_check"] = check_noise(kit.name, plan, kcs, workdir / "final", jobs)
     plan.derived["kcs"] = kcs
 
-    # the wake bench calibrates at the setting of the scan nearest 2.44 GHz;
-    # the detector's threshold and the bias settling set the controller's
-    # counts
-    wake = {}
-    for n, kc in kcs.items():
-        setting = nearest_setting(kit, plan, kc, F0)
-        first = cal["first"][n][setting]
-        wake[n] = dict(fcode=setting[0], vt=setting[1],
-                       code=max(min(first, CODES) - cal["backoff"], 0))
+    # the wake bench calibrates at the setting whose centre at its held code
+    # lies nearest 2.44 GHz in ngspice; the detector's threshold and the bias
+    # settling set the controller's counts
+    wake = wake_settings(kit.name, plan, kcs, cal, workdir / "centre", jobs)
     det = detect(kit.name, plan, kcs, {n: (w["fcode"], w["vt"]) for n, w in wake.items()},
                  workdir / "detect", jobs)
     times = timing(kit, plan, kcs, cal, det)
@@ -1926,6 +2044,7 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
             "held_code": cal["held"][n],
             "wake": dict(fcode=wake[n]["fcode"], vt=round(wake[n]["vt"], 4),
                          held_code=wake[n]["code"],
+                         f_held_ghz=round(wake[n]["f_held"] / 1e9, 5),
                          tank_g_s=float(f"{noise['g_s']:.6g}"),
                          tank_c_f=float(f"{noise['c_f']:.6g}"),
                          det_threshold_mv=round(det[n]["threshold_v"] * 1e3, 2))})
@@ -2048,9 +2167,12 @@ def report(plan: Plan) -> str:
     temp = {c["name"]: c["temp"] for c in d["corners"]}
     thresholds = [det[n]["threshold_v"] * 1e3 for n in names]
     detector = [
-        dict(name="calibration setting nearest 2.44 GHz (fc, vt)",
+        dict(name="calibration setting whose centre at its held code lies nearest "
+                  "2.44 GHz in ngspice (fc, vt)",
              **{n: f"{wake[n]['fcode']}, {wake[n]['vt']:g} V" for n in names}),
         dict(name="held code at that setting", **{n: str(wake[n]["held_code"]) for n in names}),
+        dict(name="centre at the held code, AC check of the sizer (GHz)",
+             **{n: f"{wake[n]['f_held_ghz']:.4f}" for n in names}),
         dict(name="detector threshold, peak differential tank voltage (mV)",
              **{n: f"{det[n]['threshold_v'] * 1e3:.1f}" for n in names}),
         dict(name="bias settled to 1 % after en (ns)",

@@ -125,3 +125,41 @@ def test_retune_keeps_the_nearest_of_unequal_ends():
         setting, f = recentre.retune(tank, start, F0 + 2 * TOLERANCE_HZ, VDD)
         nearest = min((0.0, VDD), key=lambda vt: abs(tank.centre(Setting(0, vt)) - F0))
         assert setting == Setting(0, nearest)
+
+
+class MeasuredTank:
+    """Centres of the SG13G2 filter at ff_cold and code 2, from the sizer's AC
+    checks on frequency codes 14 and 15 (build/sizer/sg13g2/centre, run 12),
+    taken straight between the points: on code 14 the centre rises with vt
+    to 0.72 V and then falls, so it is not monotonic in vt."""
+
+    POINTS = {14: [(0.0, 2.449301e9), (0.2237773, 2.454819e9), (0.4928132, 2.457423e9),
+                   (0.7216272, 2.458372e9), (0.8935722, 2.457222e9), (0.9536728, 2.446411e9),
+                   (1.32, 2.394437e9)],
+              15: [(0.0, 2.434199e9), (1.32, 2.380379e9)]}
+
+    def __init__(self):
+        self.calls = []
+
+    def centre(self, setting: Setting) -> float:
+        pts = self.POINTS[setting.fcode]
+        for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+            if v0 <= setting.vt <= v1:
+                return f0 + (setting.vt - v0) * (f1 - f0) / (v1 - v0)
+        raise AssertionError(f"vt {setting.vt} outside the points")
+
+    def __call__(self, setting: Setting):
+        self.calls.append(setting)
+        return self.centre(setting), 100.0
+
+
+@pytest.mark.parametrize("aim", [0.5 * TOLERANCE_HZ, 0.2 * TOLERANCE_HZ])
+def test_retune_closes_in_on_a_centre_not_monotonic_in_vt(aim):
+    # plain false position kept the end at 0 V and stopped 6.4 MHz high on
+    # code 14, so the start (code 15, 5.8 MHz low) stood as the best
+    tank = MeasuredTank()
+    start = Setting(15, 0.0)
+    setting, f = recentre.retune(tank, start, tank.centre(start), 1.32, aim=aim)
+    assert setting.fcode == 14 and 0.9536 < setting.vt < 1.32
+    assert abs(f - F0) <= aim
+    assert len(tank.calls) <= 4 + recentre.VT_STEPS

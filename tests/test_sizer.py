@@ -368,3 +368,90 @@ def test_dwell_covers_the_slower_corner_in_either_order(slow_first):
 def test_dwell_refused_when_nothing_oscillates_above_the_first_code():
     with pytest.raises(sizer.SizingError, match="dwell cannot be set"):
         timing_case(250.0, 250.0)
+
+
+# -----------------------------------------------------------------------------
+# Calibration setting at the held code
+# -----------------------------------------------------------------------------
+
+class _Corner:
+    def __init__(self, vdd):
+        self.corner = type("C", (), {"vdd": vdd})()
+
+
+def _stub_centring(monkeypatch, centre, first_at):
+    """A held centre centre(fcode, vt, code) in Hz and a first unstable code
+    first_at(fcode, vt) stand for the sizer's AC check and scan."""
+    calls = {"ac": 0, "scan": []}
+
+    class Check:
+        def __init__(self, kit, kc, text, models, code, vq, folder):
+            self.code, self.runs = code, 0
+
+        def __call__(self, setting):
+            calls["ac"] += 1
+            self.runs += 1
+            return centre(setting.fcode, setting.vt, self.code), 40.0
+
+    def scan_one(kit, plan, kc, name, setting, folder):
+        calls["scan"].append(setting)
+        k = first_at(*setting)
+        return {c: (2.44e9, 100.0 if c < k else -100.0) for c in range(sizer.CODES)}
+
+    monkeypatch.setattr(sizer, "CentreCheck", Check)
+    monkeypatch.setattr(sizer, "scan_one", scan_one)
+    monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
+    monkeypatch.setattr(sizer, "nearest_setting", lambda kit, plan, kc, f: (0, 0.0))
+    monkeypatch.setattr(sizer.kits, "get", lambda name: None)
+    plan = type("P", (), {"design": {"controls": {"vq_nom": 0.5}}})()
+    return plan, calls
+
+
+def _line(fcode, vt, code):
+    # 20 MHz per frequency code down, 30 MHz per volt up, 3.5 MHz per Q code down
+    return 2.48e9 - 20e6 * fcode + 30e6 * vt - 3.5e6 * code
+
+
+def test_setting_already_centred_at_its_held_code_is_kept(tmp_path, monkeypatch):
+    plan, calls = _stub_centring(monkeypatch, lambda f, v, c: 2.4412e9, lambda f, v: 11)
+    cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
+    got = sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)
+    assert got["tt"]["fcode"] == 0 and got["tt"]["vt"] == 0.0 and got["tt"]["code"] == 9
+    assert calls["ac"] == 1 and calls["scan"] == []
+
+
+def test_setting_moves_to_the_centre_at_the_held_code(tmp_path, monkeypatch):
+    # code 0 of (0, 0 V) lies at 2.48 GHz, the held code 9 at 2.4485 GHz: the
+    # centre at code 9 is taken, not the one at code 0
+    plan, calls = _stub_centring(monkeypatch, _line, lambda f, v: 11)
+    cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
+    got = sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)["tt"]
+    assert got["code"] == 9
+    assert abs(got["f_held"] - 2.44e9) <= 0.5 * sizer.recentre.TOLERANCE_HZ
+    assert abs(_line(got["fcode"], got["vt"], 9) - got["f_held"]) < 1.0
+    assert len(calls["scan"]) == 1
+
+
+def test_held_code_that_moves_is_taken_again(tmp_path, monkeypatch):
+    # the new setting holds one code higher; the centre is found again there
+    plan, calls = _stub_centring(monkeypatch, _line,
+                                 lambda f, v: 11 if (f, v) == (0, 0.0) else 12)
+    cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
+    got = sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)["tt"]
+    assert got["code"] == 10 and got["rounds"] == 2
+    assert abs(_line(got["fcode"], got["vt"], 10) - 2.44e9) <= 0.5 * sizer.recentre.TOLERANCE_HZ
+
+
+def test_held_code_that_never_settles_stops_the_sizer(tmp_path, monkeypatch):
+    moves = iter(range(3, 15))
+    plan, _ = _stub_centring(monkeypatch, _line, lambda f, v: next(moves))
+    cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
+    with pytest.raises(sizer.SizingError, match="still moves after 3 rounds"):
+        sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)
+
+
+def test_centre_out_of_reach_stops_the_sizer(tmp_path, monkeypatch):
+    plan, _ = _stub_centring(monkeypatch, lambda f, v, c: 2.60e9, lambda f, v: 11)
+    cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
+    with pytest.raises(sizer.SizingError, match="at tt: no setting brings the held centre"):
+        sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)

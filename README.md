@@ -15,6 +15,8 @@ make design    # copies the fresh design points of build/design over design/ and
                # regenerates the fault patches under tests/faults/
 make mc        # outside CI: the wake bench over 60 mismatch samples on each kit
 make long      # outside CI: tune, ac, dc and linearity over finer sweeps at tt
+make margins   # after make check: doc/margins.md, the worst schematic figure of each
+               # binding row against its limit, from build/signoff
 ```
 
 `make` sweeps the gm/ID tables once per kit (build/gmid/KIT, cached until `qfilter/gmid.py` or the specification changes) and runs the sizer for both kits (build/design/KIT). Sign-off holds the committed design point equal to the fresh one, so a change of the sizer is committed with `make design`. `make` also builds the calibration controller's library for ngspice's d_cosim for each kit (build/cosim/KIT/qcal.so) from `rtl/qcal.v` and the committed design point's calibration parameters, and `make cosim-sky130` or `make cosim-sg13g2` rebuilds it unconditionally.
@@ -65,9 +67,10 @@ The other commands are listed below. A bad geometry, a missing field or an unkno
 | `python -m qfilter bench filter wake SIZES [--tone-dbm P]` | nothing: the wake bench that `signoff` runs on both kits, with the controller in d_cosim; `--tone-dbm` puts an in-band tone on rfin from en onward |
 | `python -m qfilter bench filter linearity SIZES` | nothing: the linearity bench that `signoff` runs on both kits, p1db and iip3 after the calibration |
 | `python -m qfilter mc-report --limits LIMITS --run FOLDER --samples N -o FILE` | a summary of a mismatch run of the wake bench against its mismatch rows |
+| `python -m qfilter margins --limits KIT FILE ... --run KIT NAME FOLDER ... -o FILE` | per binding row and kit, the worst schematic figure over the corners and samples of the named sign-off runs, its limit and its margin; rows under 10 % are flagged |
 | `python -m qfilter controller SIZES -o DIR` | the controller library `qcal.so` for d_cosim, built from `rtl/qcal.v` with the design point's calibration parameters, its stamp `qcal.stamp` and the build log `qcal.log` |
 
-The sizer stops with the row that it cannot meet and the best figure it reached, and writes nothing. The one exception is p1db: the sizer only estimates compression (the linearity bench does not exist yet), so an unmet p1db estimate is printed in `sizing.md` and listed in `signoff/pending`, and the design point is still written.
+The sizer stops with the row that it cannot meet and the best figure it reached, and writes nothing. The one exception is p1db: the sizer only estimates compression (the linearity bench measures it), so an unmet p1db estimate is printed in `sizing.md` and listed in `signoff/pending`, and the design point is still written.
 
 ## 4 Tests
 

@@ -73,7 +73,7 @@ With L = 0, ready rises at edge SETTLE + (k - START)*DWELL + 2*SAMPLES + 7. The 
 
 ## 4 Benches
 
-The wake bench (xschem/wake.sch, run by `python -m qfilter bench filter wake` on both kits) runs qcal in ngspice's d_cosim between an adc_bridge and a dac_bridge. The filter is set to the calibration setting that the sizer states for the corner (the frequency code and vt whose centre lies nearest 2.44 GHz at code 0), vq sits at vq_nom and rfin is terminated in the 50 ohm source. The tank starts from its own thermal noise: a current source across outp and outn whose density at 2.44 GHz is 4kTG, G being the tank's differential loss conductance at the corner from the design point, sampled from trrandom at the run's seed. The bench prints the level as a note (about 40 uV rms of sqrt(kT/C) on SG13G2). The run has four phases, each ended by ngspice's stop condition:
+The wake bench (xschem/wake.sch, run by `python -m qfilter bench filter wake` on both kits) runs qcal in ngspice's d_cosim between an adc_bridge and a dac_bridge. The filter is set to the calibration setting that the sizer states for the corner (the frequency code and vt whose centre at the code that calibration holds lies nearest 2.44 GHz in the sizer's AC check, section 4.1), vq sits at vq_nom and rfin is terminated in the 50 ohm source. The tank starts from its own thermal noise: a current source across outp and outn whose density at 2.44 GHz is 4kTG, G being the tank's differential loss conductance at the corner from the design point, sampled from trrandom at the run's seed. The bench prints the level as a note (about 40 uV rms of sqrt(kT/C) on SG13G2). The run has four phases, each ended by ngspice's stop condition:
 
 1. Calibration, from the rise of en at 20 ns until ready or fail rises (or 8 us pass).
 2. At ready the noise source stops and rfin carries no tone. osc_mv is the largest differential voltage over a window of 150 ns that starts 0.5 us after ready.
@@ -99,7 +99,9 @@ The wake and linearity benches print their figures only when ready is high, fail
 
 ### 4.1 Re-centring
 
-After ready both benches take the centre of the held filter from an AC analysis at the held code and setting, the same analysis that gives q_ac. It stands for the receiver's count of 256 tank cycles (105 ns) once the code is held, and the transient cannot give it, because the trapezoidal rule reads the tank about 1 % low at the bench's step. Where the centre lies more than 9.76 MHz (a tenth of the bandwidth at Q_eff 25) from 2.44 GHz, a new setting is found by further AC analyses at the held code: on one frequency code vt is found by false position between 0 and vdd, and where 2.44 GHz lies outside that code's range the code moves by one, up for a lower centre, at most three times. The deck then runs once more with the same seed. The first calibration repeats, en falls 105 ns after the first ready, the fc and vt sources switch to the new setting 150 ns later while en is low, and en rises 200 ns after it fell, which starts the second calibration. t_ready still counts from the first rise of en, and det is watched from the second. A filter whose centre still lies off after the second calibration, or for which no setting reaches 2.44 GHz, prints no figure. The benches print f_ac_ghz and recentred (0 or 1).
+After ready both benches take the centre of the held filter from an AC analysis at the held code and setting, the same analysis that gives q_ac. It stands for the receiver's count of 256 tank cycles (105 ns) once the code is held, and the transient cannot give it, because the trapezoidal rule reads the tank about 1 % low at the bench's step. Where the centre lies more than 9.76 MHz (a tenth of the bandwidth at Q_eff 25) from 2.44 GHz, a new setting is found by further AC analyses at the held code: on one frequency code vt is found between 0 and vdd by false position in its Illinois form, which halves the weight of an end kept twice (the SG13G2 centre at ff_cold is not monotonic in vt: it rises by 9 MHz up to about 0.7 V and then falls, and plain false position stalled at the 0 V end), and where 2.44 GHz lies outside that code's range the code moves by one, up for a lower centre, at most three times. The deck then runs once more with the same seed. The first calibration repeats, en falls 105 ns after the first ready, the fc and vt sources switch to the new setting 150 ns later while en is low, and en rises 200 ns after it fell, which starts the second calibration. t_ready still counts from the first rise of en, and det is watched from the second. A filter whose centre still lies off after the second calibration, or for which no setting reaches 2.44 GHz, prints no figure. The benches print f_ac_ghz and recentred (0 or 1).
+
+The sizer takes the same step once, at design time, so that a filter at a named corner needs no second calibration. For each corner it starts from the model's setting nearest 2.44 GHz at code 0, takes the code that calibration holds there from its ngspice scan of the codes (first unstable code less the back-off), and runs the benches' own AC check (templates/wake_ac.spice.j2) at that code. Where the centre lies more than a fifth of the tolerance (1.95 MHz) from 2.44 GHz it moves the setting by the same retuning, aiming within that fifth, scans the codes again at the new setting, and repeats while the held code moves, at most three times. It aims closer than the benches because the code that a transient calibration holds may lie one above the scan's, which moves the centre about 1.7 MHz down: in run 12 the SG13G2 benches held one code above the sizer's at all three corners, and SKY130 at ff_cold. The setting, the held code and the centre at it go into design/KIT/sizes.json and sizing.md. Before this the setting was chosen at code 0, and the held code (5 to 10 codes higher) moved the centre by up to 31 MHz: the SKY130 filter at ss_hot sat 31.43 MHz high and re-centred, which put t_ready at 7.877 us in CI run 11 (the failed run of 8a7030e). In run 12 (the wake bench at the three named corners of each kit, after this change) no filter re-centred; the centres are listed in section 4.4.
 
 ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A normal wake run stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us, but the bench does not count them.
 

@@ -53,15 +53,16 @@ The sizer states the calibration figures below for each corner at vq_nom. The ba
 | held code in ngspice, least over the settings | 4 | 9 | 2 |
 | Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (41.9), 43.4, 51.2, 36.2 | (62.5), 79.2, 51.7, 60.7 | (38.3), 35.3, 43.3, 34.3 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 92.6 to 155.3 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 91.9 to 154.9 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting nearest 2.44 GHz (fc, vt) | 8, 0 V | 3, 0 V | 15, 0 V |
+| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 8, 0.7912 V | 3, 0.6107 V | 14, 0.9691 V |
 | held code at that setting | 5 | 9 | 2 |
-| detector threshold, peak differential tank voltage (mV) | 122.6 | 155.3 | 92.6 |
+| centre at the held code, AC check of the sizer (GHz) | 2.4388 | 2.4404 | 2.4406 |
+| detector threshold, peak differential tank voltage (mV) | 122.5 | 154.9 | 91.9 |
 | bias settled to 1 % after en (ns) | 299 | 391 | 230 |
-| tank thermal noise sqrt(kT/C), differential (uV rms) | 46.9 | 51.1 | 41.2 |
+| tank thermal noise sqrt(kT/C), differential (uV rms) | 46.3 | 50.6 | 40.8 |
 
 The controller runs at 50 MHz. It waits 30 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 63 ns at ss_hot, frequency code 3, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 

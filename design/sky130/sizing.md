@@ -53,15 +53,16 @@ The sizer states the calibration figures below for each corner at vq_nom. The ba
 | held code in ngspice, least over the settings | 3 | 9 | 0 |
 | Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (34.9), 57.6, 57.5, 37.7 | (69.5), 51.2, 46.8, 54.0 | (29.3), 33.0, 35.1, 38.2 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 121.3 to 238.2 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 121.7 to 237.7 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting nearest 2.44 GHz (fc, vt) | 8, 1.8 V | 0, 0 V | 14, 1.98 V |
-| held code at that setting | 5 | 9 | 1 |
-| detector threshold, peak differential tank voltage (mV) | 146.9 | 238.2 | 121.3 |
+| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 8, 1.8 V | 2, 0.2987 V | 13, 0.5194 V |
+| held code at that setting | 5 | 10 | 1 |
+| centre at the held code, AC check of the sizer (GHz) | 2.4384 | 2.4404 | 2.4411 |
+| detector threshold, peak differential tank voltage (mV) | 146.9 | 237.7 | 121.7 |
 | bias settled to 1 % after en (ns) | 673 | 730 | 451 |
-| tank thermal noise sqrt(kT/C), differential (uV rms) | 47.1 | 51.6 | 41.5 |
+| tank thermal noise sqrt(kT/C), differential (uV rms) | 47.1 | 50.8 | 41.2 |
 
 The controller runs at 50 MHz. It waits 55 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 59 ns at ss_hot, frequency code 0, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
