@@ -136,7 +136,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - One Q step of 34 MHz against a 9.8 MHz tolerance lets re-centring loop, and t_ready from the second en rise hides the first calibration.
      - high
      - The sizer keeps one Q step under a tenth of the bandwidth, the benches re-centre at most once and t_ready counts from the first en rise.
-     - The sizer's half: the row q_step_shift of its margins and the centre shift of one Q step in each ``design/KIT/sizing.md``. The benches' half: the retuning re-centres once and prints nothing when still off centre, and ``tests/test_wake_bench.py::test_recentred_run_counts_from_the_first_en`` holds t_ready of a re-centred stub run to the time from the first rise of en.
+     - The sizer's half: the row q_step_shift of its margins and the centre shift of one Q step in each ``design/KIT/sizing.md``, and the calibration setting of each corner, centred at the code that calibration holds by the benches' own AC check (``tests/test_sizer.py``, run 13: no filter re-centres at a named corner). The benches' half: the retuning re-centres once and prints nothing when still off centre, and ``tests/test_wake_bench.py::test_recentred_run_counts_from_the_first_en`` holds t_ready of a re-centred stub run to the time from the first rise of en.
    * - I4
      - A log decrement between successive peaks of abs(v(outp,outn)) doubles Q, so a Q_eff of 13 reads 26 and passes q_cal.
      - high
@@ -190,3 +190,12 @@ The runs named in the table are listed below.
    * - 10
      - ``signoff sim signoff/qfilter_sky130.toml tune``, ``ac`` and ``dc`` at each corner, one core each, 2026-12-22, before and after the cold-corner nodesets
      - tt and ss_hot are unchanged. At ff_cold tune, ac and dc took 9, 10 and 33 s against 237, 180 and 1088 s, and idd_on reads 5.271 mA against 7.456 mA, which was a transient operating point; a 40 us power-up transient at the worst code settles to 5.182 mA.
+   * - 11
+     - ``.ci/run`` on a clean clone of commit 8a7030e with an empty HOME, 2026-12-22 (8 cores, ``signoff run`` with 5 jobs for SG13G2 and 3 for SKY130)
+     - 449 tests pass. SKY130 ends SIGNOFF FAIL on t_ready/schematic at ss_hot, 7.877 us: the design point's calibration setting, chosen at code 0, held the centre 31.43 MHz above 2.44 GHz at code 9, so the bench re-centred and calibrated twice. SG13G2 ends SIGNOFF OPEN; its mismatch sample 3 re-centred, t_ready 4.937 us. SKY130 took 1794 s of spec and 336 s of faults, SG13G2 2422 s and 622 s, and the whole run 3555 s.
+   * - 12
+     - ``signoff sim CONFIG wake --samples 0`` at the three corners of both kits, 2026-12-22, on design points whose setting the sizer centred at the held code with plain false position and an aim of half the tolerance
+     - No filter re-centred; SKY130 ss_hot t_ready 3.836 us. The SG13G2 benches held one code above the sizer's prediction at every corner, and the SG13G2 filter at ff_cold held its centre 7.1 MHz low, because the sizer's retuning stalled on a centre that is not monotonic in vt. The sizer then took the Illinois form of false position and an aim of a fifth of the tolerance.
+   * - 13
+     - ``signoff sim CONFIG wake linearity --samples 0`` at the three corners of both kits, 2026-12-22, on the committed design points, 5 jobs for SG13G2 and 3 for SKY130 side by side
+     - No filter re-centred; the held centres lie 0.4 to 2.8 MHz from 2.44 GHz (section 4.4 of the qfilter block description). t_ready at most 3.816 us (SKY130) and 3.294 us (SG13G2), both at ss_hot. p1db is missed on both kits: -37.77, -42.58 and -37.19 dBm on SKY130 and -39.17, -39.07 and -33.75 dBm on SG13G2 at tt, ss_hot and ff_cold; iip3 reads -29.36 and -33.57 dBm on SKY130 and -31.02 and -30.28 dBm on SG13G2 at tt and ss_hot, and is not printed at ff_cold on either kit. The SKY130 runs took 7 min 15 s wall and the SG13G2 runs 12 min 23 s.

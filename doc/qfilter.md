@@ -101,7 +101,7 @@ The wake and linearity benches print their figures only when ready is high, fail
 
 After ready both benches take the centre of the held filter from an AC analysis at the held code and setting, the same analysis that gives q_ac. It stands for the receiver's count of 256 tank cycles (105 ns) once the code is held, and the transient cannot give it, because the trapezoidal rule reads the tank about 1 % low at the bench's step. Where the centre lies more than 9.76 MHz (a tenth of the bandwidth at Q_eff 25) from 2.44 GHz, a new setting is found by further AC analyses at the held code: on one frequency code vt is found between 0 and vdd by false position in its Illinois form, which halves the weight of an end kept twice (the SG13G2 centre at ff_cold is not monotonic in vt: it rises by 9 MHz up to about 0.7 V and then falls, and plain false position stalled at the 0 V end), and where 2.44 GHz lies outside that code's range the code moves by one, up for a lower centre, at most three times. The deck then runs once more with the same seed. The first calibration repeats, en falls 105 ns after the first ready, the fc and vt sources switch to the new setting 150 ns later while en is low, and en rises 200 ns after it fell, which starts the second calibration. t_ready still counts from the first rise of en, and det is watched from the second. A filter whose centre still lies off after the second calibration, or for which no setting reaches 2.44 GHz, prints no figure. The benches print f_ac_ghz and recentred (0 or 1).
 
-The sizer takes the same step once, at design time, so that a filter at a named corner needs no second calibration. For each corner it starts from the model's setting nearest 2.44 GHz at code 0, takes the code that calibration holds there from its ngspice scan of the codes (first unstable code less the back-off), and runs the benches' own AC check (templates/wake_ac.spice.j2) at that code. Where the centre lies more than a fifth of the tolerance (1.95 MHz) from 2.44 GHz it moves the setting by the same retuning, aiming within that fifth, scans the codes again at the new setting, and repeats while the held code moves, at most three times. It aims closer than the benches because the code that a transient calibration holds may lie one above the scan's, which moves the centre about 1.7 MHz down: in run 12 the SG13G2 benches held one code above the sizer's at all three corners, and SKY130 at ff_cold. The setting, the held code and the centre at it go into design/KIT/sizes.json and sizing.md. Before this the setting was chosen at code 0, and the held code (5 to 10 codes higher) moved the centre by up to 31 MHz: the SKY130 filter at ss_hot sat 31.43 MHz high and re-centred, which put t_ready at 7.877 us in CI run 11 (the failed run of 8a7030e). In run 12 (the wake bench at the three named corners of each kit, after this change) no filter re-centred; the centres are listed in section 4.4.
+The sizer takes the same step once, at design time, so that a filter at a named corner needs no second calibration. For each corner it starts from the model's setting nearest 2.44 GHz at code 0, takes the code that calibration holds there from its ngspice scan of the codes (first unstable code less the back-off), and runs the benches' own AC check (templates/wake_ac.spice.j2) at that code. Where the centre lies more than a fifth of the tolerance (1.95 MHz) from 2.44 GHz it moves the setting by the same retuning, aiming within that fifth, scans the codes again at the new setting, and repeats while the held code moves, at most three times. It aims closer than the benches because the code that a transient calibration holds may lie one above the scan's, which moves the centre about 1.7 MHz down: in run 12 the SG13G2 benches held one code above the sizer's at all three corners, and SKY130 at ff_cold. The setting, the held code and the centre at it go into design/KIT/sizes.json and sizing.md. Before this the setting was chosen at code 0, and the held code (5 to 10 codes higher) moved the centre by up to 31 MHz: the SKY130 filter at ss_hot sat 31.43 MHz high and re-centred, which put t_ready at 7.877 us in CI run 11 (the failed run of 8a7030e). In runs 12 and 13 (the wake bench at the three named corners of each kit, after this change) no filter re-centred; the centres are listed in section 4.4.
 
 ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A normal wake run stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us, but the bench does not count them.
 
@@ -139,6 +139,21 @@ The input pair's own transfer curve gives the hand estimate for the filter. From
 | bench: p1db, iip3 | -37.8, -29.4 dBm | -31.8, -20.7 dBm |
 
 Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sits close to the zero of g3, so its own intercept is large and uncertain. Either way the input pair alone would compress 26 dB (SKY130) and 40 dB (SG13G2) above the filter. The filter's compression is therefore set by the tank and the cross-coupled pair, whose amplitude at the held Q_eff is about 32 dB above rfin, and the sizer's estimate of that mechanism lies 13 dB under the bench on both kits. The hand estimate from the input pair does not predict the filter's figures, and it is stated here as the bound that it is.
+
+### 4.4 Centre of the held filter at the named corners
+
+The sizer's AC check at its predicted held code against the benches' centre at the code that the transient calibration held, on the committed design points (sizes.json, run 13: `signoff sim signoff/qfilter_KIT.toml wake linearity --samples 0`). Both use the same AC deck, so this compares the held code and the setting, not two methods. The bench's figure is f_ac_ghz of the wake run; the linearity run read the same centres.
+
+| kit, corner | setting (fc, vt) | sizer's held code, centre (GHz) | bench's held code, centre (GHz) | bench off 2.44 GHz (MHz) |
+|---|---|---|---|---|
+| SKY130 tt | 8, 1.8 V | 5, 2.4384 | 5, 2.4384 | -1.6 |
+| SKY130 ss_hot | 2, 0.2987 V | 10, 2.4404 | 10, 2.4404 | +0.4 |
+| SKY130 ff_cold | 13, 0.5194 V | 1, 2.4411 | 2, 2.4379 | -2.1 |
+| SG13G2 tt | 8, 0.7912 V | 5, 2.4388 | 6, 2.4372 | -2.8 |
+| SG13G2 ss_hot | 3, 0.6107 V | 9, 2.4404 | 10, 2.4385 | -1.5 |
+| SG13G2 ff_cold | 14, 0.9691 V | 2, 2.4406 | 3, 2.4393 | -0.7 |
+
+Where the held codes agree the centres agree to the printed digits; one code higher moves the centre 1.3 to 3.2 MHz down. The tolerance is 9.76 MHz, so every filter keeps about 7 MHz or more for mismatch and the crossings, where the nominal SG13G2 filter kept 0.8 MHz before this change (it held its centre 9.0 MHz high at tt, section 1 of the long runs).
 
 ## 5 Extraction
 
