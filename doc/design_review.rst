@@ -76,7 +76,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - About 60 long transients need some 128 core-minutes even at 2 minutes a run, and 16 parallel runs may exhaust memory.
      - medium
      - Each signoff run gets an explicit core count, and the measured minutes go into a budget table per machine.
-     - ``make signoff`` gives each kit half of ``nproc``, run 3. The tune, ac and dc run times are in the budget table of the qfilter block description, from run 4; the wake rows come from run 8 and the linearity rows from run 9.
+     - ``make signoff`` gives SG13G2 three quarters of ``nproc`` and SKY130 three eighths, rounded up, one job more than the cores (6 and 3 on 8). The run times of every bench are in the budget section of the qfilter block description, from CI run 14, with the 2-core sum.
    * - B3
      - SKY130 was simulated twice.
      - low
@@ -199,3 +199,6 @@ The runs named in the table are listed below.
    * - 13
      - ``signoff sim CONFIG wake linearity --samples 0`` at the three corners of both kits, 2026-12-22, on the committed design points, 5 jobs for SG13G2 and 3 for SKY130 side by side
      - No filter re-centred; the held centres lie 0.4 to 2.8 MHz from 2.44 GHz (section 4.4 of the qfilter block description). t_ready at most 3.816 us (SKY130) and 3.294 us (SG13G2), both at ss_hot. p1db is missed on both kits: -37.77, -42.58 and -37.19 dBm on SKY130 and -39.17, -39.07 and -33.75 dBm on SG13G2 at tt, ss_hot and ff_cold; iip3 reads -29.36 and -33.57 dBm on SKY130 and -31.02 and -30.28 dBm on SG13G2 at tt and ss_hot, and is not printed at ff_cold on either kit. The SKY130 runs took 7 min 15 s wall and the SG13G2 runs 12 min 23 s.
+   * - 14
+     - ``.ci/run`` on a clean clone of commit 6bdd680 with an empty HOME, 2026-12-22 (8 cores, ``signoff run`` with 6 jobs for SG13G2 and 3 for SKY130)
+     - Exit status 0 in 2935 s. 480 tests pass. Both kits end SIGNOFF OPEN: SKY130 spec 1888 s and faults 340 s, SG13G2 spec 1988 s and faults 420 s. No run re-centred. The mismatch rows hold over 20 samples: least Q_eff 32.03 and 41.66, largest osc_mv 0.249 and 0.230 mV, longest t_ready 2.989 and 2.511 us (SKY130 and SG13G2). The margins of every binding row are in ``doc/margins.md``, generated from this run.

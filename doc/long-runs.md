@@ -23,6 +23,8 @@ The results below come from one run of `make mc MC_SKY_JOBS=2 MC_SG_JOBS=3` on 2
 
 Every one of the 120 samples printed every figure of the bench, no run failed, and every sample met q_cal_mc, no_osc_mc and t_ready_mc on both kits. signoff's own tables of the same runs agree, with each mismatch row met on the schematic.
 
+These runs stand for the design points of 6923a33. Since then the sizer stores for each corner the calibration setting whose centre at the held code lies nearest 2.44 GHz (section 4.1 of the qfilter block description), which moved the SG13G2 setting at tt from frequency code 8 at 0 V to code 8 at 0.7912 V, and the nominal centre from 9.0 MHz high to 2.8 MHz low. The SKY130 setting at tt did not change. make mc has not been run again on the new SG13G2 design point; the CI sign-off's 20 samples are its only mismatch run so far.
+
 ### 1.2 SKY130
 
 The figures of the SKY130 wake bench over the 60 samples are given below. Sigma is the sample standard deviation.

@@ -155,6 +155,15 @@ The sizer's AC check at its predicted held code against the benches' centre at t
 
 Where the held codes agree the centres agree to the printed digits; one code higher moves the centre 1.3 to 3.2 MHz down. The tolerance is 9.76 MHz, so every filter keeps about 7 MHz or more for mismatch and the crossings, where the nominal SG13G2 filter kept 0.8 MHz before this change (it held its centre 9.0 MHz high at tt, section 1 of the long runs).
 
+### 4.5 Margins
+
+`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from CI run 14. Rows under 10 %:
+
+- f_low and f_high, on both kits: the tuning range reaches 2.365 and 2.526 GHz on SKY130 and 2.385 and 2.513 GHz on SG13G2 at the worst corner and Q code, 15 to 46 MHz past the band edges, 0.6 to 1.9 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 44 % and 58 % and SG13G2 19 % and 41 % of the band. SG13G2's low edge at ff_cold lies just under the aim. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (23 % margin on SG13G2) and nf (20 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with q_cal (7 % on SKY130, 19 % on SG13G2) and, on SKY130, idd_on (12 %) and nf (16 %) under them, so the search had no margin to give them that another row would not lose.
+- p1db is missed on both kits (section 4.2 and signoff/pending).
+
+t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, now keeps 2.489 us (49.8 %): no sample re-centres since the sizer centres the setting at the held code (section 4.1).
+
 ## 5 Extraction
 
 The spiral windings are extracted with capacitance only, because the spiral model's series R holds their loss. Everything else of the filter (the spiral leads, the capacitor and Q banks, their wiring and the supply routing) is placed in a child cell that is extracted with resistance and capacitance, and the filter benches use that netlist. The post-layout spiral model adds (spiral_cscale - 1) times its own winding capacitance, half at each end, so that the capacitance corner acts on the extracted filter.
@@ -178,7 +187,7 @@ The figures below are wall times measured on the present 8-core machine on 2026-
 
 A SG13G2 wake run costs about twice a SKY130 one: the PSP models of the kit take about twice the time per step, and each run takes some 25,000 steps a microsecond at the largest step of 20 ps. In run 8 the SKY130 sign-off was set by its ff_cold runs instead. At -40 C Newton's first iteration never settled on the weak-inversion bias core or on the switch node of any frequency bit that is on, so every operating point fell back to gmin and source stepping and then to ngspice's transient operating point, which stops after 10 us before the bias has settled. Those states also gave run 8's idd_on of 7.456 mA, reached at Q code 6 and frequency code 7 with vq and vt at vdd, where a converged operating point draws 5.181 mA. At corners under 0 C the SKY130 filter benches now start Newton from a `.nodeset` on those nets (the core at its ff_cold solution, each switch node at ground), which qfilter/filterbench.py adds to the run deck. Every operating point of tune and ac at ff_cold then converges directly, and dc leaves only its 64 powered-down points to dynamic gmin stepping. The warmer corners run the decks unchanged. Run alone with `signoff sim` on one core each, beside other ngspice runs on the machine, tune, ac and dc took 9, 9 and 33 s at ff_cold, and idd_on read 5.271 mA, the same at every code.
 
-The linearity bench runs once per corner. Its calibration costs what the wake bench's does; the steps and the pair run at 15 ps for about 1.5 us after it. A re-centring run calibrates twice, which the SKY130 filter needs at ss_hot, so that corner's wake and linearity runs take about twice their time. The table below gives run 9's linearity times on a machine loaded with about eleven other ngspice runs, which stretch every figure.
+The linearity bench runs once per corner. Its calibration costs what the wake bench's does; the steps and the pair run at 15 ps for about 1.5 us after it. A re-centring run calibrates twice, which the SKY130 filter needed at ss_hot in run 9, before the sizer centred the setting at the held code, so that corner's wake and linearity runs took about twice their time; no named corner re-centres now. The table below gives run 9's linearity times on a machine loaded with about eleven other ngspice runs, which stretch every figure.
 
 | linearity run (run 9, loaded) | SKY130 | SG13G2 |
 |---|---|---|
@@ -186,4 +195,28 @@ The linearity bench runs once per corner. Its calibration costs what the wake be
 | steps and pair | 176, 141 and 168 s | 295, 398 and 384 s |
 | whole run | 351, 842 and 301 s | 571, 801 and 578 s |
 
-Counted in core-minutes at the unloaded speeds of runs 8 to 10, a SG13G2 sign-off holds some 160 (93 of them the 20 wake samples, about 23 the linearity runs and about 20 the faults) and a SKY130 sign-off some 95, after about 10 minutes of tables, sizers and libraries. make signoff therefore gives SG13G2 five eighths of the cores: on 8 cores that is 5 and 3, some 32 minutes each and about 45 minutes for CI with the longest single runs at the end, and on 2 cores one each, about 2 h 50 min for CI, set by SG13G2. No row, corner or sample count is cut. The clean-clone run of .ci/run whose times the closing note of this stop gives replaces these estimates.
+### 6.1 CI run 14
+
+The clean-clone `.ci/run` of commit 6bdd680 (run 14 of the design review's table, 2026-12-22, 8 cores, empty HOME) took 2935 s, 48 min 55 s, and ended with exit status 0. `make all` (venv, layouts, gm/ID tables, both sizers, benches and controller libraries) took about 9 min 20 s. `make -j 2 check` then ran pytest (480 tests, 372 s) beside both sign-offs, SG13G2 with 6 jobs and SKY130 with 3:
+
+| sign-off (run 14) | jobs | spec | faults | whole run |
+|---|---|---|---|---|
+| SKY130 | 3 | 1888 s | 340 s | about 37 min, SIGNOFF OPEN |
+| SG13G2 | 6 | 1988 s | 420 s | about 40 min, SIGNOFF OPEN |
+
+The wall time of each run, from its folder's first file to its last, on the loaded machine (nine sign-off jobs and pytest on eight cores):
+
+| run (run 14) | SKY130 | SG13G2 |
+|---|---|---|
+| tune at tt, ss_hot, ff_cold | 12, 22 and 17 s | 20, 34 and 49 s |
+| ac | 10, 13 and 10 s | 9, 10 and 23 s |
+| dc | 10, 16 and 21 s | 15, 14 and 21 s |
+| wake at tt, ss_hot, ff_cold | 248, 303 and 200 s | 442, 515 and 399 s |
+| wake, 20 samples at tt | 163 to 213 s, 185 s on average | 329 to 433 s, 364 s on average |
+| wake_tone at tt | 165 s | 369 s |
+| linearity at tt, ss_hot, ff_cold | 224, 270 and 227 s | 568, 541 and 429 s |
+
+No run re-centred. Summed, a SKY130 spec check holds about 91 core-minutes and a SG13G2 one about 179, and the faults add the wake bench at each corner once more (backoff_sense) with tune and ac twice over.
+
+On 2 cores `make` gives SG13G2 two jobs and SKY130 one. At the loaded speeds above and one and a half jobs a core, the SKY130 sign-off would take about 2 h 40 min and the SG13G2 one about 2 h 35 min, after some 30 minutes of tables and sizers: about 3 h 10 min for CI, over the 60 minutes that CI may take, so CI needs the 8-core machine. No row, corner or sample count is cut.
+
