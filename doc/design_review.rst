@@ -202,3 +202,12 @@ The runs named in the table are listed below.
    * - 14
      - ``.ci/run`` on a clean clone of commit 6bdd680 with an empty HOME, 2026-12-22 (8 cores, ``signoff run`` with 6 jobs for SG13G2 and 3 for SKY130)
      - Exit status 0 in 2935 s. 480 tests pass. Both kits end SIGNOFF OPEN: SKY130 spec 1888 s and faults 340 s, SG13G2 spec 1988 s and faults 420 s. No run re-centred. The mismatch rows hold over 20 samples: least Q_eff 32.03 and 41.66, largest osc_mv 0.249 and 0.230 mV, longest t_ready 2.989 and 2.511 us (SKY130 and SG13G2). The margins of every binding row are in ``doc/margins.md``, generated from this run.
+   * - 15
+     - ``signoff sim signoff/qfilter_KIT.toml BENCHES --corner C --at ... --samples 0 -j 3`` at the crossings not finished before (SKY130 cases 3 to 5, SG13G2 cases 4 and 5), 2026-12-22 from 22:30 to 23:04 UTC at commit 6bdd680
+     - Every case has now been run on both kits (section 2.3 of the long runs). SKY130 at 85 C and 1.98 V runs to the end on the new design point, re-centring from 49.3 MHz low; its wake_tone run stays 9.95 MHz high after the second calibration and prints nothing. Re-centring runs miss t_ready (6.24 and 5.16 us on SKY130). p1db is missed at every case, from -42.28 to -32.85 dBm. signoff again refuses the spiral scales for SG13G2's tune, ac and dc, a tool row in signoff/pending.
+   * - 16
+     - The commands of ``make long`` run directly with ``-j 2`` on both kits side by side, 2026-12-22 from 23:05 to 23:36 UTC at commit 81d50e2
+     - Over temperature and supply at tt every row but p1db is met where it is judged (section 3 of the long runs). The tune bench prints the range only at 27 C, the listed miss qfilter:crossings:tune. Every SG13G2 linearity run off 1.2 V re-centred.
+   * - 17
+     - ``signoff sim signoff/qfilter_sg13g2.toml wake --corner tt --samples 60 -j 5``, 2026-12-22 from 22:31 to 23:38 UTC at commit 6bdd680
+     - All 60 samples meet q_cal_mc, no_osc_mc and t_ready_mc, and none re-centres. Least Q_eff 41.66, largest osc_mv 0.250 mV, longest t_ready 2.511 us. The held centres lie from 8.4 MHz under to 2.2 MHz over 2.44 GHz.
