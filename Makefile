@@ -26,6 +26,11 @@ SKY130_VIEWS := build/sky130/spiral_tank.gds \
                 build/sky130/models/spiral_tank_pre.spice \
                 build/sky130/models/spiral_tank_post.spice
 
+# cross-coupled pair cells, each checked by the guard-ring rule
+XPAIR_VIEWS := build/sky130/xpair.gds build/sky130/xpair.spice build/sky130/xpair.guard \
+               build/sg13g2/xpair.gds build/sg13g2/xpair.spice build/sg13g2/xpair.guard \
+               build/benches/sky130/xpair_offset.spice build/benches/sg13g2/xpair_offset.spice
+
 SG13G2_VIEWS := build/sg13g2/spiral_tank.gds \
                 build/sg13g2/spiral_tank.spice \
                 build/sg13g2/spiral_tank_pex.spice \
@@ -50,9 +55,9 @@ FILTER_SG13G2 := build/design/sg13g2/sizes.json \
 COSIM := build/cosim/sky130/qcal.so build/cosim/sg13g2/qcal.so
 
 .PHONY: all test signoff check clean design margins render-sky130 render-sg13g2 \
-        cosim-sky130 cosim-sg13g2 test-rtl long mc
+        cosim-sky130 cosim-sg13g2 test-rtl long mc guard-sky130 guard-sg13g2
 
-all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2) $(COSIM)
+all: $(SKY130_VIEWS) $(SG13G2_VIEWS) $(XPAIR_VIEWS) $(FILTER_SKY130) $(FILTER_SG13G2) $(COSIM)
 
 # -----------------------------------------------------------------------------
 # Python packages, installed on first use
@@ -67,7 +72,7 @@ $(STAMP): pyproject.toml
 # SKY130 lone spiral
 # -----------------------------------------------------------------------------
 
-build/sky130/spiral_tank.gds: layout/spiral_tank_sky130.py $(SPIRAL_SKY130) $(PACKAGE) $(STAMP)
+build/sky130/spiral_tank.gds: layout/spiral_tank_sky130.py layout/gdsfile.py $(SPIRAL_SKY130) $(PACKAGE) $(STAMP)
 	$(PY) layout/spiral_tank_sky130.py $(SPIRAL_SKY130) -o $@
 
 build/sky130/spiral_tank.spice: templates/spiral_tank_sky130.spice.j2 $(SPIRAL_SKY130) $(PACKAGE) $(STAMP)
@@ -95,6 +100,35 @@ build/sg13g2/models/inductor2.spice: $(PACKAGE) $(STAMP)
 
 build/benches/spiral_sg13g2.spice: templates/bench_spiral_ac.spice.j2 $(SPIRAL_SG13G2) $(PACKAGE) $(STAMP)
 	$(PY) -m qfilter deck spiral $(SPIRAL_SG13G2) -o $@
+
+# -----------------------------------------------------------------------------
+# Cross-coupled pair: layout and schematic from the committed design point,
+# and the guard-ring rule on the layout
+# -----------------------------------------------------------------------------
+
+build/%/xpair.spice: design/%/sizes.json templates/xpair.spice.j2 templates/cells.j2 $(PACKAGE) $(STAMP)
+	$(PY) -m qfilter cell xpair $< -o $@
+
+build/benches/%/xpair_offset.spice: design/%/sizes.json templates/xpair_offset.spice.j2 $(PACKAGE) $(STAMP)
+	$(PY) -m qfilter deck xpair offset --design $< -o $@
+
+build/sky130/xpair.gds: layout/xpair_sky130.py layout/gdsfile.py design/sky130/sizes.json qfilter/centroid.py $(STAMP)
+	$(PY) layout/xpair_sky130.py design/sky130/sizes.json -o $@
+
+build/sg13g2/xpair.gds: layout/xpair_sg13g2.py layout/gdsfile.py design/sg13g2/sizes.json qfilter/centroid.py $(STAMP)
+	$(PY) layout/xpair_sg13g2.py design/sg13g2/sizes.json -o $@
+
+build/%/xpair.guard: build/%/xpair.gds layout/guard_rule.py $(STAMP)
+	$(PY) layout/guard_rule.py --kit $* $< > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# the rule alone on the built layout; the guard_ring fault runs it after
+# deleting the ring from signoff's copy
+guard-sky130:
+	$(PY) layout/guard_rule.py --kit sky130 build/sky130/xpair.gds
+
+guard-sg13g2:
+	$(PY) layout/guard_rule.py --kit sg13g2 build/sg13g2/xpair.gds
 
 # -----------------------------------------------------------------------------
 # gm/ID tables, cached until gmid.py or the corners change

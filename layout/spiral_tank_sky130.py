@@ -9,9 +9,7 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import klayout.db as db                                   # noqa: E402
 
 from qfilter import cells, kits, spiral                  # noqa: E402
+
+import gdsfile                                           # noqa: E402
 
 DBU = 0.001
 GRID = 0.01                      # half of it stays on the 5 nm grid
@@ -159,19 +159,6 @@ def draw(cell: cells.SpiralCell) -> db.Layout:
     return layout
 
 
-def write(layout: db.Layout, out: Path):
-    """Write through a temporary file so that a failure leaves nothing."""
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, tmp = tempfile.mkstemp(suffix=".gds", dir=out.parent)
-    os.close(handle)
-    try:
-        layout.write(tmp)
-        os.replace(tmp, out)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell_file", help="spiral cell description (JSON)")
@@ -182,7 +169,7 @@ def main(argv=None) -> int:
     except (cells.CellError, LayoutError, kits.KitError) as err:
         print(f"spiral_tank_sky130: {err}", file=sys.stderr)
         return 2
-    write(layout, Path(args.out))
+    gdsfile.write(layout, Path(args.out))
     return 0
 
 

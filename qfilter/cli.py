@@ -89,6 +89,11 @@ def cmd_deck(args) -> int:
     if args.name == "filter":
         return filterbench.deck_command(args.cell, args.design, args.netlist, args.output,
                                         write_atomic)
+    if args.name == "xpair":
+        if args.cell != "offset" or not args.design:
+            raise netlist.DesignError("the xpair deck is 'offset' and needs --design")
+        write_atomic(args.output, netlist.render_offset(netlist.load(args.design), "sizes.json"))
+        return 0
     write_atomic(args.output, bench.spiral_deck(args.cell))
     return 0
 
@@ -120,6 +125,11 @@ def cmd_size(args) -> int:
 
 def cmd_netlist(args) -> int:
     write_atomic(args.output, netlist.render(netlist.load(args.design), "sizes.json"))
+    return 0
+
+
+def cmd_cell(args) -> int:
+    write_atomic(args.output, netlist.render_xpair(netlist.load(args.design), "sizes.json"))
     return 0
 
 
@@ -216,9 +226,9 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=cmd_model)
 
     p = sub.add_parser("deck", help="plain bench deck, for a kit that signoff simulates directly")
-    p.add_argument("name", choices=["spiral", "filter"])
-    p.add_argument("cell", metavar="CELL|BENCH", help="spiral cell file, or filter bench "
-                   "(tune, ac, dc)")
+    p.add_argument("name", choices=["spiral", "filter", "xpair"])
+    p.add_argument("cell", metavar="CELL|BENCH", help="spiral cell file, filter bench "
+                   "(tune, ac, dc), or the xpair bench (offset)")
     p.add_argument("--design", help="design point sizes.json (filter decks)")
     p.add_argument("--netlist", help="xschem netlist of the bench (filter decks)")
     p.add_argument("-o", "--output", required=True)
@@ -248,6 +258,12 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("design")
     p.add_argument("-o", "--output", required=True)
     p.set_defaults(run=cmd_netlist)
+
+    p = sub.add_parser("cell", help="schematic of a layout cell of the filter")
+    p.add_argument("name", choices=["xpair"])
+    p.add_argument("design")
+    p.add_argument("-o", "--output", required=True)
+    p.set_defaults(run=cmd_cell)
 
     p = sub.add_parser("controller", help="qcal's Verilator library for d_cosim")
     p.add_argument("design", help="design point sizes.json with a calibration object")

@@ -13,7 +13,7 @@ import json
 import math
 from pathlib import Path
 
-from . import bench, kits, spiral
+from . import bench, centroid, kits, spiral
 
 PORTS = ("vdd vss rfin outp outn en qc0 qc1 qc2 qc3 fc0 fc1 fc2 fc3 "
          "vq vt det gshort").split()
@@ -180,6 +180,37 @@ def context(design: dict, source: str) -> dict:
 def render(design: dict, source: str) -> str:
     """Schematic netlist of the filter."""
     return bench.render("qfilter.spice.j2", **context(check(design), source))
+
+
+def render_xpair(design: dict, source: str) -> str:
+    """Schematic of the cross-coupled pair cell, with the dummies that its
+    layout draws at the ends of each row."""
+    design = check(design)
+    kit = design["kit"]
+    fix = _sky130_diffusion if kit == "sky130" else (lambda dev: dev)
+    cross = _device(design["devices"]["cross"], "device cross")
+    try:
+        pair = centroid.plan(cross["nf"])
+    except centroid.PlanError as err:
+        raise DesignError(f"device cross: {err}") from None
+    finger = round(cross["w"] / cross["nf"], 4)
+    dummy = fix(dict(w=finger, l=cross["l"], nf=1))
+    return bench.render("xpair.spice.j2", kit=kit, kit_macros=KIT_MACROS[kit], source=source,
+                        rows=len(pair.rows), cross=fix(cross), dummy=dummy,
+                        dummies=2 * len(pair.rows))
+
+
+def render_offset(design: dict, source: str) -> str:
+    """Offset bench of the cross-coupled pair at the design point's current."""
+    design = check(design)
+    figures = design.get("matching")
+    current = figures.get("cross_id_ua") if isinstance(figures, dict) else None
+    if isinstance(current, bool) or not isinstance(current, (int, float)) or current <= 0:
+        raise DesignError(f"design point has no drain current of the cross-coupled pair "
+                          f"(matching.cross_id_ua), got {current!r}")
+    # the sweep runs past the highest corner supply, where both devices are off
+    return bench.render("xpair_offset.spice.j2", source=source, id_ua=float(current),
+                        sweep_top=1.2 * kits.get(design["kit"]).vdd)
 
 
 def load(path) -> dict:

@@ -39,7 +39,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize
 
-from . import bench, equations, filterbench, gmid, kits, netlist, postlayout, recentre, spiral
+from . import (bench, equations, filterbench, gmid, kits, matching, netlist, postlayout,
+               recentre, spiral)
 
 F0 = 2.44e9
 W0 = 2.0 * math.pi * F0
@@ -354,6 +355,15 @@ def _dev(w: float, l: float, finger: float) -> dict:
     return {"w": w, "l": l, "nf": _fingers(w, finger)}
 
 
+def _matched(w: float, l: float, finger: float) -> dict:
+    """A device of a common-centroid pair.  Its finger count is even and at
+    least two, because each side's fingers must split evenly about the
+    pair's centre; the fingers grow no wider than `finger`."""
+    dev = _dev(w, l, finger)
+    dev["nf"] = max(2, 2 * math.ceil(dev["nf"] / 2))
+    return dev
+
+
 def _plate(c_f: float, density_af_um2: float, min_um: float) -> dict:
     """Square MIM plate of capacitance c_f."""
     side = max(min_um, math.sqrt(c_f / (density_af_um2 * 1e-18)))
@@ -595,7 +605,7 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             "bias_p": _dev(w_bp, 0.5, finger), "bias_out": _dev(MIRROR_P * w_bp, 0.5, finger),
             "ref": _dev(w_ref, lmin, finger), "ref_cascode": _dev(w_ref, lmin, finger),
             "input": _dev(w1, lmin, finger), "cascode": _dev(w1, lmin, finger),
-            "cross": _dev(w_m, lmin, finger),
+            "cross": _matched(w_m, lmin, finger),
             "fine_q": _dev(w_t, long_l, finger),
             "varactor": {"w": 10.0, "l": 0.5, "nf": 2},
             "gate_short": _dev(w_gs, lmin, finger),
@@ -648,8 +658,7 @@ def mismatch_rel(kit: kits.Kit, w1: float, gmid_n: float) -> float:
     threshold step moves its gate and not its gm.  An input-pair step moves
     the two sides' currents apart by d = gm/ID dVt; their mean gm then moves
     by d^2/32 in strong inversion and not at all in weak inversion."""
-    facts = kit.filter
-    sigma = facts.avt_n_mv_um * 1e-3 * math.sqrt(2.0) / math.sqrt(w1 * facts.l_min_um)
+    sigma = matching.pair_sigma_mv(kit.name, "n", w1, kit.filter.l_min_um) * 1e-3
     d = MISMATCH_SIGMA * gmid_n * sigma
     return d * d / 32.0
 
@@ -2056,6 +2065,10 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     d["predicted"] = {n: {k: (round(v, 6) if isinstance(v, float) else v)
                           for k, v in fig[n].items() if k in PREDICTED}
                       for n in kcs}
+    w_side = d["devices"]["cross"]["w"] + sum(b["device"]["w"] for b in d["qbank"])
+    d["matching"] = dict(matching.cross_pair(d), code0_sigma=MISMATCH_SIGMA,
+                         cross_id_ua=round(plan.derived["i_side"] * 1e6
+                                           * d["devices"]["cross"]["w"] / w_side, 2))
     return plan
 
 
@@ -2214,7 +2227,7 @@ def report(plan: Plan) -> str:
         balun_text=_coil_text(balun), knobs=plan.knobs, n_balun=plan.derived["n_balun"], i_side=plan.derived["i_side"],
         step=plan.derived["step"], backoff=d["calibration"]["backoff"],
         vq_nom=d["controls"]["vq_nom"], margin=MARGIN, rows=rows, calibration=calibration,
-        sigma=MISMATCH_SIGMA, history=history, compare=compare,
+        sigma=MISMATCH_SIGMA, matching=d["matching"], history=history, compare=compare,
         tier=plan.derived["bank_tier"], tiers=BANK_TIERS + ((None, None, None),),
         p1db_unmet=marg["p1db"] < 0,
         scan_floor=sc["floor"], detector=detector,

@@ -22,7 +22,8 @@ KITS = ("sky130", "sg13g2")
 HEADERS = {
     "cross_half": [
         "Halves the width of the cross-coupled pair in the design point that the",
-        "schematic and the layout are rendered from.  It must fail nf_q.",
+        "schematic and the layout are rendered from, with an even finger count.",
+        "It must fail nf_q.",
     ],
     "msb_cap": [
         "Removes the MSB capacitor of the coarse frequency bank from the design",
@@ -35,7 +36,9 @@ def cross_half(design: dict) -> dict:
     out = copy.deepcopy(design)
     cross = out["devices"]["cross"]
     cross["w"] = round(cross["w"] / 2.0, 2)
-    cross["nf"] = max(1, cross["nf"] // 2)
+    # half the fingers, rounded to an even count that still splits about
+    # the pair's centre
+    cross["nf"] = 2 * max(1, (cross["nf"] + 2) // 4)
     return out
 
 

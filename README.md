@@ -68,6 +68,10 @@ The other commands are listed below. A bad geometry, a missing field or an unkno
 | `python -m qfilter bench filter linearity SIZES` | nothing: the linearity bench that `signoff` runs on both kits, p1db and iip3 after the calibration |
 | `python -m qfilter mc-report --limits LIMITS --run FOLDER --samples N -o FILE` | a summary of a mismatch run of the wake bench against its mismatch rows |
 | `python -m qfilter margins --limits KIT FILE ... --run KIT NAME FOLDER ... -o FILE` | per binding row and kit, the worst schematic figure over the corners and samples of the named sign-off runs, its limit and its margin; rows under 10 % are flagged |
+| `python -m qfilter cell xpair SIZES -o FILE` | the schematic of the cross-coupled pair cell, with the dummies that its layout draws |
+| `python -m qfilter deck xpair offset --design SIZES -o FILE` | the offset bench of the cross-coupled pair at the design point's drain current |
+| `python layout/xpair_KIT.py SIZES -o GDS` | the common-centroid layout of the cross-coupled pair (KIT is sky130 or sg13g2) |
+| `python layout/guard_rule.py --kit KIT GDS` | nothing: the guard-ring rule of the matched pairs, which fails on an open or wrongly tied ring, a row without its dummies or centroids that differ |
 | `python -m qfilter controller SIZES -o DIR` | the controller library `qcal.so` for d_cosim, built from `rtl/qcal.v` with the design point's calibration parameters, its stamp `qcal.stamp` and the build log `qcal.log` |
 
 The sizer stops with the row that it cannot meet and the best figure it reached, and writes nothing. The one exception is p1db: the sizer only estimates compression (the linearity bench measures it), so an unmet p1db estimate is printed in `sizing.md` and listed in `signoff/pending`, and the design point is still written.
@@ -76,4 +80,4 @@ The sizer stops with the row that it cannot meet and the best figure it reached,
 
 `make test` prints the proofs of the equation core and runs pytest. `make check` is the test command of this project and of CI (`.ci/run`), which first runs `make -j` for the tables and the two sizers side by side, then `make -j 2 check`, so that pytest runs beside the two sign-offs, and at the end prints `signoff/pending`.
 
-The tests hold the gm/ID tables against fresh ngspice operating points (`tests/test_gmid.py`), the sizer's and the netlist's refusals of bad input and the back-off rule of its ngspice scan (`tests/test_sizer.py`), and the tune, ac and dc benches on a behavioural stub whose figures are known by hand, among them the noise figure at 85 C with the source at 290 K and the unit of idd_off_ua (`tests/test_benches.py`). The wake bench's measures are held by hand-made waveforms, by the ideal RLC tank of the equation proofs rung down in ngspice (Q_eff 36.4 within 5 %) and by its noise source on that tank (sqrt(kT/C) within a quarter) (`tests/test_wake.py`), and the whole wake command by a behavioural stub of the filter whose held code, ready time, Q_eff and osc_mv are computed by hand, beside its refusals (`tests/test_wake_bench.py`). The calibration controller is held by its Icarus testbench under four parameter sets (`tests/test_qcal.py`, also `make test-rtl`) and by one ngspice run of its library in d_cosim, beside the library's stamp check and the refusals of bad calibration parameters (`tests/test_controller.py`). The filter's own figures on the schematic are judged by `signoff` alone; the wall times of every step are in the budget section of `doc/qfilter.md`.
+The tests hold the gm/ID tables against fresh ngspice operating points (`tests/test_gmid.py`), the sizer's and the netlist's refusals of bad input and the back-off rule of its ngspice scan (`tests/test_sizer.py`), and the tune, ac and dc benches on a behavioural stub whose figures are known by hand, among them the noise figure at 85 C with the source at 290 K and the unit of idd_off_ua (`tests/test_benches.py`). The wake bench's measures are held by hand-made waveforms, by the ideal RLC tank of the equation proofs rung down in ngspice (Q_eff 36.4 within 5 %) and by its noise source on that tank (sqrt(kT/C) within a quarter) (`tests/test_wake.py`), and the whole wake command by a behavioural stub of the filter whose held code, ready time, Q_eff and osc_mv are computed by hand, beside its refusals (`tests/test_wake_bench.py`). The common-centroid plan of the cross-coupled pair, its schematic, its offset bench and the Pelgrom figure are held by `tests/test_xpair_cell.py`, the pair's layouts by `tests/test_xpair_sky130.py` and `tests/test_xpair_sg13g2.py`, and the guard-ring rule by `tests/test_guard_rule.py`, which cuts, re-ties and rearranges the drawn cells and expects each to fail. The calibration controller is held by its Icarus testbench under four parameter sets (`tests/test_qcal.py`, also `make test-rtl`) and by one ngspice run of its library in d_cosim, beside the library's stamp check and the refusals of bad calibration parameters (`tests/test_controller.py`). The filter's own figures on the schematic are judged by `signoff` alone; the wall times of every step are in the budget section of `doc/qfilter.md`.

@@ -15,30 +15,30 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2899 GHz | 2.2009 GHz | 2.3840 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.5987 GHz | 2.4961 GHz | 2.7044 GHz | +20 % |
+| f_low | at most 2.4 GHz | 2.2897 GHz | 2.2007 GHz | 2.3838 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.5984 GHz | 2.4959 GHz | 2.7041 GHz | +20 % |
 | band_overlap | at least 0 MHz | 29.4 MHz | 20.8 MHz | 38.5 MHz | +26 % |
 | nf | at most 12 dB | 5.36 dB | 9.47 dB | 3.85 dB | +21 % |
 | p1db | at least -30 dBm | -44.6 dBm | -46.0 dBm | -42.4 dBm | -160 % |
 | idd_on | at most 6 mA | 4.609 mA | 4.160 mA | 4.646 mA | +23 % |
 | idd_off | at most 1 uA | 1.06e-02 uA | 1.30e-02 uA | 3.66e-03 uA | +99 % |
 | q_cal | at least 25 | 34.8 to 69.7 | 42.1 to 84.2 | 29.7 to 59.4 | +19 % |
-| nf_q | at least 24 and at most 26 | 3.4 to none | 3.2 to none | 3.5 to none | +618 % |
+| nf_q | at least 24 and at most 26 | 3.4 to none | 3.2 to none | 3.5 to none | +617 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given. The input pair's offset sigma is 1.575 mV and the cross-coupled pair's 1.293 mV, from the kit's threshold mismatch (qfilter/matching.py). The cross-coupled pair's offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current; its figure is held by the xpair_offset bench against 20 mismatch samples of the drawn pair at 885 uA a side. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 5.846 | 8.821 | 4.091 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.106 | 0.073 | 0.127 |
+| net G of the tank's loss (mS) | 5.840 | 8.812 | 4.084 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.106 | 0.073 | 0.128 |
 | mismatch rise of code-0 G | 1.13e-04 | 7.62e-05 | 1.34e-04 |
-| negative G at code 15 over loss | 2.230 | 1.241 | 3.689 |
-| step per code (mS) | 0.8318 | 0.6884 | 0.9763 |
+| negative G at code 15 over loss | 2.232 | 1.242 | 3.695 |
+| step per code (mS) | 0.8316 | 0.6882 | 0.9762 |
 | first oscillating code | 7 | 12 | 4 |
 | highest code calibration can hold | 5 | 10 | 2 |
-| Q_eff at the held code | 51.3 | 44.0 | 34.3 |
+| Q_eff at the held code | 51.6 | 44.3 | 34.4 |
 | Q_eff window | 34.8 to 69.7 | 42.1 to 84.2 | 29.7 to 59.4 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
 | centre shift of one Q step (MHz) | 0.20 | 0.16 | 0.26 |
@@ -51,20 +51,20 @@ The sizer states the calibration figures below for each corner at vq_nom. The ba
 | gamma of input and PMOS devices | 0.87, 1.49 | 1.37, 1.49 | 0.80, 1.48 |
 | first unstable code in ngspice, per setting (fc, vt); the top of the range first | 6 (0, 0), 7 (8, 1.2), 7 (8, 0), 6 (6, 0) | 11 (0, 0), 12 (5, 0), 11 (3, 0), 11 (1, 0) | 4 (0, 0), 4 (14, 1.32), 4 (15, 0), 4 (9, 1.32) |
 | held code in ngspice, least over the settings | 4 | 9 | 2 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (41.9), 43.4, 51.2, 36.2 | (62.5), 79.2, 51.7, 60.7 | (38.3), 35.3, 43.3, 34.3 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (42.2), 43.6, 51.7, 36.4 | (62.9), 80.4, 52.1, 61.2 | (38.5), 35.5, 43.5, 34.5 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 91.9 to 154.9 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 92.0 to 154.9 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 8, 0.7912 V | 3, 0.6107 V | 14, 0.9691 V |
+| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 8, 0.7902 V | 3, 0.6077 V | 14, 0.968 V |
 | held code at that setting | 5 | 9 | 2 |
-| centre at the held code, AC check of the sizer (GHz) | 2.4388 | 2.4404 | 2.4406 |
-| detector threshold, peak differential tank voltage (mV) | 122.5 | 154.9 | 91.9 |
+| centre at the held code, AC check of the sizer (GHz) | 2.4389 | 2.4408 | 2.4408 |
+| detector threshold, peak differential tank voltage (mV) | 122.5 | 154.9 | 92.0 |
 | bias settled to 1 % after en (ns) | 299 | 391 | 230 |
 | tank thermal noise sqrt(kT/C), differential (uV rms) | 46.3 | 50.6 | 40.8 |
 
-The controller runs at 50 MHz. It waits 30 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 63 ns at ss_hot, frequency code 3, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
+The controller runs at 50 MHz. It waits 30 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 62 ns at ss_hot, frequency code 3, vt 0 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
 ## 4 Model against ngspice
 
@@ -82,8 +82,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4467 | 2.4467 | 3 | 20.8 | 19.4 | 5.36 | 5.36 | 4.609 | 4.609 |
-| ss_hot | 2.3454 | 2.3454 | 8 | 21.5 | 21.1 | 9.47 | 9.47 | 4.160 | 4.160 |
-| ff_cold | 2.5534 | 2.5534 | 1 | 21.7 | 19.1 | 3.85 | 3.85 | 4.646 | 4.646 |
+| tt | 2.4464 | 2.4464 | 3 | 20.8 | 19.5 | 5.36 | 5.36 | 4.609 | 4.609 |
+| ss_hot | 2.3451 | 2.3451 | 8 | 21.6 | 21.2 | 9.47 | 9.47 | 4.160 | 4.160 |
+| ff_cold | 2.5531 | 2.5531 | 1 | 21.8 | 19.2 | 3.85 | 3.85 | 4.646 | 4.646 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.

@@ -3,7 +3,7 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 2.280 nH (2.5 turns, w 6 um, s 2 um, d_out 180 um), PMOS devices at gm/ID 9.04, input devices at gm/ID 16.72 and a balun step-up of 0.95 (4 turns, w 8 um, s 2 um, d_out 160 um). Each side carries 2.444 mA at tt. The Q bank steps the negative conductance by 1.072 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 2.280 nH (2.5 turns, w 6 um, s 2 um, d_out 180 um), PMOS devices at gm/ID 9.05, input devices at gm/ID 16.67 and a balun step-up of 0.96 (3.5 turns, w 6 um, s 2 um, d_out 160 um). Each side carries 2.443 mA at tt. The Q bank steps the negative conductance by 1.072 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
 The bank rules hold the bottom of the Q_eff window at 27.50, the top code's negative conductance 5 % over the loss at every corner and code B's 5 % under it with mismatch: tier 3 of 4, because the loss spreads too far over the corners for the first tier (Q_eff window at 30.00, margins of 10 %).
 
@@ -15,52 +15,52 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2650 GHz | 2.1482 GHz | 2.3839 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.6261 GHz | 2.4959 GHz | 2.7507 GHz | +20 % |
-| band_overlap | at least 0 MHz | 29.5 MHz | 23.3 MHz | 35.3 MHz | +29 % |
-| nf | at most 12 dB | 7.72 dB | 10.06 dB | 5.34 dB | +16 % |
-| p1db | at least -30 dBm | -50.8 dBm | -52.2 dBm | -50.0 dBm | -222 % |
-| idd_on | at most 6 mA | 4.890 mA | 4.555 mA | 5.271 mA | +12 % |
-| idd_off | at most 1 uA | 3.02e-02 uA | 7.22e-02 uA | 7.55e-03 uA | +93 % |
-| q_cal | at least 25 | 32.2 to 64.4 | 38.4 to 76.8 | 26.7 to 53.3 | +7 % |
-| nf_q | at least 24 and at most 26 | 2.3 to none | 2.1 to none | 2.3 to none | +994 % |
+| f_low | at most 2.4 GHz | 2.2651 GHz | 2.1482 GHz | 2.3840 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.6261 GHz | 2.4958 GHz | 2.7508 GHz | +20 % |
+| band_overlap | at least 0 MHz | 29.5 MHz | 23.4 MHz | 35.4 MHz | +29 % |
+| nf | at most 12 dB | 7.64 dB | 9.97 dB | 5.27 dB | +17 % |
+| p1db | at least -30 dBm | -51.0 dBm | -52.3 dBm | -50.1 dBm | -223 % |
+| idd_on | at most 6 mA | 4.871 mA | 4.543 mA | 5.245 mA | +13 % |
+| idd_off | at most 1 uA | 3.02e-02 uA | 7.21e-02 uA | 7.54e-03 uA | +93 % |
+| q_cal | at least 25 | 32.3 to 64.5 | 38.5 to 76.9 | 26.7 to 53.5 | +7 % |
+| nf_q | at least 24 and at most 26 | 2.3 to none | 2.1 to none | 2.3 to none | +993 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of pair mismatch, which raises the code-0 negative conductance by the relative amount given. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given. The input pair's offset sigma is 0.481 mV and the cross-coupled pair's 1.305 mV, from the kit's threshold mismatch (qfilter/matching.py). The cross-coupled pair's offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current; its figure is held by the xpair_offset bench against 20 mismatch samples of the drawn pair at 1554 uA a side. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 11.484 | 14.929 | 9.467 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.550 | 0.335 | 0.827 |
-| mismatch rise of code-0 G | 3.24e-05 | 2.69e-05 | 4.24e-05 |
-| negative G at code 15 over loss | 1.658 | 1.073 | 2.428 |
-| step per code (mS) | 0.8888 | 0.7453 | 1.0727 |
+| net G of the tank's loss (mS) | 11.466 | 14.912 | 9.451 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.551 | 0.336 | 0.829 |
+| mismatch rise of code-0 G | 3.28e-05 | 2.72e-05 | 4.29e-05 |
+| negative G at code 15 over loss | 1.657 | 1.073 | 2.428 |
+| step per code (mS) | 0.8864 | 0.7436 | 1.0698 |
 | first oscillating code | 7 | 14 | 3 |
 | highest code calibration can hold | 5 | 12 | 1 |
-| Q_eff at the held code | 42.8 | 49.9 | 38.2 |
-| Q_eff window | 32.2 to 64.4 | 38.4 to 76.8 | 26.7 to 53.3 |
+| Q_eff at the held code | 43.0 | 49.9 | 38.5 |
+| Q_eff window | 32.3 to 64.5 | 38.5 to 76.9 | 26.7 to 53.5 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
 | centre shift of one Q step (MHz) | 0.69 | 0.38 | 1.22 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 29.5 | 23.3 | 35.3 |
-| supply current, every code (mA) | 4.890 | 4.555 | 5.271 |
-| output common mode (V) | 0.958 | 0.821 | 1.087 |
-| input pair drain (V) | 0.373 | 0.273 | 0.468 |
-| gain at Q_eff 25 (dB) | 29.6 | 28.0 | 31.6 |
+| band overlap at the worst Q code (MHz) | 29.5 | 23.4 | 35.4 |
+| supply current, every code (mA) | 4.871 | 4.543 | 5.245 |
+| output common mode (V) | 0.959 | 0.822 | 1.088 |
+| input pair drain (V) | 0.373 | 0.273 | 0.469 |
+| gain at Q_eff 25 (dB) | 29.7 | 28.1 | 31.7 |
 | gamma of input and PMOS devices | 1.41, 1.22 | 1.59, 1.15 | 1.20, 1.37 |
 | first unstable code in ngspice, per setting (fc, vt); the top of the range first | 5 (0, 1.8), 7 (7, 0), 7 (8, 1.8), 6 (6, 1.8) | 11 (0, 1.62), 12 (4, 1.62), 11 (0, 0), 11 (1, 1.62) | 2 (0, 1.98), 3 (13, 0), 3 (14, 1.98), 3 (9, 0) |
 | held code in ngspice, least over the settings | 3 | 9 | 0 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (34.9), 57.6, 57.5, 37.7 | (69.5), 51.2, 46.8, 54.0 | (29.3), 33.0, 35.1, 38.2 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (35.2), 58.0, 57.9, 38.0 | (70.4), 51.5, 47.1, 54.5 | (29.2), 33.1, 35.3, 38.4 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 121.7 to 237.7 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 121.5 to 237.8 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 8, 1.8 V | 2, 0.2987 V | 13, 0.5194 V |
+| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 8, 1.8 V | 2, 0.3006 V | 13, 0.5202 V |
 | held code at that setting | 5 | 10 | 1 |
 | centre at the held code, AC check of the sizer (GHz) | 2.4384 | 2.4404 | 2.4411 |
-| detector threshold, peak differential tank voltage (mV) | 146.9 | 237.7 | 121.7 |
+| detector threshold, peak differential tank voltage (mV) | 146.9 | 237.8 | 121.5 |
 | bias settled to 1 % after en (ns) | 673 | 730 | 451 |
 | tank thermal noise sqrt(kT/C), differential (uV rms) | 47.1 | 50.8 | 41.2 |
 
@@ -82,8 +82,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4359 | 2.3853 | 4 | 25.7 | 24.7 | 7.72 | 7.72 | 4.890 | 4.890 |
-| ss_hot | 2.3101 | 2.2698 | 10 | 21.7 | 22.1 | 10.06 | 10.06 | 4.555 | 4.555 |
-| ff_cold | 2.5598 | 2.4981 | 0 | 22.3 | 19.8 | 5.34 | 5.34 | 5.271 | 5.271 |
+| tt | 2.4360 | 2.3853 | 4 | 25.8 | 24.8 | 7.64 | 7.64 | 4.871 | 4.871 |
+| ss_hot | 2.3101 | 2.2698 | 10 | 21.7 | 22.2 | 9.97 | 9.97 | 4.543 | 4.543 |
+| ff_cold | 2.5598 | 2.4982 | 0 | 22.4 | 19.9 | 5.27 | 5.27 | 5.245 | 5.245 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.
