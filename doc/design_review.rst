@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. The pending row ``qfilter:review`` stays until every finding names a test or a run.
+The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. The pending row ``qfilter:review`` stays until every finding names a test or a run.
 
 1 Findings
 ----------
@@ -147,6 +147,11 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - high
      - The source resistor is held at 290 K with dtemp, and the figure is compared once with a hand calculation at ss_hot.
      - ``tests/test_benches.py::test_ac_noise_figure_hot``: at 85 C the ac bench's NF of the stub lies within 0.03 dB of the hand figure with the source at 290 K, which differs from the one at 358 K by more than 0.15 dB; run 4.
+   * - R3
+     - Odd finger counts of matched devices (SG13G2 9 on the cross-coupled pair) cannot be drawn common-centroid, and cross_half's halving makes new odd counts.
+     - medium
+     - The sizer gives the cross-coupled pair an even finger count of at least two, the pair's plan and generators refuse an odd one, and cross_half rounds its halved count to an even one. The other matched devices (the input pair, the cascodes and the Q bank) still take the plain count; they get even counts with their own cells, and ``qfilter:layout:KIT`` stays in ``signoff/pending`` until then.
+     - ``tests/test_xpair_cell.py::test_cross_pair_reads_the_committed_point`` (even counts on both committed design points), ``test_plan_refuses_a_count_that_cannot_split`` and ``test_schematic_refuses_an_odd_pair``; the bad-input cases of ``tests/test_xpair_sky130.py`` and ``tests/test_xpair_sg13g2.py``; ``tests/faults/cross_half_*.patch`` (136 to 68 and 10 to 6 fingers); runs 19 and 20.
 
 2 Runs
 ------
@@ -211,3 +216,12 @@ The runs named in the table are listed below.
    * - 17
      - ``signoff sim signoff/qfilter_sg13g2.toml wake --corner tt --samples 60 -j 5``, 2026-12-22 from 22:31 to 23:38 UTC at commit 6bdd680
      - All 60 samples meet q_cal_mc, no_osc_mc and t_ready_mc, and none re-centres. Least Q_eff 41.66, largest osc_mv 0.250 mV, longest t_ready 2.511 us. The held centres lie from 8.4 MHz under to 2.2 MHz over 2.44 GHz.
+   * - 19
+     - ``signoff run signoff/qfilter_sky130.toml -j 4`` on 2026-12-23 (8 cores, alone but for drc and lvs runs of the other kit), on the design points regenerated with the cross-coupled pair's even finger count (the tree of commit 02eb613 before its tests were mended)
+     - SIGNOFF OPEN in about 15 minutes: spec 672 s, faults 243 s. xpair passes drc, lvs (6 devices and 5 ports match) and pex; xpair_offset reads 1.314 mV against 0.783 to 1.866. Every schematic item but p1db passes: least Q_eff 32.03 and longest t_ready 2.989 us over 20 samples, t_ready 3.816 us at ss_hot, p1db -37.94, -42.77 and -37.38 dBm at tt, ss_hot and ff_cold. guard_ring, backoff_sense and msb_cap are caught; cross_half is missed as listed.
+   * - 20
+     - ``signoff run signoff/qfilter_sg13g2.toml -j 7`` on 2026-12-23, the same tree as run 19
+     - SIGNOFF FAIL on xpair_offset alone: 1.968 mV against 0.776 to 1.849, the bounds of the threshold term alone (1.293 mV). The kit's length mismatch explains the rest, and the figure now takes it (run 21). Every other item is as in earlier runs: xpair passes drc, lvs (6 devices and 5 ports match) and pex, every schematic item but p1db passes (least Q_eff 41.89 and longest t_ready 2.556 us over 20 samples, p1db -39.41, -39.45 and -33.99 dBm), guard_ring, backoff_sense and msb_cap are caught and cross_half is missed as listed. Spec 894 s, faults 562 s.
+   * - 21
+     - ``signoff sim signoff/qfilter_sg13g2.toml xpair_offset --corner tt --samples 20 -j 4`` on 2026-12-23, with the figure of the kit's whole mismatch model (1.867 mV)
+     - The row is met: 1.968 mV against 1.120 to 2.669 mV.

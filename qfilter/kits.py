@@ -70,6 +70,10 @@ class FilterFacts:
     res_ohm_sq: float           # bias resistor body, typical
     res_width_um: float
     res_scale: dict             # resistor at each corner's res setting and temperature
+    abeta_n_um: float = 0.0     # current-factor coefficient, one device (fraction um)
+    abeta_p_um: float = 0.0
+    sigma_w_nm: float = 0.0     # absolute width and length mismatch, one device
+    sigma_l_nm: float = 0.0
 
 
 # -----------------------------------------------------------------------------
@@ -169,13 +173,15 @@ SG13G2 = Kit(
     spice_lib=".lib cornerMOSlv.lib mos_tt",
     spiceinit="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
     spice_env={"PDK": "ihp-sg13g2"},
-    # avt: sg13g2_lv_*_delvto_mm of sg13g2_moslv_mismatch.lib; MIM:
+    # avt, abeta, sigma_w and sigma_l: sg13g2_lv_*_delvto_mm, _factuo_mm,
+    # _dw_mm and _dl_mm of sg13g2_moslv_mismatch.lib; MIM:
     # cap_carea of cornerCAP.lib; rppd: the kit's 260 ohm/sq.  The corner
     # scales of rppd were read off ngspice runs at each corner's setting and
     # temperature.
     filter=FilterFacts(
         l_min_um=0.13, l_long_um=0.5, finger_um=5.0,
-        avt_n_mv_um=3.9, avt_p_mv_um=2.2,
+        avt_n_mv_um=3.9, avt_p_mv_um=2.2, abeta_n_um=0.005, abeta_p_um=0.0033,
+        sigma_w_nm=4.0, sigma_l_nm=2.0,
         mim_af_um2=1500.0, mim_scale={"typ": 1.0, "wcs": 1.1, "bcs": 0.9},
         mim_min_um=2.0,
         res_ohm_sq=260.0, res_width_um=1.0,

@@ -2065,11 +2065,28 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
     d["predicted"] = {n: {k: (round(v, 6) if isinstance(v, float) else v)
                           for k, v in fig[n].items() if k in PREDICTED}
                       for n in kcs}
-    w_side = d["devices"]["cross"]["w"] + sum(b["device"]["w"] for b in d["qbank"])
-    d["matching"] = dict(matching.cross_pair(d), code0_sigma=MISMATCH_SIGMA,
-                         cross_id_ua=round(plan.derived["i_side"] * 1e6
-                                           * d["devices"]["cross"]["w"] / w_side, 2))
+    d["matching"] = _matching(plan, fig, workdir / "matching")
     return plan
+
+
+def _matching(plan: Plan, fig: dict, workdir: Path) -> dict:
+    """Offset figures of both pairs from the kit's whole mismatch model, and
+    code 0 checked once more with the input pair's figure; the search took
+    its threshold term alone."""
+    d = plan.design
+    w_side = d["devices"]["cross"]["w"] + sum(b["device"]["w"] for b in d["qbank"])
+    cross_id = plan.derived["i_side"] * d["devices"]["cross"]["w"] / w_side
+    out = matching.stated(d, cross_id, plan.derived["i_side"], workdir)
+    scale = (out["input_sigma_mv"] / out["input_vt_sigma_mv"]) ** 2
+    ratio = max(v["code0_ratio"] / (1.0 + v["mismatch"]) * (1.0 + v["mismatch"] * scale)
+                for v in fig.values())
+    stable = BANK_TIERS[min(plan.derived["bank_tier"], len(BANK_TIERS) - 1)][2]
+    if ratio > 1.0 - stable:
+        raise SizingError(f"code 0 is not stable with the input pair's offset of "
+                          f"{out['input_sigma_mv']:.3f} mV: negative G at {ratio:.3f} of the "
+                          f"loss, over {1.0 - stable:.2f}")
+    return dict(out, code0_sigma=MISMATCH_SIGMA, code0_ratio=round(ratio, 4),
+                cross_id_ua=round(cross_id * 1e6, 2))
 
 
 PREDICTED = ("idd_ma", "idd_off_ua", "f_low", "f_high", "overlap", "first_osc", "held",

@@ -56,14 +56,12 @@ BAND = 100                       # nm cut from the dummies' ties along the ring
 # -----------------------------------------------------------------------------
 
 def design(kit, folder) -> Path:
-    """Design point of the kit; SG13G2's copied with 10 cross-pair fingers."""
-    if kit == "sky130":
-        return ROOT / "design" / "sky130" / "sizes.json"
-    point = json.loads((ROOT / "design" / "sg13g2" / "sizes.json").read_text())
-    point["devices"]["cross"]["nf"] = 10
-    path = folder / "sizes_sg13g2.json"
-    path.write_text(json.dumps(point, indent=2))
-    return path
+    """Committed design point of the kit."""
+    return ROOT / "design" / kit / "sizes.json"
+
+
+def fingers(kit) -> int:
+    return json.loads(design(kit, None).read_text())["devices"]["cross"]["nf"]
 
 
 @pytest.fixture(scope="module")
@@ -295,6 +293,12 @@ def test_centroid_one_finger_off_fails(kit, move, tmp_path, monkeypatch):
     assert "ring:" not in text and "dummy:" not in text, text
     dx = float(re.search(r"dx (-?[\d.]+) nm", text).group(1))
     assert (dx > 0) == (move == "right"), text
+    if kit == "sky130":
+        # by hand: neighbouring A and B gates sit on two islands, 2 * (75 half
+        # gate + 55 to the contact + 170 contact + 40 diffusion past it) + 270
+        # island space = 950 nm apart, so the swap parts the centroids by
+        # 2 * 950 / nf nm
+        assert abs(dx) == pytest.approx(2 * 950 / fingers(kit), rel=0.03), text
 
 
 # -----------------------------------------------------------------------------

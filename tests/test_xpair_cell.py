@@ -4,6 +4,7 @@
 
 import copy
 import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from qfilter import centroid, matching, netlist
+from qfilter import centroid, gmid, matching, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -182,7 +183,7 @@ def test_offset_deck_refuses_a_bad_current(value):
 # Matching figure
 # -----------------------------------------------------------------------------
 
-def test_pair_sigma_by_hand():
+def test_threshold_term_by_hand():
     # 5.856 mV um * sqrt(2) / sqrt(267.94 um * 0.15 um) = 1.3063 mV
     assert matching.pair_sigma_mv("sky130", "p", 267.94, 0.15) == pytest.approx(1.3063, abs=1e-4)
     # 2.2 mV um * sqrt(2) / sqrt(44.55 um * 0.13 um) = 1.2928 mV
@@ -191,8 +192,8 @@ def test_pair_sigma_by_hand():
 
 
 def test_pair_sigma_falls_as_the_root_of_area():
-    small = matching.pair_sigma_mv("sky130", "n", 10.0, 0.15)
-    assert matching.pair_sigma_mv("sky130", "n", 40.0, 0.15) == pytest.approx(small / 2)
+    small = matching.pair_sigma_mv("sky130", "p", 10.0, 0.15)
+    assert matching.pair_sigma_mv("sky130", "p", 40.0, 0.15) == pytest.approx(small / 2)
 
 
 @pytest.mark.parametrize("args, words", [(("nokit", "p", 1.0, 1.0), "nokit"),
@@ -204,12 +205,50 @@ def test_pair_sigma_refuses_bad_input(args, words):
         matching.pair_sigma_mv(*args)
 
 
+def test_whole_model_by_hand():
+    # SG13G2 pmos, 44.55 um by 0.13 um in 10 fingers, ID/gm 0.12 V,
+    # dVGS/dW -0.003 V/um and dVGS/dL 1.5 V/um; one device's terms in mV:
+    # threshold 2.2 / 2.40655 = 0.91417, current factor 120 * 0.0033 /
+    # 2.40655 = 0.16455, width 3 * 0.004 * sqrt(10) = 0.03795, length
+    # 1500 * 0.002 / sqrt(10) = 0.94868; the pair is sqrt(2) times their
+    # root sum of squares, 1.8784 mV
+    sens = matching.Sensitivity(0.12, -0.003, 1.5)
+    assert matching.pair_sigma_mv("ihp-sg13g2", "p", 44.55, 0.13, sens, 10) == \
+        pytest.approx(1.8784, abs=2e-4)
+    # one instance keeps the whole length step and a single width step: 4.4414 mV
+    assert matching.pair_sigma_mv("ihp-sg13g2", "p", 44.55, 0.13, sens) == \
+        pytest.approx(4.4414, abs=2e-4)
+
+
+def test_sky130_pfet_takes_the_threshold_term_alone():
+    sens = matching.Sensitivity(0.1, -0.001, 4.5)
+    assert matching.pair_sigma_mv("sky130", "p", 268.54, 0.15, sens, 136) == \
+        pytest.approx(matching.pair_sigma_mv("sky130", "p", 268.54, 0.15), rel=1e-12)
+
+
+def test_sky130_nfet_threshold_grows_at_short_length():
+    # the kit's geometry factor at W 100 um, L 0.15 um: (0.064 / 0.15 + 0.992)
+    # * (0.245 / 100 + 0.965) * (0.056 / 15 + 0.999) = 1.3763
+    plain = 3.356 * math.sqrt(2.0) / math.sqrt(100 * 0.15)
+    assert matching.pair_sigma_mv("sky130", "n", 100.0, 0.15) == \
+        pytest.approx(1.3763 * plain, rel=1e-3)
+
+
+def test_pair_sigma_refuses_a_bad_instance_count():
+    with pytest.raises(matching.MatchingError, match="instance count"):
+        matching.pair_sigma_mv("sky130", "p", 1.0, 1.0, matching.THRESHOLD_ONLY, 0)
+
+
 @pytest.mark.parametrize("kit", KITS)
-def test_design_point_states_the_figure(kit):
+def test_design_point_states_the_figures(kit):
     design = DESIGN[kit]
     cross = design["devices"]["cross"]
     figure = matching.pair_sigma_mv(design["kit"], "p", cross["w"], cross["l"])
-    assert design["matching"]["cross_sigma_mv"] == pytest.approx(figure, abs=1e-4)
+    stated = design["matching"]
+    assert stated["cross_vt_sigma_mv"] == pytest.approx(figure, abs=1e-4)
+    assert stated["cross_sigma_mv"] >= stated["cross_vt_sigma_mv"]
+    assert stated["input_sigma_mv"] >= stated["input_vt_sigma_mv"]
+    assert 0.0 < stated["code0_ratio"] < 1.0
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -221,3 +260,29 @@ def test_offset_row_is_the_spread_of_twenty_samples(kit):
     assert row["min"] == pytest.approx(0.60 * figure, abs=1e-3)
     assert row["max"] == pytest.approx(1.43 * figure, abs=1e-3)
     assert not row.get("stretch", False)
+
+
+# -----------------------------------------------------------------------------
+# Sensitivities against a second operating point
+# -----------------------------------------------------------------------------
+
+def test_probe_against_a_fresh_operating_point(tmp_path):
+    # a diode-connected device at VGS = VDS = 0.6 V: its VGS moves by
+    # ID / (gm + gds) for a unit relative current step
+    l_um, vgs = 0.13, 0.6
+    ref = gmid.probe("ihp-sg13g2", "sg13_lv_pmos", "tt", l_um, vgs, vgs, tmp_path / "op")
+    width = gmid.WIDTH_UM
+    sens = matching.probe("ihp-sg13g2", "p", width, l_um, gmid.FINGERS, ref.id * width,
+                          tmp_path / "probe")
+    assert sens.id_over_gm_v == pytest.approx(ref.id / (ref.gm + ref.gds), rel=0.02)
+    # a longer or narrower device needs more VGS for the same current
+    assert sens.dv_dl_v_um > 0.0
+    assert sens.dv_dw_v_um < 0.0
+
+
+@pytest.mark.parametrize("args, words", [(("sky130", "x", 1.0, 0.15, 2, 1e-4), "polarity"),
+                                         (("sky130", "p", 1.0, 0.15, 2, 0.0), "size id"),
+                                         (("nokit", "p", 1.0, 0.15, 2, 1e-4), "nokit")])
+def test_probe_refuses_bad_input(args, words, tmp_path):
+    with pytest.raises(ValueError, match=words):
+        matching.probe(*args, tmp_path)

@@ -19,7 +19,7 @@ make margins   # after make check: doc/margins.md, the worst schematic figure of
                # binding row against its limit, from build/signoff
 ```
 
-`make` sweeps the gm/ID tables once per kit (build/gmid/KIT, cached until `qfilter/gmid.py` or the specification changes) and runs the sizer for both kits (build/design/KIT). Sign-off holds the committed design point equal to the fresh one, so a change of the sizer is committed with `make design`. `make` also builds the calibration controller's library for ngspice's d_cosim for each kit (build/cosim/KIT/qcal.so) from `rtl/qcal.v` and the committed design point's calibration parameters, and `make cosim-sky130` or `make cosim-sg13g2` rebuilds it unconditionally.
+`make` sweeps the gm/ID tables once per kit (build/gmid/KIT, cached until `qfilter/gmid.py` or the specification changes) and runs the sizer for both kits (build/design/KIT). Sign-off holds the committed design point equal to the fresh one, so a change of the sizer is committed with `make design`. `make` also draws the cross-coupled pair cell of each kit from its committed design point (build/KIT/xpair.gds, with its schematic and offset bench) and runs the guard-ring rule on it, and builds the calibration controller's library for ngspice's d_cosim for each kit (build/cosim/KIT/qcal.so) from `rtl/qcal.v` and the committed design point's calibration parameters, and `make cosim-sky130` or `make cosim-sg13g2` rebuilds it unconditionally.
 
 The first `make` creates a Python 3.11 virtual environment in `build/venv` and installs the package with its dependencies (numpy, scipy, sympy, jinja2, spicelib, klayout, and pytest for the tests). Every package the project names is served by PyPI, so none is replaced by another.
 

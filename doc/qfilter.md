@@ -157,12 +157,12 @@ Where the held codes agree the centres agree to the printed digits; one code hig
 
 ### 4.5 Margins
 
-`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from CI run 14. Rows under 10 %:
+`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 19 (SKY130) and 20 (SG13G2) of the design review's table. Rows under 10 %:
 
-- f_low and f_high, on both kits: the tuning range reaches 2.365 and 2.526 GHz on SKY130 and 2.385 and 2.513 GHz on SG13G2 at the worst corner and Q code, 15 to 46 MHz past the band edges, 0.6 to 1.9 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 44 % and 58 % and SG13G2 19 % and 41 % of the band. SG13G2's low edge at ff_cold lies just under the aim. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (23 % margin on SG13G2) and nf (20 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with q_cal (7 % on SKY130, 19 % on SG13G2) and, on SKY130, idd_on (12 %) and nf (16 %) under them, so the search had no margin to give them that another row would not lose.
+- f_low and f_high, on both kits: the tuning range reaches 2.365 and 2.526 GHz on SKY130 and 2.384 and 2.512 GHz on SG13G2 at the worst corner and Q code, 15 to 46 MHz past the band edges, 0.6 to 1.9 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 44 % and 57 % and SG13G2 20 % and 40 % of the band. SG13G2's low edge at ff_cold lies just under the aim. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (23 % margin on SG13G2) and nf (20 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with q_cal (7 % on SKY130, 19 % on SG13G2) and, on SKY130, idd_on (13 %) and nf (17 %) under them, so the search had no margin to give them that another row would not lose.
 - p1db is missed on both kits (section 4.2 and signoff/pending).
 
-t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, now keeps 2.489 us (49.8 %): no sample re-centres since the sizer centres the setting at the held code (section 4.1).
+t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.444 us (48.9 %) in run 20: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
 
 ## 5 Extraction
 
@@ -220,3 +220,64 @@ No run re-centred. Summed, a SKY130 spec check holds about 91 core-minutes and a
 
 On 2 cores `make` gives SG13G2 two jobs and SKY130 one. At the loaded speeds above and one and a half jobs a core, the SKY130 sign-off would take about 2 h 40 min and the SG13G2 one about 2 h 35 min, after some 30 minutes of tables and sizers: about 3 h 10 min for CI, over the 60 minutes that CI may take, so CI needs the 8-core machine. No row, corner or sample count is cut.
 
+
+### 6.2 Runs 19 and 20
+
+The sign-offs of runs 19 and 20 (2026-12-23, 8 cores) ran one after the other rather than side by side, SKY130 with 4 jobs and SG13G2 with 7, without pytest beside them, so their times are not those of CI. The table below gives them.
+
+| sign-off | jobs | spec | faults | whole run |
+|---|---|---|---|---|
+| SKY130 (run 19) | 4 | 672 s | 243 s | about 15 min, SIGNOFF OPEN |
+| SG13G2 (run 20) | 7 | 894 s | 562 s | about 25 min, SIGNOFF FAIL on xpair_offset (run 21 then met it) |
+
+The cross-coupled pair cell adds little to either run. Its drc, lvs and pex take 4 to 7 s a group for both cells of a kit, its 20 offset samples took 68 s of wall time on SKY130 (276 extracted devices a run) and 9 s on SG13G2 among the other runs, and the guard_ring fault is a copy of the project, a short GDS edit and one run of the rule.
+
+## 7 Cross-coupled pair cell
+
+The cross-coupled PMOS pair M3a and M3b is the first transistor cell of the filter with a layout of its own, `xpair`, on both kits. Its schematic (`python -m qfilter cell xpair`) holds the two devices exactly as the filter's schematic writes them, from the same template macro, and one dummy finger at each end of each row with every terminal on vdd. Its ports are outp, outn, sa, sb and vdd; the gates are crossed inside the cell.
+
+### 7.1 Finger plan
+
+Each side is drawn as nf fingers of w/nf, split over two rows (qfilter/centroid.py). The second row is the first reversed, so every finger of a side has its point image about the cell's centre on the same side, and the two centroids coincide for any count per row. Within a row the fingers of one side share diffusion in runs of one or two, and both sides get the same runs: A1 B2 A2 ... B2 A2 B1 for an odd count per row, A1 B1 A2 B2 ... A2 B2 A1 B1 for an even one. Both tank nodes therefore carry the same number of drain diffusions. A single row would have to be a palindrome, which gives one side an extra drain (six against five on the SG13G2 pair). The sizer gives the pair an even finger count of at least two, and cross_half rounds its halved count to an even one.
+
+The drawn cells are listed below, from run 19 (SKY130) and run 20 (SG13G2) of the design review's table.
+
+| figure | SKY130 | SG13G2 |
+|---|---|---|
+| device, each side | pfet_01v8, 136 fingers of 1.975 um by 0.15 um | sg13_lv_pmos, 10 fingers of 4.455 um by 0.13 um |
+| rows | DABAABBAA...BBAABD and its reverse, 68 fingers a side a row | DABBAABBAABD and DBAABBAABBAD |
+| cell, outside the n-well | 98.5 by 8.1 um, 793 um2 | 14.4 by 18.1 um, 261 um2 |
+| wiring capacitance of outp and outn (Magic, signoff's pex) | 175.00 and 175.04 fF | 13.33 and 13.32 fF |
+| sa and sb | 173.63 and 173.53 fF | 16.68 and 16.67 fF |
+
+The SKY130 drawn width is the finger width rounded to the 5 nm grid, 268.6 um a side against 268.54 um in the design point (0.02 %). On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
+
+### 7.2 Guard-ring rule
+
+`layout/guard_rule.py` reads the GDS with KLayout, traces the kit's conductor stack from the port labels and checks three things of each matched pair (by default the gates on outn against those on outp):
+
+1. A closed n+ tap ring in the n-well, on the well net (vdd), encloses every gate of the pair and its dummies. A gap of one 5 nm grid step opens it.
+2. The outermost gate at each end of every row is a dummy, a gate on the well net.
+3. Both sides have the same gate count and area, and their area-weighted centroids lie within 2 nm of each other. A clean cell measures 0.00 nm; one finger swapped with its neighbour parts them by 2 d / nf, where d is the distance of the two gates, 14 nm on the SKY130 pair drawn in one row.
+
+It exits 0 on a pass, 1 with each violation and its place in um, and 2 when it cannot decide: an unreadable GDS, a missing cell, layer or label, or a short between named nets. `make` runs it on both built cells (build/KIT/xpair.guard), and the fault guard_ring of both configurations deletes the tap ring from signoff's copy of the built layout and runs it again, which must print "no closed guard ring".
+
+### 7.3 Offset of the pair
+
+The pair's input-referred offset is stated from the kit's whole mismatch model (qfilter/matching.py). Each device carries a threshold step of A_VT / sqrt(W L), a current-factor step of A_beta / sqrt(W L) and absolute steps of its width and length. They reach the gate through 1, ID/gm, dVGS/dW and dVGS/dL at equal drain current, which the sizer reads off a nominal ngspice operating point of four diode-connected copies at tt, and the pair's sigma is sqrt(2) times their root sum of squares. The coefficients are the kit's own. SKY130's pfet_01v8 takes only its threshold step (5.856 mV um); its nfet_01v8 scales the threshold step by a geometry factor, 1.37 on the input pair. SG13G2 adds 0.33 % um (PMOS) and 0.5 % um (NMOS) of current factor and 4 nm of width and 2 nm of length to every instance. The kit applies the width and length steps per instance, so on a device drawn in nf fingers, which the extraction writes as nf instances, the length term falls by sqrt(nf), while a schematic device with ng fingers takes it whole.
+
+The figures of the committed design points are listed below (design/KIT/sizes.json, matching section).
+
+| pair | SKY130 | SG13G2 |
+|---|---|---|
+| cross-coupled, as drawn | 1.305 mV (threshold term alone 1.305 mV) | 1.867 mV (threshold term alone 1.293 mV) |
+| input, as the schematic simulates it | 0.658 mV | 3.310 mV |
+| ID/gm of the cross-coupled pair at its bench current | 0.098 V | 0.124 V |
+
+The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1554 uA on SKY130, 885 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 19 read 1.314 mV on SKY130 (1.007 times the figure) and run 21 read 1.968 mV on SG13G2 (1.054 times).
+
+Two first forms did not hold. A bench that sank a fixed current from each drain of the cross-connected pair read 1.83 mV on the SKY130 schematic, 1.40 times the figure, because each device's drain is the other's gate, which multiplies the threshold difference by 1 / (1 - gds/gm); the swept form reads the offset at equal VSD. And the threshold term alone, 1.293 mV on SG13G2, failed run 20 at 1.968 mV, because the kit's length step of 2 nm moves VGS by 1.48 mV an instance at L = 0.13 um (dVGS/dL = 1.48 V/um); with ten fingers it gives a length term of 1.32 mV in the pair's sigma.
+
+The SG13G2 schematic simulates each matched device as one instance, so its mismatch samples see the whole length step: 4.4 mV of offset on the cross-coupled pair, against 1.9 mV once it is drawn. The schematic mismatch rows of SG13G2 are therefore judged on more mismatch than the drawn filter will carry.
+
+The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.829 of the loss on SKY130 and 0.128 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.

@@ -27,7 +27,14 @@ The figures below come from the sizer's model after its correction by the check 
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given. The input pair's offset sigma is 1.575 mV and the cross-coupled pair's 1.293 mV, from the kit's threshold mismatch (qfilter/matching.py). The cross-coupled pair's offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current; its figure is held by the xpair_offset bench against 20 mismatch samples of the drawn pair at 885 uA a side. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given; the search takes the pair's threshold mismatch alone (1.575 mV of offset). The offsets below come from the kit's whole mismatch model (threshold, current factor, width and length, qfilter/matching.py), with the sensitivities read off a nominal ngspice operating point at tt. The input pair's is taken as its schematic simulates it, one instance a device; with it, the worst code-0 negative conductance is 0.128 of the loss. The cross-coupled pair's is taken as drawn, one instance a finger, and the xpair_offset bench holds it against 20 mismatch samples of the extracted cell at 885 uA a side. Its offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+
+| pair | offset sigma, whole model | threshold term alone | ID/gm |
+|---|---|---|---|
+| input | 3.310 mV | 1.575 mV | 0.0882 V |
+| cross-coupled | 1.867 mV | 1.293 mV | 0.1236 V |
+
+The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

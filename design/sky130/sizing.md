@@ -27,13 +27,20 @@ The figures below come from the sizer's model after its correction by the check 
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given. The input pair's offset sigma is 0.481 mV and the cross-coupled pair's 1.305 mV, from the kit's threshold mismatch (qfilter/matching.py). The cross-coupled pair's offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current; its figure is held by the xpair_offset bench against 20 mismatch samples of the drawn pair at 1554 uA a side. The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given; the search takes the pair's threshold mismatch alone (0.658 mV of offset). The offsets below come from the kit's whole mismatch model (threshold, current factor, width and length, qfilter/matching.py), with the sensitivities read off a nominal ngspice operating point at tt. The input pair's is taken as its schematic simulates it, one instance a device; with it, the worst code-0 negative conductance is 0.829 of the loss. The cross-coupled pair's is taken as drawn, one instance a finger, and the xpair_offset bench holds it against 20 mismatch samples of the extracted cell at 1554 uA a side. Its offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+
+| pair | offset sigma, whole model | threshold term alone | ID/gm |
+|---|---|---|---|
+| input | 0.658 mV | 0.658 mV | 0.0564 V |
+| cross-coupled | 1.305 mV | 1.305 mV | 0.0979 V |
+
+The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | net G of the tank's loss (mS) | 11.466 | 14.912 | 9.451 |
 | negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.551 | 0.336 | 0.829 |
-| mismatch rise of code-0 G | 3.28e-05 | 2.72e-05 | 4.29e-05 |
+| mismatch rise of code-0 G | 6.15e-05 | 5.10e-05 | 8.04e-05 |
 | negative G at code 15 over loss | 1.657 | 1.073 | 2.428 |
 | step per code (mS) | 0.8864 | 0.7436 | 1.0698 |
 | first oscillating code | 7 | 14 | 3 |
