@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from qfilter import centroid, gmid, matching, netlist
+from qfilter import centroid, gmid, matching, netlist, sizer
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -286,3 +286,38 @@ def test_probe_against_a_fresh_operating_point(tmp_path):
 def test_probe_refuses_bad_input(args, words, tmp_path):
     with pytest.raises(ValueError, match=words):
         matching.probe(*args, tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Code 0 with the input pair's whole figure
+# -----------------------------------------------------------------------------
+
+def code0_plan(monkeypatch, ratios):
+    """A plan whose corners hold the given code-0 ratios, with a 0.001 rise
+    from the threshold term and an input figure twice the threshold term."""
+    monkeypatch.setattr(matching, "stated", lambda *args: {
+        "input_sigma_mv": 2.0, "input_vt_sigma_mv": 1.0, "cross_sigma_mv": 1.0,
+        "cross_vt_sigma_mv": 1.0})
+    plan = sizer.Plan(copy.deepcopy(DESIGN["sky130"]), None, {"i_side": 2e-3, "bank_tier": 0})
+    fig = {f"c{k}": {"code0_ratio": r, "mismatch": 0.001} for k, r in enumerate(ratios)}
+    return plan, fig
+
+
+# the whole figure quadruples the 0.001 rise: 0.90 of the loss is reached at
+# a ratio of 0.90 * 1.001 / 1.004 = 0.897311 before it
+EDGE = 0.90 * 1.001 / 1.004
+
+
+@pytest.mark.parametrize("ratios", [(EDGE + 1e-4, 0.5), (0.5, EDGE + 1e-4)])
+def test_code0_just_past_the_margin_stops_the_sizer(monkeypatch, tmp_path, ratios):
+    plan, fig = code0_plan(monkeypatch, ratios)
+    with pytest.raises(sizer.SizingError, match="code 0 is not stable"):
+        sizer._matching(plan, fig, tmp_path)
+
+
+@pytest.mark.parametrize("ratios", [(EDGE - 1e-4, 0.5), (0.5, EDGE - 1e-4)])
+def test_code0_just_inside_the_margin_is_stated(monkeypatch, tmp_path, ratios):
+    plan, fig = code0_plan(monkeypatch, ratios)
+    out = sizer._matching(plan, fig, tmp_path)
+    assert out["code0_ratio"] == pytest.approx(0.9, abs=2e-4)
+    assert out["code0_ratio"] < 0.9
