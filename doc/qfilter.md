@@ -276,7 +276,7 @@ The figures of the committed design points are listed below (design/KIT/sizes.js
 
 The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1554 uA on SKY130, 885 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 19 read 1.314 mV on SKY130 (1.007 times the figure) and run 21 read 1.968 mV on SG13G2 (1.054 times).
 
-Two first forms did not hold. A bench that sank a fixed current from each drain of the cross-connected pair read 1.83 mV on the SKY130 schematic, 1.40 times the figure, because each device's drain is the other's gate, which multiplies the threshold difference by 1 / (1 - gds/gm); the swept form reads the offset at equal VSD. And the threshold term alone, 1.293 mV on SG13G2, failed run 20 at 1.968 mV, because the kit's length step of 2 nm moves VGS by 1.48 mV an instance at L = 0.13 um (dVGS/dL = 1.48 V/um); with ten fingers it gives a length term of 1.32 mV in the pair's sigma.
+Two first forms did not hold. A bench that sank a fixed current from each drain of the cross-connected pair read 1.83 mV in a `signoff sim` of the SKY130 schematic on the earlier design point (134 fingers a side), 1.40 times the figure, because each device's drain is the other's gate, which multiplies the threshold difference by 1 / (1 - gds/gm); the swept form reads the offset at equal VSD. And the threshold term alone, 1.293 mV on SG13G2, failed run 20 at 1.968 mV, because the kit's length step of 2 nm moves VGS by 2.96 mV an instance at L = 0.13 um (dVGS/dL = 1.48 V/um in the sizer's probe of the design point); with ten fingers it gives a length term of 1.32 mV in the pair's sigma.
 
 The SG13G2 schematic simulates each matched device as one instance, so its mismatch samples see the whole length step: 4.4 mV of offset on the cross-coupled pair, against 1.9 mV once it is drawn. The schematic mismatch rows of SG13G2 are therefore judged on more mismatch than the drawn filter will carry.
 
