@@ -225,3 +225,6 @@ The runs named in the table are listed below.
    * - 21
      - ``signoff sim signoff/qfilter_sg13g2.toml xpair_offset --corner tt --samples 20 -j 4`` on 2026-12-23, with the figure of the kit's whole mismatch model (1.867 mV)
      - The row is met: 1.968 mV against 1.120 to 2.669 mV.
+   * - 22
+     - ``.ci/run`` on a clean clone of commit c39b348 with an empty HOME, 2026-12-23 (8 cores, ``signoff run`` with 6 jobs for SG13G2 and 3 for SKY130)
+     - Exit status 0 in 2507 s. 614 tests pass. Both kits end SIGNOFF OPEN: SKY130 spec 1385 s and faults 293 s, SG13G2 spec 1530 s and faults 578 s. xpair passes drc, lvs and pex on both kits; xpair_offset reads 1.314 mV (SKY130) and 1.968 mV (SG13G2), within its bounds; guard_ring is caught on both kits.

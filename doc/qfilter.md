@@ -232,6 +232,10 @@ The sign-offs of runs 19 and 20 (2026-12-23, 8 cores) ran one after the other ra
 
 The cross-coupled pair cell adds little to either run. Its drc, lvs and pex take 4 to 7 s a group for both cells of a kit, its 20 offset samples took 68 s of wall time on SKY130 (276 extracted devices a run) and 9 s on SG13G2 among the other runs, and the guard_ring fault is a copy of the project, a short GDS edit and one run of the rule.
 
+### 6.3 CI run 22
+
+The clean-clone `.ci/run` of commit c39b348 (run 22, 2026-12-23, 8 cores, empty HOME) took 2507 s, 41 min 47 s, and ended with exit status 0. `make all` took about 6 min 40 s, and pytest (614 tests) took 291 s beside the sign-offs. SKY130 ran spec in 1385 s and faults in 293 s on 3 jobs, SG13G2 spec in 1530 s and faults in 578 s on 6 jobs; both ended SIGNOFF OPEN. It was 7 minutes shorter than run 14, with the cross-coupled pair cell's checks added, because machines of this kind differ by nearly a factor of 2 in speed; the 60 minutes hold only with that margin.
+
 ## 7 Cross-coupled pair cell
 
 The cross-coupled PMOS pair M3a and M3b is the first transistor cell of the filter with a layout of its own, `xpair`, on both kits. Its schematic (`python -m qfilter cell xpair`) holds the two devices exactly as the filter's schematic writes them, from the same template macro, and one dummy finger at each end of each row with every terminal on vdd. Its ports are outp, outn, sa, sb and vdd; the gates are crossed inside the cell.
