@@ -37,7 +37,7 @@ SG13G2_VIEWS := build/sg13g2/spiral_tank.gds \
                 build/sg13g2/models/inductor2.spice \
                 build/benches/spiral_sg13g2.spice
 
-PACKAGE   := $(wildcard qfilter/*.py)
+PACKAGE   := $(wildcard qfilter/*.py qfilter/sizer/*.py)
 TEMPLATES := $(wildcard templates/*.j2)
 
 # filter design points, decks and gm/ID tables

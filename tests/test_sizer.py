@@ -74,11 +74,11 @@ def _small_search(monkeypatch, limits_patch: dict):
     def tight(kit_name):
         limits, corners = real(kit_name)
         return dict(limits, **limits_patch), corners
-    monkeypatch.setattr(sizer, "specification", tight)
-    monkeypatch.setattr(sizer, "SEARCH_STARTS", sizer.SEARCH_STARTS[:1])
-    monkeypatch.setattr(sizer, "SEARCH_ITERATIONS", 4)
-    monkeypatch.setattr(sizer, "CHECK_ROUNDS", 0)
-    monkeypatch.setattr(sizer, "tank_choices", lambda candidates: [
+    monkeypatch.setattr(sizer.flow, "specification", tight)
+    monkeypatch.setattr(sizer.optimise, "SEARCH_STARTS", sizer.optimise.SEARCH_STARTS[:1])
+    monkeypatch.setattr(sizer.optimise, "SEARCH_ITERATIONS", 4)
+    monkeypatch.setattr(sizer.flow, "CHECK_ROUNDS", 0)
+    monkeypatch.setattr(sizer.optimise, "tank_choices", lambda candidates: [
         min(range(len(candidates)), key=lambda i: abs(candidates[i]["l_h"] - 2.2e-9))])
 
 
@@ -297,10 +297,10 @@ def test_scan_that_cannot_calibrate_names_q_cal(case, message):
 def test_scan_with_missing_codes_fails(tmp_path, monkeypatch):
     # a log that stops after code 3 (a crash or a cut run) is refused
     log = "\n".join(f"scan: code {k} f 2.4e9 zr 100" for k in range(4))
-    monkeypatch.setattr(sizer.bench, "ngspice", lambda deck, folder, env=None: log)
-    monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
-    monkeypatch.setattr(sizer, "_header", lambda kit, c: "")
-    monkeypatch.setattr(sizer, "scan_settings", lambda kit, plan, kc: [(8, 0.0)])
+    monkeypatch.setattr(sizer.qbank.bench, "ngspice", lambda deck, folder, env=None: log)
+    monkeypatch.setattr(sizer.qbank, "dut", lambda design: ("", ""))
+    monkeypatch.setattr(sizer.qbank, "_header", lambda kit, c: "")
+    monkeypatch.setattr(sizer.qbank, "scan_settings", lambda kit, plan, kc: [(8, 0.0)])
     limits, corners = sizer.specification("sky130")
     kc = sizer.KitCorner(corners[0], None, None)
     plan = _plan()
@@ -317,10 +317,10 @@ def test_scan_runs_each_setting_in_its_own_folder(tmp_path, monkeypatch):
     def fake(deck, folder, env=None):
         seen.append(folder)
         return "\n".join(f"scan: code {k} f 2.4e9 zr 100" for k in range(16)) + "\nscan: done"
-    monkeypatch.setattr(sizer.bench, "ngspice", fake)
-    monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
-    monkeypatch.setattr(sizer, "_header", lambda kit, c: "")
-    monkeypatch.setattr(sizer, "scan_settings", lambda kit, plan, kc: [(6, 0.0), (6, 1.2)])
+    monkeypatch.setattr(sizer.qbank.bench, "ngspice", fake)
+    monkeypatch.setattr(sizer.qbank, "dut", lambda design: ("", ""))
+    monkeypatch.setattr(sizer.qbank, "_header", lambda kit, c: "")
+    monkeypatch.setattr(sizer.qbank, "scan_settings", lambda kit, plan, kc: [(6, 0.0), (6, 1.2)])
     limits, corners = sizer.specification("sky130")
     kc = sizer.KitCorner(corners[0], None, None)
     plan = _plan()
@@ -360,9 +360,9 @@ def test_dwell_covers_the_slower_corner_in_either_order(slow_first):
     build = 2 * q / w * math.log(0.2 / 40e-6)
     assert times["build_s"] == pytest.approx(build, rel=1e-9)
     assert times["build_at"][0] == ("tt" if slow_first else "ss_hot")
-    period = 1 / sizer.CLOCK_HZ
-    assert times["dwell"] == math.ceil(sizer.DWELL_MARGIN * build / period) + sizer.DET_SAMPLES + 2
-    assert times["settle"] == math.ceil(sizer.SETTLE_MARGIN * 500e-9 / period)
+    period = 1 / sizer.detector.CLOCK_HZ
+    assert times["dwell"] == math.ceil(sizer.detector.DWELL_MARGIN * build / period) + sizer.detector.DET_SAMPLES + 2
+    assert times["settle"] == math.ceil(sizer.detector.SETTLE_MARGIN * 500e-9 / period)
 
 
 def test_dwell_refused_when_nothing_oscillates_above_the_first_code():
@@ -398,11 +398,11 @@ def _stub_centring(monkeypatch, centre, first_at):
         k = first_at(*setting)
         return {c: (2.44e9, 100.0 if c < k else -100.0) for c in range(sizer.CODES)}
 
-    monkeypatch.setattr(sizer, "CentreCheck", Check)
-    monkeypatch.setattr(sizer, "scan_one", scan_one)
-    monkeypatch.setattr(sizer, "dut", lambda design: ("", ""))
-    monkeypatch.setattr(sizer, "nearest_setting", lambda kit, plan, kc, f: (0, 0.0))
-    monkeypatch.setattr(sizer.kits, "get", lambda name: None)
+    monkeypatch.setattr(sizer.detector, "CentreCheck", Check)
+    monkeypatch.setattr(sizer.detector, "scan_one", scan_one)
+    monkeypatch.setattr(sizer.detector, "dut", lambda design: ("", ""))
+    monkeypatch.setattr(sizer.detector, "nearest_setting", lambda kit, plan, kc, f: (0, 0.0))
+    monkeypatch.setattr(sizer.detector.kits, "get", lambda name: None)
     plan = type("P", (), {"design": {"controls": {"vq_nom": 0.5}}})()
     return plan, calls
 
@@ -427,7 +427,7 @@ def test_setting_moves_to_the_centre_at_the_held_code(tmp_path, monkeypatch):
     cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
     got = sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)["tt"]
     assert got["code"] == 9
-    assert abs(got["f_held"] - 2.44e9) <= 0.5 * sizer.recentre.TOLERANCE_HZ
+    assert abs(got["f_held"] - 2.44e9) <= 0.5 * sizer.detector.recentre.TOLERANCE_HZ
     assert abs(_line(got["fcode"], got["vt"], 9) - got["f_held"]) < 1.0
     assert len(calls["scan"]) == 1
 
@@ -439,7 +439,7 @@ def test_held_code_that_moves_is_taken_again(tmp_path, monkeypatch):
     cal = {"backoff": 2, "first": {"tt": {(0, 0.0): 11}}}
     got = sizer.wake_settings("sky130", plan, {"tt": _Corner(1.8)}, cal, tmp_path, 1)["tt"]
     assert got["code"] == 10 and got["rounds"] == 2
-    assert abs(_line(got["fcode"], got["vt"], 10) - 2.44e9) <= 0.5 * sizer.recentre.TOLERANCE_HZ
+    assert abs(_line(got["fcode"], got["vt"], 10) - 2.44e9) <= 0.5 * sizer.detector.recentre.TOLERANCE_HZ
 
 
 def test_held_code_that_never_settles_stops_the_sizer(tmp_path, monkeypatch):

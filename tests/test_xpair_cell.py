@@ -312,12 +312,12 @@ EDGE = 0.90 * 1.001 / 1.004
 def test_code0_just_past_the_margin_stops_the_sizer(monkeypatch, tmp_path, ratios):
     plan, fig = code0_plan(monkeypatch, ratios)
     with pytest.raises(sizer.SizingError, match="code 0 is not stable"):
-        sizer._matching(plan, fig, tmp_path)
+        sizer.flow._matching(plan, fig, tmp_path)
 
 
 @pytest.mark.parametrize("ratios", [(EDGE - 1e-4, 0.5), (0.5, EDGE - 1e-4)])
 def test_code0_just_inside_the_margin_is_stated(monkeypatch, tmp_path, ratios):
     plan, fig = code0_plan(monkeypatch, ratios)
-    out = sizer._matching(plan, fig, tmp_path)
+    out = sizer.flow._matching(plan, fig, tmp_path)
     assert out["code0_ratio"] == pytest.approx(0.9, abs=2e-4)
     assert out["code0_ratio"] < 0.9
