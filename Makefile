@@ -134,12 +134,12 @@ guard-sg13g2:
 # gm/ID tables, cached until gmid.py or the corners change
 # -----------------------------------------------------------------------------
 
-build/gmid/sky130/.done: qfilter/gmid.py signoff/qfilter_sky130.limits.toml $(STAMP)
+build/gmid/sky130/.done: qfilter/gmid.py qfilter/kits.py signoff/qfilter_sky130.limits.toml $(STAMP)
 	rm -f build/gmid/sky130/*.tbl
 	$(PY) -m qfilter gmid --kit sky130 -o build/gmid/sky130 -j $(SKY_JOBS)
 	touch $@
 
-build/gmid/ihp-sg13g2/.done: qfilter/gmid.py signoff/qfilter_sg13g2.limits.toml $(STAMP)
+build/gmid/ihp-sg13g2/.done: qfilter/gmid.py qfilter/kits.py signoff/qfilter_sg13g2.limits.toml $(STAMP)
 	rm -f build/gmid/ihp-sg13g2/*.tbl
 	$(PY) -m qfilter gmid --kit ihp-sg13g2 -o build/gmid/ihp-sg13g2 -j $(SG_JOBS)
 	touch $@

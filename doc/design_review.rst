@@ -148,10 +148,10 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - The source resistor is held at 290 K with dtemp, and the figure is compared once with a hand calculation at ss_hot.
      - ``tests/test_benches.py::test_ac_noise_figure_hot``: at 85 C the ac bench's NF of the stub lies within 0.03 dB of the hand figure with the source at 290 K, which differs from the one at 358 K by more than 0.15 dB; run 4.
    * - R3
-     - Odd finger counts of matched devices (SG13G2 9 on the cross-coupled pair) cannot be drawn common-centroid, and cross_half's halving makes new odd counts.
+     - Odd finger counts of matched devices (SG13G2 19, 9 and 1, SKY130 331 and 41) cannot be drawn common-centroid, and cross_half's halving makes new odd counts.
      - medium
-     - The sizer gives the cross-coupled pair an even finger count of at least two, the pair's plan and generators refuse an odd one, and cross_half rounds its halved count to an even one. The other matched devices (the input pair, the cascodes and the Q bank) still take the plain count; they get even counts with their own cells, and ``qfilter:layout:KIT`` stays in ``signoff/pending`` until then.
-     - ``tests/test_xpair_cell.py::test_cross_pair_reads_the_committed_point`` (even counts on both committed design points), ``test_plan_refuses_a_count_that_cannot_split`` and ``test_schematic_refuses_an_odd_pair``; the bad-input cases of ``tests/test_xpair_sky130.py`` and ``tests/test_xpair_sg13g2.py``; ``tests/faults/cross_half_*.patch`` (136 to 68 and 10 to 6 fingers); runs 19 and 20.
+     - The sizer gives every matched device an even finger count of at least two: the input pair and its cascodes, the cross-coupled pair and each Q bank bit's copies. The pairs take the least even count whose fingers are no wider than the kit's drawn finger, the Q bank repeats one unit finger (2, 4, 8 and 16 fingers a bit), and the input pair repeats its reference device's unit finger ten times. The sizer and the netlist refuse an odd count with the device and the value, the pair's plan and generators refuse one, and cross_half rounds its halved count to an even one. The filter's own cells still have to be drawn, so ``qfilter:layout:KIT`` stays in ``signoff/pending``.
+     - ``tests/test_fingers.py::test_matched_devices_have_even_finger_counts`` and ``test_bank_bits_are_unit_fingers`` (both committed design points), ``test_odd_count_of_a_matched_device_stops_the_sizer`` and ``test_odd_count_of_a_matched_device_is_refused_by_the_netlist``; ``tests/test_xpair_cell.py::test_plan_refuses_a_count_that_cannot_split`` and ``test_schematic_refuses_an_odd_pair``; the bad-input cases of ``tests/test_xpair_sky130.py`` and ``tests/test_xpair_sg13g2.py``; ``tests/faults/cross_half_*.patch``; runs 25 to 27.
 
 2 Runs
 ------
@@ -228,3 +228,21 @@ The runs named in the table are listed below.
    * - 22
      - ``.ci/run`` on a clean clone of commit c39b348 with an empty HOME, 2026-12-23 (8 cores, ``signoff run`` with 6 jobs for SG13G2 and 3 for SKY130)
      - Exit status 0 in 2507 s. 614 tests pass. Both kits end SIGNOFF OPEN: SKY130 spec 1385 s and faults 293 s, SG13G2 spec 1530 s and faults 578 s. xpair passes drc, lvs and pex on both kits; xpair_offset reads 1.314 mV (SKY130) and 1.968 mV (SG13G2), within its bounds; guard_ring is caught on both kits.
+   * - 23
+     - ``python -m qfilter size --kit KIT -j 4`` on both kits side by side, 2026-12-23, with the sizer as a package (commit d56f677) on the gm/ID tables of commit c39b348
+     - sizes.json, qfilter.spice and sizing.md of both kits are equal byte for byte to the committed files of c39b348. The runs took 3 min 26 s (SKY130) and 3 min 19 s (SG13G2).
+   * - 24
+     - ngspice operating points at tt of two-finger devices from 1 to 10 um a finger, and of the design points of this change's sizer runs against the sizer's uncorrected bias model at tt, ss_hot and ff_cold, 2026-12-23
+     - The current per um moves with the finger width by 22 % (sg13_lv_nmos, 2 to 5 um) and steps at SKY130's bin edges (section 8.1 of the qfilter block description). On SG13G2 the bias core's wide device ran at a VDS of 0.43 to 0.75 V against the model's 0.5 V, and the body-effect run had lowered the device's VDS with its source; with the three terms of section 8.2 the uncorrected model's supply current lies within -3.1 to +4.4 % of the operating points at every corner of both kits.
+   * - 25
+     - ``make design`` on 2026-12-23 (both sizers side by side, 4 search processes a kit), on gm/ID tables swept with fingers of 4 um (SKY130) and 5 um (SG13G2)
+     - The committed design points. Every matched device has an even finger count of at least two. The first-round supply error is -2.4, +1.5 and -5.0 % on SG13G2 and +2.4, +2.2 and +2.5 % on SKY130 at tt, ss_hot and ff_cold. The sizers took 3 min 4 s (SKY130) and 2 min 57 s (SG13G2).
+   * - 26
+     - ``make signoff SKY_JOBS=3 SG_JOBS=5`` on 2026-12-23 (8 cores, both kits side by side, no pytest beside them), holding ``signoff run signoff/qfilter_sky130.toml -j 3``, on the design points of run 25
+     - SIGNOFF OPEN: spec 1125 s and faults 281 s. xpair passes drc, lvs and pex (68 extracted devices); xpair_offset reads 1.362 mV against 1.127 to 2.686. Every schematic item but p1db passes: least Q_eff 36.24 and longest t_ready 3.114 us over 20 samples, t_ready 3.957 us at ss_hot, nf 8.54 dB at ss_hot, p1db -38.03, -42.22 and -28.66 dBm at tt, ss_hot and ff_cold. guard_ring, backoff_sense and msb_cap are caught; cross_half is missed as listed.
+   * - 27
+     - The same command, holding ``signoff run signoff/qfilter_sg13g2.toml -j 5``
+     - SIGNOFF OPEN: spec 1229 s and faults 474 s; the whole command took 28 min 23 s. xpair passes drc, lvs and pex (40 extracted devices); xpair_offset reads 1.360 mV against 0.710 to 1.692. Every schematic item but p1db passes: least Q_eff 44.71 and longest t_ready 2.657 us over 20 samples, t_ready 3.357 us at ss_hot, nf 9.89 dB at ss_hot, p1db -30.03, -34.00 and -28.85 dBm at tt, ss_hot and ff_cold, with Q_eff 46 to 65 held. guard_ring, backoff_sense and msb_cap are caught; cross_half is missed as listed.
+   * - 28
+     - ``signoff sim signoff/qfilter_sky130.toml xpair_offset --corner tt --samples 60 -j 3`` on 2026-12-23, the design point of run 25
+     - 1.692 mV over 60 samples (the row's bounds are set for 20), 0.901 times the figure of 1.878 mV; the 20 samples of run 26 read 0.725 times.

@@ -16,10 +16,13 @@ BSIM4 (SKY130) and in PSP through OSDI (SG13G2) alike.  sid is the drain
 short-circuit noise current with gate and drain held at AC ground, on the
 full grid, with all that the model gives at 2.44 GHz (flicker included).
 
-The reference device is 10 um wide in 5 fingers.  SKY130 bins its models
-by finger width under the kit's HSPICE behaviour (ngbehavior=hsa, from its
-spinit), so its per-um figures hold for 2 um fingers; fingers of 7 um or
-more fall in another bin.  VGS runs from 0 to the corner's vdd in steps of
+The reference device has two fingers of the width that the sizer draws
+(kits.FilterFacts.finger_um), because the per-um figures move with the
+finger width: on sg13_lv_nmos at L 0.13 um and VGS = VDS = 0.6 V a 5 um
+finger carries 22 % more current per um than a 2 um one, and SKY130 bins
+its models by finger width under the kit's HSPICE behaviour
+(ngbehavior=hsa, from its spinit), so that its tables hold for the bin of
+the drawn finger only.  VGS runs from 0 to the corner's vdd in steps of
 at most 20 mV and VDS from 50 to 75 mV up to vdd in steps of 25 mV.
 Against tables at half these steps, the splines of Table hold every
 quantity within 2 % between the grid lines wherever ID exceeds 10 nA/um.
@@ -63,8 +66,7 @@ LIMITS = {"sky130": "signoff/qfilter_sky130.limits.toml",
 SPICEINIT = {"sky130": "sky130A/libs.tech/ngspice/spinit",
              "ihp-sg13g2": "ihp-sg13g2/libs.tech/ngspice/.spiceinit"}
 
-WIDTH_UM = 10.0                 # reference device, total width
-FINGERS = 5
+FINGERS = 2                     # reference device, fingers of the kit's drawn width
 VGS_STEP = 0.02                 # largest grid steps, V
 VDS_STEP = 0.025
 VDS_LOW = 0.05                  # the VDS grid starts between this and one step above
@@ -249,10 +251,17 @@ def _models(kit: kits.Kit, corner: Corner, pdk_root: str) -> str:
     return "\n".join(lines)
 
 
-def _size(kit: kits.Kit, l_um: float) -> str:
+def width_um(kit: kits.Kit) -> float:
+    """Total width of the reference device."""
+    return FINGERS * kit.filter.finger_um
+
+
+def _size(kit: kits.Kit, l_um: float, w_um: float | None = None,
+          fingers: int | None = None) -> str:
+    w_um, fingers = w_um or width_um(kit), fingers or FINGERS
     if kit.name == "sky130":
-        return f"W={WIDTH_UM:g} L={l_um:g} nf={FINGERS}"      # the kit scales by 1 um
-    return f"w={WIDTH_UM:g}u l={l_um:g}u ng={FINGERS}"
+        return f"W={w_um:g} L={l_um:g} nf={fingers}"           # the kit scales by 1 um
+    return f"w={w_um:g}u l={l_um:g}u ng={fingers}"
 
 
 def _instance(kit: kits.Kit, device: Device) -> str:
@@ -357,7 +366,8 @@ quit
 
 
 def probe_deck(kit: kits.Kit, device: Device, corner: Corner, l_um: float,
-               vgs: float, vds: float, pdk_root: str) -> str:
+               vgs: float, vds: float, pdk_root: str, w_um: float | None = None,
+               fingers: int | None = None) -> str:
     """One operating point: ID and the capacitances from the device's own
     parameters, gm and gds from central differences of the DC current."""
     s = 1 if device.polarity == "nmos" else -1
@@ -378,7 +388,7 @@ def probe_deck(kit: kits.Kit, device: Device, corner: Corner, l_um: float,
 
 Vg g 0 dc {s * vgs:.9g}
 Vd d 0 dc {s * vds:.9g}
-X1 d g 0 0 {device.name} {_size(kit, l_um)}
+X1 d g 0 0 {device.name} {_size(kit, l_um, w_um, fingers)}
 
 .control
 set num_threads=1
@@ -503,7 +513,7 @@ def _sweep(kit, device, corner, l_um, vgs: Axis, vds: Axis, folder: Path) -> np.
         k = bad[0]
         raise SweepError(f"ngspice in {folder}: a value is not finite at VGS "
                          f"{grid_vgs[k]:.4g} V, VDS {grid_vds[k]:.4g} V")
-    return (values / WIDTH_UM).reshape(vgs.count, vds.count, len(QUANTITIES))
+    return (values / width_um(kit)).reshape(vgs.count, vds.count, len(QUANTITIES))
 
 
 def _timed(*args) -> tuple[np.ndarray, float]:
@@ -513,15 +523,17 @@ def _timed(*args) -> tuple[np.ndarray, float]:
 
 
 def probe(kit_name: str, device: str, corner: str, l_um: float, vgs: float, vds: float,
-          folder) -> "OperatingPoint":
+          folder, w_um: float | None = None, fingers: int | None = None) -> "OperatingPoint":
     """A fresh operating point from the device's own parameters, per um of
-    width; the independent check of the tables' small-signal values."""
+    width; the independent check of the tables' small-signal values.  The
+    device is the reference device, or w_um wide in the given fingers."""
     kit = kits.get(kit_name)
     dev = _device(kit, device)
     cor = _corners_named(kit, [corner])[0]
-    deck = probe_deck(kit, dev, cor, l_um, vgs, vds, _pdk_root())
+    deck = probe_deck(kit, dev, cor, l_um, vgs, vds, _pdk_root(), w_um, fingers)
     v = run(kit, deck, Path(folder), ["id", "gm", "gds", "cgg", "cgd"])
-    per_um = {n: float(v[n][0]) / WIDTH_UM for n in ("id", "gm", "gds", "cgg", "cgd")}
+    width = w_um or width_um(kit)
+    per_um = {n: float(v[n][0]) / width for n in ("id", "gm", "gds", "cgg", "cgd")}
     return OperatingPoint(l_um, vgs, vds, sid=math.nan, temp_k=cor.temp_c + 273.15, **per_um)
 
 
@@ -539,7 +551,7 @@ def _header(kit, device: Device, corner: Corner, lengths, vgs: Axis, vds: Axis) 
         "process": corner.process,
         "temp_c": f"{corner.temp_c:g}",
         "vdd_v": f"{corner.vdd:g}",
-        "width_um": f"{WIDTH_UM:g}",
+        "width_um": f"{width_um(kit):g}",
         "fingers": f"{FINGERS}",
         "l_um": " ".join(f"{l:g}" for l in lengths),
         "vgs_v": vgs.text(),
@@ -651,6 +663,8 @@ def load(path, kit: str, device: str, corner: str) -> "Table":
     try:
         lengths = [float(x) for x in header["l_um"].split()]
         numbers = {k: float(header[k]) for k in ("temp_c", "vdd_v", "width_um")}
+        if int(header["fingers"]) < 1 or numbers["width_um"] <= 0:
+            raise ValueError
     except ValueError:
         raise TableError(f"{path}: a header number is unreadable") from None
     if not lengths:
@@ -728,6 +742,7 @@ class Table:
         self.temp_c = temp_c
         self.temp_k = temp_c + 273.15
         self.vdd = vdd
+        self.finger_um = float(header["width_um"]) / int(header["fingers"])
         self._splines: dict[int, list] = {}
 
     def _index(self, l_um: float) -> int:
@@ -768,6 +783,13 @@ class Table:
         self._check("VDS", vds, self.vds)
         values = [self._value(fit, vgs, vds) for fit in fits]
         return OperatingPoint(l_um, vgs, vds, *values, temp_k=self.temp_k)
+
+    def current(self, l_um: float, vgs: float, vds: float) -> float:
+        """Drain current per um alone, as point() gives it."""
+        fit = self._fits(self._index(l_um))[0]
+        self._check("VGS", vgs, self.vgs)
+        self._check("VDS", vds, self.vds)
+        return self._value(fit, vgs, vds)
 
     def vgs_for(self, l_um: float, vds: float, id_per_um: float) -> float:
         """The VGS at which the drain current per um is id_per_um."""

@@ -61,7 +61,7 @@ class FilterFacts:
 
     l_min_um: float             # shortest L of the RF devices
     l_long_um: float            # fine-Q triode devices
-    finger_um: float            # target finger width of wide devices
+    finger_um: float            # drawn finger width of wide devices, as in the gm/ID tables
     avt_n_mv_um: float          # Pelgrom threshold coefficient, one device
     avt_p_mv_um: float
     mim_af_um2: float           # MIM density, typical
@@ -74,6 +74,7 @@ class FilterFacts:
     abeta_p_um: float = 0.0
     sigma_w_nm: float = 0.0     # absolute width and length mismatch, one device
     sigma_l_nm: float = 0.0
+    finger_range_um: tuple = (0.0, 0.0)   # finger widths that the kit's models cover
 
 
 # -----------------------------------------------------------------------------
@@ -114,13 +115,16 @@ SKY130 = Kit(
     },
     marker_device="sky130_fd_pr__res_generic_m5",
     spice_lib=".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-    # Fingers are 2 um wide, as in the gm/ID tables, because the kit bins its
-    # models by finger width.  avt: sw_mm_vth0 of models_global.spice; MIM: sw_cap_mim_ca of
+    # Fingers are 4 um wide, inside the 3 to 5 um bin of both devices at L 0.15 um,
+    # so that a wide device's fingers (w/nf just under 4 um) fall in the bin of
+    # the gm/ID tables; 2 um fingers gave the input devices over 300 fingers each.
+    # The models' bins cover fingers of 0.42 (pfet_01v8; nfet_01v8 0.36) to
+    # 100 um.  avt: sw_mm_vth0 of models_global.spice; MIM: sw_cap_mim_ca of
     # parameters_cap_*.spice; res_high_po: sw_sky130_fd_pr__res_high_po_rs.
     # The corner scales were read off ngspice runs of a 10 x 10 um MIM and a
     # 1.41 x 30 um res_high_po at each corner's setting and temperature.
     filter=FilterFacts(
-        l_min_um=0.15, l_long_um=0.5, finger_um=2.0,
+        l_min_um=0.15, l_long_um=0.5, finger_um=4.0, finger_range_um=(0.42, 100.0),
         avt_n_mv_um=3.356, avt_p_mv_um=5.856,
         mim_af_um2=2000.0, mim_scale={"nom": 1.0, "high": 1.136, "low": 0.873},
         mim_min_um=2.0,
@@ -177,9 +181,10 @@ SG13G2 = Kit(
     # _dw_mm and _dl_mm of sg13g2_moslv_mismatch.lib; MIM:
     # cap_carea of cornerCAP.lib; rppd: the kit's 260 ohm/sq.  The corner
     # scales of rppd were read off ngspice runs at each corner's setting and
-    # temperature.
+    # temperature.  Fingers are 5 um wide, as in the gm/ID tables; the kit's
+    # device parameters allow 0.15 to 10 um a finger (sg13g2_tech.json).
     filter=FilterFacts(
-        l_min_um=0.13, l_long_um=0.5, finger_um=5.0,
+        l_min_um=0.13, l_long_um=0.5, finger_um=5.0, finger_range_um=(0.15, 10.0),
         avt_n_mv_um=3.9, avt_p_mv_um=2.2, abeta_n_um=0.005, abeta_p_um=0.0033,
         sigma_w_nm=4.0, sigma_l_nm=2.0,
         mim_af_um2=1500.0, mim_scale={"typ": 1.0, "wcs": 1.1, "bcs": 0.9},

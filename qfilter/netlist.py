@@ -28,6 +28,8 @@ DEVICES = ("logic_p", "logic_n", "bias_switch", "bias_foot", "tank_pullup", "sta
            "bias_p",
            "bias_out", "ref", "ref_cascode", "input", "cascode", "cross", "fine_q",
            "varactor", "gate_short", "det_source", "det_rect", "det_ref", "det_mirror")
+# drawn as common-centroid pairs, as is each Q bank bit's device
+MATCHED = ("input", "cascode", "cross")
 RESISTORS = ("bias", "cas_top", "cas_bottom", "gate_bias", "det_bias")
 CAPS = ("vb_decouple", "cas_decouple", "input_block", "balun_shunt", "balun_series",
         "tank_fixed", "det_decouple", "det_couple", "det_filter")
@@ -66,6 +68,14 @@ def _device(record, where: str) -> dict:
     return out
 
 
+def _matched(record, where: str) -> dict:
+    dev = _device(record, where)
+    if dev["nf"] < 2 or dev["nf"] % 2:
+        raise DesignError(f"{where}: a matched device needs an even finger count of at least "
+                          f"two, got {dev['nf']}")
+    return dev
+
+
 def _plate(record, where: str) -> dict:
     return dict(w=_size(record, "w", where), l=_size(record, "l", where))
 
@@ -87,7 +97,8 @@ def check(design: dict) -> dict:
         if not isinstance(design[section], dict):
             raise DesignError(f"design point field {section} must be a mapping")
     for name in DEVICES:
-        _device(design["devices"].get(name), f"device {name}")
+        check_device = _matched if name in MATCHED else _device
+        check_device(design["devices"].get(name), f"device {name}")
     for name in RESISTORS:
         _plate(design["resistors"].get(name), f"resistor {name}")
     for name in CAPS:
@@ -102,7 +113,7 @@ def check(design: dict) -> dict:
             if not isinstance(bit, dict):
                 raise DesignError(f"{bank} bit {k} must be a mapping")
     for k, bit in enumerate(design["qbank"]):
-        _device(bit.get("device"), f"qbank bit {k} device")
+        _matched(bit.get("device"), f"qbank bit {k} device")
         _device(bit.get("switch"), f"qbank bit {k} switch")
     for k, bit in enumerate(design["fbank"]):
         if not isinstance(bit, dict) or "cap" not in bit:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from qfilter import centroid, gmid, matching, netlist, sizer
+from qfilter import centroid, gmid, kits, matching, netlist, sizer
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -143,7 +143,7 @@ def test_schematic_pair_lines_equal_the_filter_lines():
 def test_schematic_refuses_an_odd_pair():
     design = copy.deepcopy(DESIGN["sky130"])
     design["devices"]["cross"]["nf"] = 135
-    with pytest.raises(netlist.DesignError, match="finger count 135"):
+    with pytest.raises(netlist.DesignError, match="even finger count of at least two, got 135"):
         netlist.render_xpair(design, "sizes.json")
 
 
@@ -271,7 +271,7 @@ def test_probe_against_a_fresh_operating_point(tmp_path):
     # ID / (gm + gds) for a unit relative current step
     l_um, vgs = 0.13, 0.6
     ref = gmid.probe("ihp-sg13g2", "sg13_lv_pmos", "tt", l_um, vgs, vgs, tmp_path / "op")
-    width = gmid.WIDTH_UM
+    width = gmid.width_um(kits.get("ihp-sg13g2"))
     sens = matching.probe("ihp-sg13g2", "p", width, l_um, gmid.FINGERS, ref.id * width,
                           tmp_path / "probe")
     assert sens.id_over_gm_v == pytest.approx(ref.id / (ref.gm + ref.gds), rel=0.02)

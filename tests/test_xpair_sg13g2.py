@@ -212,15 +212,19 @@ def test_gates_per_side_and_dummies(drawn, nets):
     sides = collections.Counter(nets(GATPOLY, p.bbox().center()) for p in fingers)
     assert sides == {"outn": NF, "outp": NF, "vdd": 4}
 
-    # every finger 4.455 um wide and 0.13 um long
+    # every finger w/nf wide (on the 5 nm grid) and 0.13 um long
+    cross = json.loads(DESIGN.read_text())["devices"]["cross"]
+    width = int(round(cross["w"] / cross["nf"] * 1000 / 5)) * 5
     for p in fingers:
-        assert (p.bbox().width(), p.bbox().height()) == (130, 4455)
+        assert (p.bbox().width(), p.bbox().height()) == (130, width)
 
 
 def test_both_rows_as_planned(drawn, nets):
     plan = centroid.plan(NF)
     assert rows_of(drawn, nets) == plan.rows
-    assert plan.rows == ("DABBAABBAABD", "DBAABBAABBAD")
+    # the committed point's 18 fingers a side, 9 a row: odd runs a row
+    assert NF == 18
+    assert plan.rows == ("DABBAABBAABBAABBAABD", "DBAABBAABBAABBAABBAD")
 
 
 def test_both_sides_get_the_same_diffusion(nets):

@@ -9,11 +9,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import numpy as np
 from scipy.optimize import brentq
 
 from .. import kits, matching
-from .spec import CODES, MIRROR_P, MISMATCH_SIGMA, Plan, SizingError
-from .devices import KitCorner, _pt, _triode, _vgs_at
+from .spec import CODES, MIRROR_P, MISMATCH_SIGMA, Plan, SizingError, VDS_X
+from .devices import KitCorner, _id, _pt, _triode, _vgs_at
 
 
 def mismatch_rel(kit: kits.Kit, w1: float, gmid_n: float) -> float:
@@ -25,6 +26,7 @@ def mismatch_rel(kit: kits.Kit, w1: float, gmid_n: float) -> float:
     sigma = matching.pair_sigma_mv(kit.name, "n", w1, kit.filter.l_min_um) * 1e-3
     d = MISMATCH_SIGMA * gmid_n * sigma
     return d * d / 32.0
+
 
 @dataclass
 class Op:
@@ -44,6 +46,71 @@ def _triode_g(kc: KitCorner, vq: float, long_l: float) -> float:
     return _triode(kc.p, long_l, kc.corner.vdd - vq)
 
 
+# core currents already solved, by corner table, device sizes and resistance
+_CORE: dict = {}
+
+
+def _diode(kc: KitCorner, w_bp: float, l_bp: float, i: float) -> float | None:
+    """VSG of the bias mirror's PMOS diode at current i; None under the
+    table's least current, where the core loop is far from its operating
+    point."""
+    try:
+        return _vgs_at(kc.p, l_bp, None, i / w_bp)
+    except SizingError:
+        return None
+
+
+def _mirrored(kc: KitCorner, w_bp: float, l_bp: float, i: float, vsd: float) -> float:
+    """PMOS mirror output over its diode's current i, at the output's VSD."""
+    vsg_p = _diode(kc, w_bp, l_bp, i)
+    if vsg_p is None:
+        return 1.0
+    return _id(kc.p, l_bp, vsg_p, vsd) / _id(kc.p, l_bp, vsg_p, vsg_p)
+
+
+def _core_current(kc: KitCorner, w_core: float, w_wide: float, w_bp: float, l_bp: float,
+                  r_bias: float) -> float | None:
+    """Current of the wide core device, which the PMOS diode carries.  dVGS
+    across the two core devices falls on Rbias.  The narrow device takes the
+    diode's copy at its own VSD and the start-up device's trickle, the wide
+    device's drain sits a diode's VSG under vdd, and its source sits at
+    i Rbias over the substrate, so its threshold rises by body times that
+    and the loop sees Rbias (1 + body) times larger."""
+    key = (kc.n.path, kc.corner.name, kc.body, kc.i_start, w_core, w_wide, w_bp, l_bp, r_bias)
+    if key in _CORE:
+        return _CORE[key]
+    vdd = kc.corner.vdd
+    n_body = 1.0 + kc.body
+
+    def err(i):
+        v1 = _vgs_at(kc.n, 1.0, None, i / w_core)
+        for _ in range(2):
+            copy = i * _mirrored(kc, w_bp, l_bp, i, vdd - v1) + kc.i_start
+            v1 = _vgs_at(kc.n, 1.0, None, copy / w_core)
+        vsg_p = _diode(kc, w_bp, l_bp, i)
+        vds2 = 0.5 if vsg_p is None else max(vdd - vsg_p - i * r_bias, 0.25)
+        v2 = _vgs_at(kc.n, 1.0, vds2, i / w_wide)
+        return v1 - v2 - i * r_bias * n_body
+
+    # the operating point is the first fall of err through zero on a grid
+    # of currents; points the tables cannot reach are passed over
+    bracket, last = None, None
+    for i in np.geomspace(1e-9, 1e-3, 25):
+        try:
+            value = err(i)
+        except SizingError:
+            continue
+        if last is not None and last[1] > 0.0 >= value:
+            bracket = (last[0], i)
+            break
+        last = (i, value)
+    found = None if bracket is None else brentq(err, *bracket, xtol=1e-12)
+    if len(_CORE) > 4096:
+        _CORE.clear()
+    _CORE[key] = found
+    return found
+
+
 def operating(kit: kits.Kit, plan: Plan, kc: KitCorner, vq: float | None = None) -> Op:
     d = plan.design["devices"]
     facts = kit.filter
@@ -56,24 +123,17 @@ def operating(kit: kits.Kit, plan: Plan, kc: KitCorner, vq: float | None = None)
     r_bias = res["l"] / res["w"] * facts.res_ohm_sq * facts.res_scale.get(c.name, 1.0)
     r_bias += 1.0 / (d["bias_foot"]["w"] * _triode(kc.n, lmin, c.vdd))
     w_core, w_wide = d["core"]["w"], d["core_wide"]["w"]
-    # the wide core device's source sits at i*Rbias over the substrate, so its
-    # threshold rises by body times that, and the loop sees Rbias (1 + body)
-    # times larger
-    n_body = 1.0 + kc.body
-
-    def err(i):
-        v1 = _vgs_at(kc.n, 1.0, None, i / w_core)
-        v2 = _vgs_at(kc.n, 1.0, 0.5, i / w_wide)
-        return v1 - v2 - i * r_bias * n_body
-    i_lo = 1.05 * w_wide * _pt(kc.n, 1.0, kc.n.vgs.start + 0.1, 0.5).id
-    i_hi = 0.95 * w_core * _pt(kc.n, 1.0, kc.corner.vdd - 0.05, kc.corner.vdd - 0.05).id
-    try:
-        i_core = brentq(err, i_lo, i_hi, xtol=1e-12) * kc.iscale
-    except (ValueError, SizingError):
-        raise SizingError(f"the bias core has no operating point at {c.name}") from None
+    w_bp, l_bp = d["bias_p"]["w"], d["bias_p"]["l"]
+    i_core = _core_current(kc, w_core, w_wide, w_bp, l_bp, r_bias)
+    if i_core is None:
+        raise SizingError(f"the bias core has no operating point at {c.name}")
+    i_core *= kc.iscale
     mirror_p = d["bias_out"]["w"] / d["bias_p"]["w"]
     mirror_n = d["input"]["w"] / d["ref"]["w"]
-    i_side = i_core * mirror_p * mirror_n
+    # the bias output drives the reference device's gate, which sits at the
+    # input pair's VGS
+    vb = _vgs_at(kc.n, lmin, VDS_X[kit.name], i_core * mirror_p / d["ref"]["w"])
+    i_side = i_core * mirror_p * _mirrored(kc, w_bp, l_bp, i_core, c.vdd - vb) * mirror_n
 
     # PMOS: every conducting device at one VSG
     w_u = plan.design["qbank"][0]["device"]["w"]
@@ -122,8 +182,8 @@ def _leakage(kit, plan, kc) -> float:
     d = plan.design["devices"]
     vdd = kc.corner.vdd
     lmin = kit.filter.l_min_um
-    n_off = _pt(kc.n, lmin, 0.0, vdd).id
-    p_off = _pt(kc.p, lmin, 0.0, vdd).id
+    n_off = _id(kc.n, lmin, 0.0, vdd)
+    p_off = _id(kc.p, lmin, 0.0, vdd)
     w_n = 2 * d["input"]["w"] + d["ref"]["w"]
     w_p = d["bias_p"]["w"] * 2 + d["bias_out"]["w"] + d["bias_switch"]["w"]
     return n_off * w_n + p_off * w_p

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import kits, matching
 from .spec import BANK_TIERS, MISMATCH_SIGMA, Plan, SizingError, specification
-from .devices import characterise, tables
+from .devices import characterise, check_fingers, tables
 from .bias import operating
 from .tank import _frequency_plan, g_loss, spiral_candidates, spiral_loss, tank_noise
 from .predict import _describe, figures, margins
@@ -23,6 +23,7 @@ from .detector import CLOCK_HZ, DET_SAMPLES, detect, timing, wake_settings
 CHECK_ROUNDS = 2
 RESEARCH_TANKS = 2               # tank choices searched again after a check round
 TRIM_ROUNDS = 2                  # corrections and frequency plans on the final design
+
 
 def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=print) -> Plan:
     """Design point of the kit, with the check runs and the figures attached."""
@@ -51,6 +52,7 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
                 "correction; every tank choice is searched again")
             plan, fig, marg = search(kit.name, kcs, limits, tanks, baluns, extra, log=log,
                                      jobs=jobs)
+        check_fingers(kit, plan.design)
         # after the first round only the best tank choices are searched again
         ranked = sorted(plan.derived["tank_scores"], key=plan.derived["tank_scores"].get)
         only = ranked[:RESEARCH_TANKS]
@@ -149,6 +151,7 @@ def size(kit_name: str, tables_dir: Path, workdir: Path, jobs: int = 3, log=prin
                           for k, v in fig[n].items() if k in PREDICTED}
                       for n in kcs}
     d["matching"] = _matching(plan, fig, workdir / "matching")
+    check_fingers(kit, d)
     return plan
 
 

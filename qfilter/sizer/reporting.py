@@ -8,7 +8,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .. import bench, gmid, netlist
+from .. import bench, gmid, kits, netlist
 from .spec import BANK_TIERS, KB, MARGIN, MISMATCH_SIGMA, Plan
 from .detector import DWELL_MARGIN, SETTLE_MARGIN
 
@@ -131,6 +131,9 @@ def report(plan: Plan) -> str:
                                 idd_sim=f"{b['idd_sim'] * 1e3:.3f}",
                                 nf_model=f"{b['nf_model']:.2f}",
                                 nf_sim=_fmt(b["nf_sim"], "%.2f")))
+    errors = [_errors(n, b) for n, b in plan.derived["history"][0].items()] \
+        if plan.derived["history"] else []
+    before = {n: _errors(n, b) for n, b in FIRST_ROUND_2UM[kit].items()}
     compare = []
     final, noise = plan.derived["final_check"], plan.derived["noise_check"]
     for n in names:
@@ -150,6 +153,7 @@ def report(plan: Plan) -> str:
         step=plan.derived["step"], backoff=d["calibration"]["backoff"],
         vq_nom=d["controls"]["vq_nom"], margin=MARGIN, rows=rows, calibration=calibration,
         sigma=MISMATCH_SIGMA, matching=d["matching"], history=history, compare=compare,
+        errors=errors, before=before, finger_um=kits.get(kit).filter.finger_um,
         tier=plan.derived["bank_tier"], tiers=BANK_TIERS + ((None, None, None),),
         p1db_unmet=marg["p1db"] < 0,
         scan_floor=sc["floor"], detector=detector,
@@ -158,6 +162,44 @@ def report(plan: Plan) -> str:
         build_at=f"{build_at[0]}, frequency code {build_at[1][0]}, vt {build_at[1][1]:g} V, "
                  f"Q code {build_at[2]}",
         dwell_margin=DWELL_MARGIN, settle_margin=SETTLE_MARGIN)
+
+
+# First check round of the design points of commit c39b348, whose gm/ID
+# tables were swept with 2 um fingers while the design drew about 5 um on
+# SG13G2 and 2 um on SKY130: centre (Hz), net G at code 0 and code step (S),
+# supply (A) and NF (dB), model then ngspice, as their sizing reports gave them.
+FIRST_ROUND_2UM = {
+    "ihp-sg13g2": {
+        "tt":      (2.4428e9, 2.4569e9, 9.462e-3, 7.485e-3, 1.1376e-3, 1.0832e-3,
+                    4.336e-3, 5.307e-3, 6.61, 7.50),
+        "ss_hot":  (2.3478e9, 2.3549e9, 13.492e-3, 12.431e-3, 1.0932e-3, 0.9148e-3,
+                    4.651e-3, 4.892e-3, 9.71, 11.98),
+        "ff_cold": (2.5499e9, 2.5643e9, 5.925e-3, 4.050e-3, 1.1736e-3, 1.2512e-3,
+                    3.825e-3, 5.272e-3, 5.16, 5.65),
+    },
+    "sky130": {
+        "tt":      (2.3863e9, 2.5403e9, 3.315e-3, 3.250e-3, 0.4504e-3, 0.3514e-3,
+                    4.303e-3, 4.216e-3, 7.91, 9.83),
+        "ss_hot":  (2.2911e9, 2.4230e9, 5.007e-3, 5.447e-3, 0.4052e-3, 0.3002e-3,
+                    4.124e-3, 3.912e-3, 9.81, 12.61),
+        "ff_cold": (2.4919e9, 2.6541e9, 1.964e-3, 1.563e-3, 0.4964e-3, 0.4040e-3,
+                    4.510e-3, 4.574e-3, 5.75, 6.99),
+    },
+}
+ROUND_KEYS = ("f_model", "f_sim", "g0_model", "g0_sim", "step_model", "step_sim",
+              "idd_model", "idd_sim", "nf_model", "nf_sim")
+
+
+def _errors(corner: str, b) -> dict:
+    """First-round model error against ngspice: relative for the supply,
+    centre, net G at code 0 and step, in dB for NF."""
+    if not isinstance(b, dict):
+        b = dict(zip(ROUND_KEYS, b))
+
+    def rel(key):
+        return f"{(b[key + '_model'] / b[key + '_sim'] - 1.0) * 100:+.1f}"
+    nf = "none" if b["nf_sim"] is None else f"{b['nf_model'] - b['nf_sim']:+.2f}"
+    return dict(corner=corner, idd=rel("idd"), f=rel("f"), g0=rel("g0"), step=rel("step"), nf=nf)
 
 
 def _coil_text(coil: dict) -> str:

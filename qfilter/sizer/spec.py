@@ -59,11 +59,14 @@ DET_COUPLE_F = 100e-15           # coupling capacitor on each tank side
 DET_FILTER_F = 200e-15           # ripple filter on the mirror's gate
 DET_DECOUPLE_F = 100e-15         # decoupling of the rectifiers' bias
 DET_BIAS_OHM = 40e3              # bias resistor of each rectifier's gate
+# input pair's drain, under its cascode
+VDS_X = {"ihp-sg13g2": 0.25, "sky130": 0.35}
 F_TOP_RATIO = 1.10               # top of the tuning range over 2.44 GHz, for the bank rules
 
 
 class SizingError(RuntimeError):
     """A specification that the sizer cannot meet, or input it cannot use."""
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -107,6 +110,7 @@ def specification(kit_name: str) -> tuple[dict, list[Corner]]:
         if need not in names:
             raise SizingError(f"the specification {path.name} has no corner {need}")
     return limits, corners
+
 
 @dataclass
 class Choice:

@@ -9,11 +9,12 @@ from __future__ import annotations
 
 from .. import kits, netlist
 from .spec import (BIAS_FOOT_UM, BIAS_P_DENSITY, BITS, CODES, CORE_K, Choice, DEGENERATION,
-    DET_BIAS_OHM, DET_COUPLE_F, DET_DECOUPLE_F, DET_FILTER_F, DET_L_UM, DET_MIRROR_UM, DET_RATIO,
-    DET_RECT_UM, DET_UNIT_A, F0, F_TOP_RATIO, GATE_SHORT_OHM, MIRROR_N, MIRROR_P, Plan, RS,
-    START_TRICKLE_UM, SizingError, W0)
-from .devices import (KitCorner, _core_vgs, _dev, _matched, _plate, _pt, _resistor, _triode,
-    _vgs_at, _vgs_for_gmid)
+                   DET_BIAS_OHM, DET_COUPLE_F, DET_DECOUPLE_F, DET_FILTER_F, DET_L_UM,
+                   DET_MIRROR_UM, DET_RATIO, DET_RECT_UM, DET_UNIT_A, F0, F_TOP_RATIO,
+                   GATE_SHORT_OHM, MIRROR_N, MIRROR_P, Plan, RS, START_TRICKLE_UM, SizingError,
+                   VDS_X, W0)
+from .devices import (KitCorner, _bank, _core_vgs, _dev, _id, _matched, _mirror, _plate, _pt,
+                      _ratioed, _resistor, _triode, _vgs_at, _vgs_for_gmid)
 from .bias import g_active, operating
 from .tank import _frequency_plan, g_loss, nearest_spiral, spiral_loss
 from .qbank import bank_rules
@@ -79,16 +80,18 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
     i_side = (w_m + (CODES - 1) * w_u) * op_p.id
 
     # input pair, cascode and bias
-    vds_x = 0.25 if kit.name == "ihp-sg13g2" else 0.35
+    vds_x = VDS_X[kit.name]
     vgs_n = _vgs_for_gmid(tt.n, lmin, vds_x, choice.gmid_n)
     op_n = _pt(tt.n, lmin, vgs_n, vds_x)
     w1 = i_side / op_n.id
     gm1 = op_n.gm * w1
-    w_ref = w1 / MIRROR_N
-    i_ref = i_side / MIRROR_N
+    # the reference repeats the input device's finger, about MIRROR_N times
+    # fewer of them, and the drawn ratio sets the bias
+    input_dev, ref = _mirror(w1, lmin, finger, MIRROR_N)
+    i_ref = i_side * ref["nf"] / input_dev["nf"]
     i_core = i_ref / MIRROR_P
     vgs_core = _core_vgs(tt)
-    w_core = i_core / _pt(tt.n, 1.0, vgs_core, vgs_core).id
+    w_core = i_core / _id(tt.n, 1.0, vgs_core, vgs_core)
     vgs_wide = _vgs_at(tt.n, 1.0, 0.5, i_core / (CORE_K * w_core))
     # the switch at Rbias's foot adds its channel resistance, so Rbias
     # carries the rest
@@ -121,6 +124,11 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
     c_in = 1.0 / (W0 * 0.2 * RS)
     c_vb = 1.0 / (W0 * 0.1 * RS)
 
+    # mirrors and the bias core of repeated unit fingers, so that their
+    # ratios hold whatever the finger width does to the current per um
+    core, core_wide = _ratioed(w_core, 1.0, finger, CORE_K)
+    bias_p, bias_out = _ratioed(w_bp, 0.5, finger, MIRROR_P)
+
     dens = facts.mim_af_um2
     design = {
         "generated": "",
@@ -135,10 +143,8 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             "bias_foot": _dev(BIAS_FOOT_UM, lmin, finger),
             "tank_pullup": _dev(1.0, lmin, finger),
             "start": {"w": START_TRICKLE_UM[0], "l": START_TRICKLE_UM[1], "nf": 1},
-            "core": _dev(w_core, 1.0, finger), "core_wide": _dev(CORE_K * w_core, 1.0, finger),
-            "bias_p": _dev(w_bp, 0.5, finger), "bias_out": _dev(MIRROR_P * w_bp, 0.5, finger),
-            "ref": _dev(w_ref, lmin, finger), "ref_cascode": _dev(w_ref, lmin, finger),
-            "input": _dev(w1, lmin, finger), "cascode": _dev(w1, lmin, finger),
+            "core": core, "core_wide": core_wide, "bias_p": bias_p, "bias_out": bias_out,
+            "ref": ref, "ref_cascode": dict(ref), "input": input_dev, "cascode": dict(input_dev),
             "cross": _matched(w_m, lmin, finger),
             "fine_q": _dev(w_t, long_l, finger),
             "varactor": {"w": 10.0, "l": 0.5, "nf": 2},
@@ -168,9 +174,8 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
         },
         "spirals": [dict(tank["coil"], name="tank"), dict(coil_s["coil"], name="balun_series"),
                     dict(coil_sh["coil"], name="balun_shunt")],
-        "qbank": [{"device": _dev(w_u * 2 ** k, lmin, finger),
-                   "switch": _dev(max(2.0, 0.2 * w_u * 2 ** k * 4), lmin, finger)}
-                  for k in range(BITS)],
+        "qbank": [{"device": dev, "switch": _dev(max(2.0, 0.2 * w_u * 2 ** k * 4), lmin, finger)}
+                  for k, dev in enumerate(_bank(w_u, lmin, finger, BITS))],
         "fbank": [],
         "predicted": {},
     }

@@ -11,7 +11,7 @@ import math
 
 from .. import kits, netlist, spiral
 from .spec import (BITS, CODES, Corner, DET_UNIT_A, F0, F_BAND, KB, LOAD_F, MARGIN, Plan, RS,
-    VARACTOR_FINGER_UM, W0)
+                   VARACTOR_FINGER_UM, W0)
 from .devices import KitCorner, _dev, _fingers, _plate, _plate_c, _pt, _triode, _vgs_at
 from .bias import Op, operating
 
@@ -60,6 +60,7 @@ def spiral_loss(mdl: spiral.Model, c: Corner) -> float:
     r_half = 0.5 * mdl.r_ohm(c.temp_c, c.rscale)
     l_half = 0.5 * mdl.l_h
     return r_half / (W0 * l_half) ** 2
+
 
 def c_side(kit: kits.Kit, plan: Plan, kc: KitCorner, op: Op, qcode: int, fcode: int,
            vt_high_c: bool, parts: bool = False):
@@ -212,6 +213,7 @@ def _frequency_plan(kit: kits.Kit, kcs: dict, plan: Plan):
         d["caps"]["tank_fixed"] = _plate(0.5 * c_fix, dens, facts.mim_min_um)
     plan.derived["c_u"] = c_u
     plan.derived["c_fix"] = c_fix
+
 
 def _balun_n_eff(plan: Plan, kc: KitCorner) -> tuple[float, float]:
     """Differential step-up and series loss of the lattice balun."""

@@ -128,7 +128,7 @@ A figure is left out, with the reason in the log, where the first two steps diff
 
 The bench's measures are held to a hand calculation on the behavioural stub of the wake tests, whose input stage draws gm_in(v - a3 v^3) from the matched rfin and whose tank is linear (`tests/test_linearity_bench.py`). With a3 = 14497 V^-2 the fundamental falls by 1 dB where 3/4 a3 A^2 = 1 - 10^(-1/20), which is -40.00 dBm, and the products meet the tones at A^2 = 4/(3 a3), -30.36 dBm. Each product is read against the tone next to it, so the tank's response at the product and at that tone enters the figure; at the 15 ps step the trapezoidal rule places the stub's tank 10 MHz under 2.44 GHz, which makes the hand intercepts -30.05 dBm from the lower product and -29.58 dBm from the upper. The bench reads p1db -39.71 dBm, and intercepts of -29.84 and -29.45 dBm (a run of that test on 2026-12-22). A power off by a factor of 2 would move either figure by 3 dB, which the test's limits of 0.5 dB on p1db and 0.3 dB on each intercept catch. A product taken against the other tone would move its intercept by only 0.3 dB on this stub, because the tank barely tells tones 20 MHz apart, so the stub does not catch that swap; `tests/test_linearity.py::test_intercept_reads_each_product_against_its_tone` does, with tones 6 dB apart.
 
-The input pair's own transfer curve gives the hand estimate for the filter. From the gm/ID table of each kit at tt, at the input device's current and drain voltage of the design point, the third-order coefficient g3 = (1/6) d^3 I/dV^3 and g1 give a gate amplitude at the intercept of sqrt(4/3 |g1/g3|), which the balun's step-up refers to rfin. The figures are listed below, beside the sizer's estimate, which takes the compression of the cross-coupled PMOS devices alone, and the bench's figures at tt (run 9).
+The input pair's own transfer curve gives the hand estimate for the filter. From the gm/ID table of each kit at tt, at the input device's current and drain voltage of the design point, the third-order coefficient g3 = (1/6) d^3 I/dV^3 and g1 give a gate amplitude at the intercept of sqrt(4/3 |g1/g3|), which the balun's step-up refers to rfin. The figures are listed below, beside the sizer's estimate, which takes the compression of the cross-coupled PMOS devices alone, and the bench's figures at tt (run 9), all on the design points of that run.
 
 | figure at tt | SKY130 | SG13G2 |
 |---|---|---|
@@ -142,7 +142,7 @@ Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sit
 
 ### 4.4 Centre of the held filter at the named corners
 
-The sizer's AC check at its predicted held code against the benches' centre at the code that the transient calibration held, on the committed design points (sizes.json, run 13: `signoff sim signoff/qfilter_KIT.toml wake linearity --samples 0`). Both use the same AC deck, so this compares the held code and the setting, not two methods. The bench's figure is f_ac_ghz of the wake run; the linearity run read the same centres.
+The sizer's AC check at its predicted held code against the benches' centre at the code that the transient calibration held, on the design points of run 13 (`signoff sim signoff/qfilter_KIT.toml wake linearity --samples 0`), before the tables were swept at the drawn finger width; the present design points are judged by the same benches in the sign-off runs of section 6. Both use the same AC deck, so this compares the held code and the setting, not two methods. The bench's figure is f_ac_ghz of the wake run; the linearity run read the same centres.
 
 | kit, corner | setting (fc, vt) | sizer's held code, centre (GHz) | bench's held code, centre (GHz) | bench off 2.44 GHz (MHz) |
 |---|---|---|---|---|
@@ -157,12 +157,12 @@ Where the held codes agree the centres agree to the printed digits; one code hig
 
 ### 4.5 Margins
 
-`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 19 (SKY130) and 20 (SG13G2) of the design review's table. Rows under 10 %:
+`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 26 (SKY130) and 27 (SG13G2) of the design review's table. Rows under 10 %:
 
-- f_low and f_high, on both kits: the tuning range reaches 2.365 and 2.526 GHz on SKY130 and 2.384 and 2.512 GHz on SG13G2 at the worst corner and Q code, 15 to 46 MHz past the band edges, 0.6 to 1.9 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 44 % and 57 % and SG13G2 20 % and 40 % of the band. SG13G2's low edge at ff_cold lies just under the aim. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (23 % margin on SG13G2) and nf (20 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with q_cal (7 % on SKY130, 19 % on SG13G2) and, on SKY130, idd_on (13 %) and nf (17 %) under them, so the search had no margin to give them that another row would not lose.
-- p1db is missed on both kits (section 4.2 and signoff/pending).
+- f_low and f_high, on both kits: the tuning range reaches 2.372 and 2.513 GHz on SKY130 and 2.390 and 2.512 GHz on SG13G2 at the worst corner and Q code, 10 to 33 MHz past the band edges, 0.4 to 1.3 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 35 % and 41 % and SG13G2 12 % and 40 % of the band. SG13G2's low edge at ff_cold lies under the aim: the sizer's model puts it at 2.3842 GHz, 6 MHz lower than the bench, whose first-round centre error is a few per cent (section 8.2) and whose trims hold the centre at frequency code 8 only. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (21 % margin on SG13G2) and nf (18 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with q_cal (10 % on SKY130) and nf (19 % on SG13G2) at or under it, so the search had no margin to give them that another row would not lose.
+- p1db is missed on both kits (section 4.2 and signoff/pending), though it is met at ff_cold on both kits and missed by 0.03 dB at tt on SG13G2 in runs 26 and 27, where the calibration holds a lower Q_eff than on the earlier design points.
 
-t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.444 us (48.9 %) in run 20: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
+t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.343 us (46.9 %) in run 27: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
 
 ## 5 Extraction
 
@@ -174,8 +174,8 @@ The figures below are wall times measured on the present 8-core machine on 2026-
 
 | step | runs a kit | SKY130 | SG13G2 |
 |---|---|---|---|
-| gm/ID tables (`make`, 4 ngspice runs at once) | 6 tables | 49 to 83 s of ngspice a table, 1 min 41 s wall | 29 to 42 s a table, 39 s wall |
-| sizer (`make`, both kits side by side, 4 search processes a kit) | 1 | about 7.5 min | about 7.5 min (8 min 47 s alone on a loaded machine, against 16 to 18 min with one search process) |
+| gm/ID tables (4 ngspice runs at once, both kits side by side, 2026-12-23) | 6 tables | 28 to 47 s of ngspice a table, 67 s wall | 15 to 22 s a table, 38 s wall |
+| sizer (`make`, both kits side by side, 4 search processes a kit, run 25) | 1 | 3 min 4 s | 2 min 57 s |
 | tune bench, one core (run 8) | 3 | 11, 25 and 281 s at tt, ss_hot, ff_cold | 18, 33 and 55 s |
 | ac bench, one core (run 8) | 3 | 8, 9 and 191 s | 8, 8 and 22 s |
 | dc bench, one core (run 8) | 3 | 15, 14 and about 800 s | 15, 13 and 32 s |
@@ -236,6 +236,10 @@ The cross-coupled pair cell adds little to either run. Its drc, lvs and pex take
 
 The clean-clone `.ci/run` of commit c39b348 (run 22, 2026-12-23, 8 cores, empty HOME) took 2507 s, 41 min 47 s, and ended with exit status 0. `make all` took about 6 min 40 s, and pytest (614 tests) took 291 s beside the sign-offs. SKY130 ran spec in 1385 s and faults in 293 s on 3 jobs, SG13G2 spec in 1530 s and faults in 578 s on 6 jobs; both ended SIGNOFF OPEN. It was 7 minutes shorter than run 14, with the cross-coupled pair cell's checks added, because machines of this kind differ by nearly a factor of 2 in speed; the 60 minutes hold only with that margin.
 
+### 6.4 Runs 26 and 27
+
+The sign-offs of the present design points ran side by side (2026-12-23, 8 cores, SKY130 with 3 jobs and SG13G2 with 5, without pytest), as CI runs them but for pytest. SKY130 took 1125 s of spec and 281 s of faults, SG13G2 1229 s and 474 s, and the whole command 28 min 23 s. Both ended SIGNOFF OPEN.
+
 ## 7 Cross-coupled pair cell
 
 The cross-coupled PMOS pair M3a and M3b is the first transistor cell of the filter with a layout of its own, `xpair`, on both kits. Its schematic (`python -m qfilter cell xpair`) holds the two devices exactly as the filter's schematic writes them, from the same template macro, and one dummy finger at each end of each row with every terminal on vdd. Its ports are outp, outn, sa, sb and vdd; the gates are crossed inside the cell.
@@ -244,17 +248,18 @@ The cross-coupled PMOS pair M3a and M3b is the first transistor cell of the filt
 
 Each side is drawn as nf fingers of w/nf, split over two rows (qfilter/centroid.py). The second row is the first reversed, so every finger of a side has its point image about the cell's centre on the same side, and the two centroids coincide for any count per row. Within a row the fingers of one side share diffusion in runs of one or two, and both sides get the same runs: A1 B2 A2 ... B2 A2 B1 for an odd count per row, A1 B1 A2 B2 ... A2 B2 A1 B1 for an even one. Both tank nodes therefore carry the same number of drain diffusions. A single row would have to be a palindrome, which gives one side an extra drain (six against five on the SG13G2 pair). The sizer gives the pair an even finger count of at least two, and cross_half rounds its halved count to an even one.
 
-The drawn cells are listed below, from run 19 (SKY130) and run 20 (SG13G2) of the design review's table.
+The drawn cells are listed below, from run 26 (SKY130) and run 27 (SG13G2) of the design review's table.
 
 | figure | SKY130 | SG13G2 |
 |---|---|---|
-| device, each side | pfet_01v8, 136 fingers of 1.975 um by 0.15 um | sg13_lv_pmos, 10 fingers of 4.455 um by 0.13 um |
-| rows | DABAABBAA...BBAABD and its reverse, 68 fingers a side a row | DABBAABBAABD and DBAABBAABBAD |
-| cell, outside the n-well | 98.5 by 8.1 um, 793 um2 | 14.4 by 18.1 um, 261 um2 |
-| wiring capacitance of outp and outn (Magic, signoff's pex) | 175.00 and 175.04 fF | 13.33 and 13.32 fF |
-| sa and sb | 173.63 and 173.53 fF | 16.68 and 16.67 fF |
+| device, each side | pfet_01v8, 32 fingers of 4.05 um by 0.15 um | sg13_lv_pmos, 18 fingers of 4.83 um by 0.13 um |
+| rows | DABAABBAA...BBAABD and its reverse, 16 fingers a side a row | DABBAABB...AABD and DBAABBAA...BBAD, 9 fingers a side a row |
+| cell outline | 26.7 by 12.2 um, 326 um2 | 20.5 by 18.9 um, 387 um2 |
+| extracted devices (fingers and dummies) | 68 | 40 |
+| wiring capacitance of outp and outn (Magic, signoff's pex) | 59.72 and 59.68 fF | 22.47 and 22.47 fF |
+| sa and sb | 63.70 and 63.56 fF | 29.16 and 29.16 fF |
 
-The SKY130 drawn width is the finger width rounded to the 5 nm grid, 268.6 um a side against 268.54 um in the design point (0.02 %). On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
+The sizer puts every finger of a matched device on the 5 nm grid, so the drawn width equals the design point's (129.6 um a side on SKY130 and 86.94 um on SG13G2); on the design point of commit c39b348 the SKY130 generator rounded 268.54 um over 136 fingers to 268.6 um. On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
 
 ### 7.2 Guard-ring rule
 
@@ -274,14 +279,85 @@ The figures of the committed design points are listed below (design/KIT/sizes.js
 
 | pair | SKY130 | SG13G2 |
 |---|---|---|
-| cross-coupled, as drawn | 1.305 mV (threshold term alone 1.305 mV) | 1.867 mV (threshold term alone 1.293 mV) |
-| input, as the schematic simulates it | 0.658 mV | 3.310 mV |
-| ID/gm of the cross-coupled pair at its bench current | 0.098 V | 0.124 V |
+| cross-coupled, as drawn | 1.878 mV (threshold term alone 1.878 mV) | 1.183 mV (threshold term alone 0.926 mV) |
+| input, as the schematic simulates it | 1.679 mV | 3.277 mV |
+| ID/gm of the cross-coupled pair at its bench current | 0.118 V | 0.098 V |
 
-The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1554 uA on SKY130, 885 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 19 read 1.314 mV on SKY130 (1.007 times the figure) and run 21 read 1.968 mV on SG13G2 (1.054 times).
+The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1260 uA on SKY130, 988 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 26 read 1.362 mV on SKY130 (0.725 times the figure) and run 27 read 1.360 mV on SG13G2 (1.149 times). The SKY130 draw lies low: 60 samples of the same bench (run 28) read 1.692 mV, 0.901 times the figure, so the 20-sample sigma of run 26 is a low draw of a spread whose standard error is about 16 %, not a bias of the figure. On the design point of commit c39b348, run 19 read 1.314 mV on SKY130 (1.007 times) and run 21 read 1.968 mV on SG13G2 (1.054 times).
 
 Two first forms did not hold. A bench that sank a fixed current from each drain of the cross-connected pair read 1.83 mV in a `signoff sim` of the SKY130 schematic on the earlier design point (134 fingers a side), 1.40 times the figure, because each device's drain is the other's gate, which multiplies the threshold difference by 1 / (1 - gds/gm); the swept form reads the offset at equal VSD. And the threshold term alone, 1.293 mV on SG13G2, failed run 20 at 1.968 mV, because the kit's length step of 2 nm moves VGS by 2.96 mV an instance at L = 0.13 um (dVGS/dL = 1.48 V/um in the sizer's probe of the design point); with ten fingers it gives a length term of 1.32 mV in the pair's sigma.
 
-The SG13G2 schematic simulates each matched device as one instance, so its mismatch samples see the whole length step: 4.4 mV of offset on the cross-coupled pair, against 1.9 mV once it is drawn. The schematic mismatch rows of SG13G2 are therefore judged on more mismatch than the drawn filter will carry.
+The SG13G2 schematic simulates each matched device as one instance, so its mismatch samples see the whole length step: on the design point of commit c39b348, 4.4 mV of offset on the cross-coupled pair, against 1.9 mV once it is drawn. The schematic mismatch rows of SG13G2 are therefore judged on more mismatch than the drawn filter will carry.
 
-The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.829 of the loss on SKY130 and 0.128 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.838 of the loss on SKY130 and 0.045 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+
+## 8 Sizer
+
+The sizer is the package qfilter/sizer, whose modules follow the steps of its flow. They are listed below.
+
+| module | step |
+|---|---|
+| spec | specification copy, corners, shared constants and the design-point record |
+| devices | gm/ID tables and ngspice characterisation at each corner, device and finger rules |
+| bias | operating point at a corner: bias core, mirrors, PMOS devices at one VSG, input pair under its cascode |
+| tank | spiral candidates, tank loss and capacitance, frequency plan, balun, tank noise |
+| qbank | bank step and back-off rules, ngspice scan of the Q codes, back-off and held codes |
+| compression | PMOS compression under a sine drive |
+| predict | figures and margins of a design point |
+| synthesis | every size from the search's choices |
+| optimise | Nelder-Mead searches over the tank choices |
+| checks | ngspice check runs and the model's corrections |
+| detector | detector threshold, wake setting and controller timing |
+| flow | the whole flow |
+| reporting | sizing.md and the files of a design point |
+
+The package was split from the single module with no change of the design: at commit d56f677 it wrote sizes.json, qfilter.spice and sizing.md equal byte for byte to the committed files of both kits from the same gm/ID tables (run 23).
+
+### 8.1 Finger widths and counts
+
+The current per um of a device moves with its finger width, so the gm/ID tables are swept on a reference device of two fingers of the width that the sizer draws (kits.FilterFacts.finger_um), 5 um on SG13G2 and 4 um on SKY130. An ngspice operating point of two-finger devices at tt gave the currents per um below (run 24; VGS = VDS = 0.6 V on SG13G2 and 0.8 V on SKY130, L 0.13 and 0.15 um).
+
+| finger width | 2 um | 3 um | 4 um | 5 um | 6 um |
+|---|---|---|---|---|---|
+| sg13_lv_nmos (uA/um) | 21.11 | 22.97 | 24.46 | 25.73 | 26.85 |
+| sg13_lv_pmos (uA/um) | 13.12 | 13.17 | 13.17 | 13.16 | 13.14 |
+| nfet_01v8 (uA/um) | 14.74 | 15.88 | 16.81 | 16.93 | 19.95 |
+| pfet_01v8 (uA/um) | 3.88 | 3.54 | 3.16 | 2.95 | 3.05 |
+
+The SG13G2 NMOS gains 22 % from 2 to 5 um fingers, while its PMOS holds within 1 %. SKY130 bins its models by finger width, so its currents step at a bin edge (5 um) and move within a bin (the PMOS loses 17 % from 3 to 5 um). The SKY130 finger is 4 um, inside the 3 to 5 um bin of both polarities at L 0.15 um, so that a wide device, whose fingers come just under or over 4 um, stays in the bin of its table; it also cuts the device count that the layout and its extraction carry, since at 2 um the earlier SKY130 design point needed 325 fingers on each input device and cascode. The sizer refuses a finger width outside the range that the kit's models cover (0.42 to 100 um on SKY130, 0.15 to 10 um on SG13G2) and a table swept at another finger width than it draws, naming the device and the value.
+
+The finger counts follow four rules:
+
+1. A device takes the least count whose fingers are no wider than the drawn width.
+2. The matched devices, which are drawn common-centroid (the input pair and its cascodes, the cross-coupled pair), take the even count, at least two, whose fingers come nearest the drawn width, each finger on the 5 nm grid.
+3. The Q bank repeats one unit finger: its least bit takes the even count of rule 1, and bit k has 2^k times as many fingers of the same width, so the bits stand exactly in binary ratio whatever the finger width does to the current per um.
+4. The bias core and the mirrors repeat a unit finger in the same way: the wide core device has 8 times the narrow one's fingers, the bias output 20 times the bias diode's, and the reference device repeats the input device's finger about 10 times fewer, the drawn ratio setting the bias current.
+
+The counts of the committed design points are listed below (fingers, finger width).
+
+| device | SKY130 | SG13G2 |
+|---|---|---|
+| input pair and cascodes, each | 26 of 3.88 um | 20 of 5.17 um |
+| reference and its cascode | 3 of 3.88 um | 2 of 5.17 um |
+| cross-coupled pair, each side | 32 of 4.05 um | 18 of 4.83 um |
+| Q bank bits 0 to 3, each copy | 2, 4, 8 and 16 of 2.625 um | 2, 4, 8 and 16 of 2.91 um |
+| bias core, narrow and wide | 3 and 24 of 3.66 um | 2 and 16 of 3.885 um |
+
+The Q bank's unit finger is narrower than the tables' width, so the bank's model carries the finger-width error (about 16 % of PMOS current per um on SKY130, whose bank fingers fall in the 2 to 3 um bin, and under 1 % on SG13G2); the check runs correct the bank step. The input device's fingers lie within 4 % of the table's width on both kits, and `tests/test_fingers.py` holds the tt table within 5 % of a fresh operating point of the drawn input device, which the same width in 2 um fingers misses by more than 8 %.
+
+### 8.2 Model against ngspice
+
+Each design point's sizing report (design/KIT/sizing.md, section 4) gives the first round of the model against the sizer's ngspice check runs, before any correction, at each corner. The errors of the committed design points (run 25) are listed below against those of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left out the terms below. They are model over ngspice less one.
+
+| kit, corner | supply, run 25 | supply, c39b348 | centre, run 25 | centre, c39b348 | code step, run 25 | code step, c39b348 |
+|---|---|---|---|---|---|---|
+| SG13G2, tt | -2.4 % | -18.3 % | -3.5 % | -0.6 % | +17.3 % | +5.0 % |
+| SG13G2, ss_hot | +1.5 % | -4.9 % | -3.0 % | -0.3 % | +24.2 % | +19.5 % |
+| SG13G2, ff_cold | -5.0 % | -27.4 % | -3.9 % | -0.6 % | +11.1 % | -6.2 % |
+| SKY130, tt | +2.4 % | +2.1 % | +1.9 % | -6.1 % | +22.4 % | +28.2 % |
+| SKY130, ss_hot | +2.2 % | +5.4 % | +2.6 % | -5.4 % | +25.2 % | +35.0 % |
+| SKY130, ff_cold | +2.5 % | -1.4 % | +1.9 % | -6.1 % | +23.5 % | +22.9 % |
+
+The tables at the drawn finger width moved the SG13G2 supply error only a little: the first sizer run of this change, on those tables with the earlier bias model, still read -18.6 % at tt and -28.3 % at ff_cold. The rest lay in the bias core (run 24). Its wide device's drain sits a PMOS diode's VSG under vdd (0.43 to 0.75 V over the SG13G2 corners), not at the 0.5 V that the model took, its narrow device carries the PMOS mirror's copy at a larger VSD plus the start-up device's trickle (0.83 uA at tt), 11 % more than the wide device on SG13G2 at tt, and the body-effect run had lowered the device's VDS with its source, which put the SG13G2 body coefficient at 0.169 instead of 0.129 V/V. The model now takes all three, and `tests/test_bias_model.py` holds its uncorrected core, side and supply currents within 5 % of an ngspice operating point of each committed design point at tt. The remaining error (-5.0 % at ff_cold on SG13G2) is shared by the core (about -2 %) and the input mirror, whose output and reference run at VDS about 10 mV apart at the extreme corners, which the model does not take. The net conductance at code 0, a small difference of two large ones, and the code step are corrected by the check runs, and NF by its noise run; their first-round errors are in the sizing reports.
+
+The sizer took 3 min 4 s on SKY130 and 2 min 57 s on SG13G2, both side by side with 4 search processes a kit (run 25), against 3 min 26 s and 3 min 19 s before this change (run 23).
