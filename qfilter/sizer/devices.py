@@ -210,9 +210,6 @@ def start_trickle(kit: kits.Kit, kc: KitCorner, folder: Path) -> float:
 
 GRID_UM = 0.005                  # layout grid of both kits
 
-# devices drawn as common-centroid pairs, besides each Q bank bit's device
-MATCHED = ("input", "cascode", "cross")
-
 
 def _fingers(w: float, finger: float) -> int:
     return max(1, int(math.ceil(w / finger - 1e-9)))
@@ -294,7 +291,7 @@ def check_fingers(kit: kits.Kit, design: dict):
         if not lo <= finger <= hi:
             raise SizingError(f"{where}: finger width {finger:.4g} um lies outside the "
                               f"{lo:g} to {hi:g} um that the {kit.name} models cover")
-    matched = [(f"device {name}", design["devices"][name]) for name in MATCHED]
+    matched = [(f"device {name}", design["devices"][name]) for name in netlist.MATCHED]
     matched += [(f"qbank bit {k} device", bit["device"]) for k, bit in enumerate(design["qbank"])]
     for where, dev in matched:
         if dev["nf"] < 2 or dev["nf"] % 2:

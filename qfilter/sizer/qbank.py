@@ -176,8 +176,6 @@ def scan(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
     net differential resistance of each code (None where Im Z has no falling
     zero)."""
     kit = kits.get(kit_name)
-    text, models = dut(plan.design)
-    vq = plan.design["controls"]["vq_nom"]
     runs = []
     for name, kc in kcs.items():
         for fcode, vt in scan_settings(kit, plan, kc):
@@ -185,27 +183,8 @@ def scan(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -> dict:
 
     def one(job):
         name, kc, fcode, vt = job
-        deck = SCAN_DECK.format(
-            corner=name, fcode=fcode, vt=f"{vt:g}", header=_header(kit, kc.corner),
-            models=models, netlist=text, vq=vq, vdd=f"{kc.corner.vdd:g}",
-            fsources="\n".join(f"Vf{k} fc{k} 0 {{vdd*{(fcode >> k) & 1}}}" for k in range(BITS)),
-            load=f"{LOAD_F:g}", start=0.6 * F0, stop=1.4 * F0)
         # one folder per setting: two settings may share a frequency code
-        sub = folder / f"{name}_f{fcode}_vt{vt:g}"
-        sub.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(Path(os.environ["PDK_ROOT"]) / gmid.SPICEINIT[kit.name],
-                        sub / ".spiceinit")
-        (sub / "deck.spice").write_text(deck)
-        log = bench.ngspice(sub / "deck.spice", sub, kit.spice_env)
-        codes = {}
-        for line in log.splitlines():
-            m = SCAN_LINE.match(line.strip())
-            if m:
-                code = int(m.group(1))
-                codes[code] = None if m.group(4) else (float(m.group(2)), float(m.group(3)))
-        if "scan: done" not in log or sorted(codes) != list(range(CODES)):
-            raise SizingError(f"the code scan at {name}, frequency code {fcode} printed "
-                              f"{len(codes)} of {CODES} codes")
+        codes = scan_one(kit, plan, kc, name, (fcode, vt), folder / f"{name}_f{fcode}_vt{vt:g}")
         return name, (fcode, vt), codes
 
     with ThreadPoolExecutor(max(1, jobs)) as pool:
@@ -287,7 +266,7 @@ def calibration_from_scan(plan: Plan, scanned: dict) -> dict:
 
 def scan_one(kit: kits.Kit, plan: Plan, kc: KitCorner, name: str, setting: tuple,
              folder: Path) -> dict:
-    """ngspice scan of every Q code at one setting, as scan() runs it."""
+    """ngspice scan of every Q code at one setting."""
     text, models = dut(plan.design)
     fcode, vt = setting
     deck = SCAN_DECK.format(
