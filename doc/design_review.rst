@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. The pending row ``qfilter:review`` stays until every finding names a test or a run.
+The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. S1 and S2 are faults found in the built work after the review. The pending row ``qfilter:review`` stays until every finding names a test or a run.
 
 1 Findings
 ----------
@@ -96,7 +96,7 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - Live tone during calibration. A -30 dBm in-band tone raises det with no oscillation and leaves Q_eff near 24.
      - high
      - The input pair's gates are shorted at their bias from en until the code is held, and the tone case runs in CI.
-     - The gate-short switch in ``templates/qfilter.spice.j2``, driven by qcal's gshort, and the bench wake_tone with the project's rows live_tone_q and live_tone_osc in both configurations, printed until the layout exists. In run 8 SG13G2 holds Q_eff 27.25 with no oscillation; SKY130 holds 19.99, a listed miss (``qfilter:crossings:live_tone:sky130``).
+     - The gate-short switch in ``templates/qfilter.spice.j2``, driven by qcal's gshort, and the bench wake_tone with the project's rows live_tone_q and live_tone_osc in both configurations, printed until the layout exists. In run 8 SG13G2 holds Q_eff 27.25 with no oscillation; SKY130 holds 19.99, a listed miss (``qfilter:crossings:live_tone``).
    * - C2
      - Ready on a failed calibration. ready rises after fail, and a saturated or dead detector can pass the wake rows.
      - high
@@ -152,6 +152,16 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - medium
      - The sizer gives every matched device an even finger count of at least two: the input pair and its cascodes, the cross-coupled pair and each Q bank bit's copies. The pairs take the least even count whose fingers are no wider than the kit's drawn finger, the Q bank repeats one unit finger (2, 4, 8 and 16 fingers a bit), and the input pair repeats its reference device's unit finger ten times. The sizer and the netlist refuse an odd count with the device and the value, the pair's plan and generators refuse one, and cross_half rounds its halved count to an even one. The filter's own cells still have to be drawn, so ``qfilter:layout:KIT`` stays in ``signoff/pending``.
      - ``tests/test_fingers.py::test_matched_devices_have_even_finger_counts`` and ``test_bank_bits_are_unit_fingers`` (both committed design points), ``test_odd_count_of_a_matched_device_stops_the_sizer`` and ``test_odd_count_of_a_matched_device_is_refused_by_the_netlist``; ``tests/test_xpair_cell.py::test_plan_refuses_a_count_that_cannot_split`` and ``test_schematic_refuses_an_odd_pair``; the bad-input cases of ``tests/test_xpair_sky130.py`` and ``tests/test_xpair_sg13g2.py``; ``tests/faults/cross_half_*.patch``; runs 25 to 27.
+   * - S1
+     - The SG13G2 tank's model R lay under its winding's DC resistance; calibration then failed at ss_hot (run 29).
+     - high
+     - R0 never under the DC floor; spirals chosen by that Q; both points resized.
+     - ``tests/test_spiral_floor.py``; runs 29 to 32 and 34.
+   * - S2
+     - The block description overstated the gate short and the clock range; the sizing report's gain was the model's alone.
+     - low
+     - Statements narrowed; the report adds the check runs' gain.
+     - Run 33; ``design/KIT/sizing.md`` section 5.
 
 2 Runs
 ------
@@ -246,3 +256,21 @@ The runs named in the table are listed below.
    * - 28
      - ``signoff sim signoff/qfilter_sky130.toml xpair_offset --corner tt --samples 60 -j 3`` on 2026-12-23, the design point of run 25
      - 1.692 mV over 60 samples (the row's bounds are set for 20), 0.901 times the figure of 1.878 mV; the 20 samples of run 26 read 0.725 times.
+   * - 29
+     - ``signoff sim signoff/qfilter_sg13g2.toml wake --corner ss_hot --samples 0`` on 2026-12-23, the design point of commit a6371a0 with ``models/inductor2.spice`` holding R at the DC floor
+     - The controller stepped to code 15 without det and fail rose at 4.187 us; wake printed no figure, so q_cal, no_osc and t_ready fail at ss_hot.
+   * - 30
+     - ``make build/design/sky130/sizes.json build/design/sg13g2/sizes.json``, then ``make design``, on 2026-12-23 (both sizers side by side, 3 and 6 search processes), with the spiral model held at the DC floor
+     - The committed design points. SG13G2 tank: inductor2 of 3 turns, w 10 um, d 100 um, 1.793 nH at Q0 12; SKY130 keeps its tank and takes baluns of Q0 7. No spiral is held at the floor. 3 min 22 s for both.
+   * - 31
+     - ``make signoff SKY_JOBS=3 SG_JOBS=5`` on 2026-12-23 (8 cores, both kits side by side, one run 33 beside them), holding ``signoff run signoff/qfilter_sky130.toml -j 3``, on the design points of run 30
+     - SIGNOFF FAIL on drc alone: 160 ct.4 errors on xpair, whose generator placed mcon cuts past the li1 strip at the 3.99 um finger. Spec 1155 s, faults 281 s; the spec figures are those of run 34.
+   * - 32
+     - The same command, holding ``signoff run signoff/qfilter_sg13g2.toml -j 5``
+     - SIGNOFF OPEN: spec 1370 s, faults 558 s; the whole command took 32 min 59 s. xpair passes drc, lvs and pex (32 extracted devices); xpair_offset reads 1.521 mV against 0.833 to 1.986. Every schematic item but p1db passes: held codes 5, 9 and 3, Q_eff 55.70, 72.00 and 61.93, t_ready 2.617, 3.576 and 2.116 us at tt, ss_hot and ff_cold, none re-centred; least Q_eff 46.78, largest osc_mv 0.093 mV and longest t_ready 2.778 us over 20 samples; nf 5.36, 9.49 and 3.82 dB; idd_on at most 4.704 mA; p1db -31.94, -34.60 and -30.80 dBm. live_tone_q 31.15 at tt. backoff_sense, msb_cap and guard_ring are caught; cross_half is missed as listed.
+   * - 33
+     - ``signoff sim signoff/qfilter_sg13g2.toml wake_tone --corner ss_hot --samples 0`` on 2026-12-23, the design point of run 30, beside runs 31 and 32
+     - Code 6, ring-down Q_eff 20.41 (q_ac 19.74), t_ready 2.793 us, osc_mv 0.011 mV: with a -30 dBm tone the calibration misses Q_eff 25 at ss_hot.
+   * - 34
+     - ``signoff run signoff/qfilter_sky130.toml -j 6`` on 2026-12-23 (8 cores, pytest beside it), the design point of run 30 with the xpair generator's mcon cuts kept inside the li1 strip
+     - SIGNOFF OPEN: spec 546 s, faults 263 s. xpair passes drc, lvs and pex (56 extracted devices); xpair_offset reads 1.609 mV against 1.260 to 3.002. Every schematic item but p1db passes: held codes 5, 10 and 2, Q_eff 53.72, 86.92 and 43.16, t_ready 2.896, 3.869 and 2.296 us at tt, ss_hot and ff_cold, none re-centred; least Q_eff 44.92, largest osc_mv 0.430 mV and longest t_ready 3.015 us over 20 samples; nf 7.29, 11.16 and 5.27 dB; idd_on at most 5.252 mA; p1db -34.35, -36.83 and -27.61 dBm. live_tone_q 20.39 at tt. backoff_sense, msb_cap and guard_ring are caught; cross_half is missed as listed.

@@ -249,7 +249,9 @@ def draw_row(shapes, spans, base, width, length, up_dummy, centre, active):
         licons = column(base + DIFF_LICON_END, base + width - DIFF_LICON_END, LICON, LICON_SPACE)
         li_low = licons[0] - LICON // 2 - LI_LICON_END
         li_high = licons[-1] + LICON // 2 + LI_LICON_END
-        mcons = column(base + M1_MCON_END, base + width - M1_MCON_END, MCON, MCON_SPACE)
+        # mcon cuts inside both the li1 strip and the met1 strap
+        mcons = column(max(base + M1_MCON_END, li_low), min(base + width - M1_MCON_END, li_high),
+                       MCON, MCON_SPACE)
         for x, role in ends:
             for y in licons:
                 shapes.square("licon", x, y, LICON)

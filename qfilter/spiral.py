@@ -10,7 +10,12 @@ section III of the same paper is kept as a second estimate.
 
 The series resistance is wL/Q0 at the design frequency and 27 C, scaled
 by the metal's temperature coefficient and the corner parameter
-spiral_rscale.  The shunt capacitance to substrate is the kit's per-area
+spiral_rscale.  It is never less than the DC resistance of the winding and
+underpass at any corner of the kit's specification: where wL/Q0 would lie
+under that floor, R0 is raised to the floor at the corner whose sheet
+resistance grows most against its spiral_rscale, so the model's Q0 is then
+lower than the kit's stated figure.  The floor is a DC one; skin effect and
+substrate loss are not in it.  The shunt capacitance to substrate is the kit's per-area
 capacitance over the winding plus its per-length edge capacitance on the
 two edges that face no other turn (the outer edge of the outermost turn
 and the inner edge of the innermost); it is scaled by spiral_cscale.
@@ -24,10 +29,19 @@ capacitance corner still acts on an extracted netlist.
 
 from __future__ import annotations
 
+import functools
 import math
+import tomllib
 from dataclasses import dataclass, asdict
+from pathlib import Path
 
 from . import kits
+
+ROOT = Path(__file__).resolve().parent.parent
+# the kit's specification copy, whose [[corner]] entries pair a resistor
+# corner and a temperature with spiral_rscale
+LIMITS = {"sky130": "signoff/qfilter_sky130.limits.toml",
+          "ihp-sg13g2": "signoff/qfilter_sg13g2.limits.toml"}
 
 MU0 = 4e-7 * math.pi
 F_DESIGN = 2.44e9
@@ -142,6 +156,60 @@ def inductance_sheet(geo: Geometry) -> float:
 # Model
 # -----------------------------------------------------------------------------
 
+def floor_corners(kit_name: str, path=None) -> list[tuple[str, float, str, float]]:
+    """(name, temperature, resistor corner, spiral_rscale) of every corner of
+    the kit's specification copy, or of `path`."""
+    kit = kits.get(kit_name)
+    if path is None:
+        return list(_spec_corners(kit.name))
+    return _read_corners(kit, Path(path))
+
+
+@functools.lru_cache(maxsize=None)
+def _spec_corners(kit_name: str) -> tuple:
+    return tuple(_read_corners(kits.get(kit_name), ROOT / LIMITS[kit_name]))
+
+
+def _read_corners(kit: kits.Kit, path: Path) -> list:
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise SpiralError(f"cannot read the specification {path.name}: {err}") from None
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SpiralError(f"the specification {path.name} holds no [[corner]]")
+    found = []
+    for entry in entries:
+        name = entry.get("name", "?") if isinstance(entry, dict) else "?"
+        if not isinstance(entry, dict):
+            raise SpiralError(f"{path.name}: a [[corner]] is not a table")
+        res = entry.get("res", "typical")
+        if res not in kit.spiral.rsh_corner_ohm:
+            raise SpiralError(f"{path.name}: corner {name} has resistor corner {res!r}, "
+                              f"for which kit {kit.name} has no {kit.spiral.layer} sheet resistance")
+        temp = entry.get("temp")
+        rscale = entry.get("params", {}).get("spiral_rscale", 1.0)
+        for field, value in (("temp", temp), ("spiral_rscale", rscale)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise SpiralError(f"{path.name}: corner {name} has {field} {value!r}")
+        if rscale <= 0.0:
+            raise SpiralError(f"{path.name}: corner {name} has spiral_rscale {rscale!r}")
+        found.append((name, float(temp), res, float(rscale)))
+    return found
+
+
+def floor_factor(kit_name: str, corners=None) -> float:
+    """Greatest ratio, over the corners, of the spiral metal's sheet
+    resistance (against its typical value) to spiral_rscale: R0 at least
+    this times the typical DC resistance keeps R above the DC floor at
+    every corner, since both carry the same temperature factor."""
+    metal = kits.get(kit_name).spiral
+    corners = floor_corners(kit_name) if corners is None else corners
+    return max(metal.rsh_corner_ohm[res] / metal.rsh_ohm / rscale
+               for _, _, res, rscale in corners)
+
+
 @dataclass(frozen=True)
 class Model:
     kit: str
@@ -150,10 +218,17 @@ class Model:
     r0_ohm: float               # series R at 27 C, spiral_rscale 1
     c_f: float                  # shunt C to substrate, both ends together
     r_dc_ohm: float             # DC resistance of winding and underpass
-    q0: float
+    q0: float                   # Q0 that the model carries at 27 C, spiral_rscale 1
     tc1: float
     tc2: float
     f_hz: float
+    q0_stated: float = 0.0      # the kit's stated Q0, or the one asked for
+    floor: float = 1.0          # floor_factor of the kit's specification
+
+    @property
+    def at_floor(self) -> bool:
+        """Whether R0 is set by the DC floor rather than the stated Q0."""
+        return self.q0 < self.q0_stated
 
     def r_ohm(self, temp_c: float = T_REF_C, rscale: float = 1.0) -> float:
         dt = temp_c - T_REF_C
@@ -181,8 +256,9 @@ class Model:
 
 
 def model(kit_name: str, geo: Geometry, q0: float | None = None,
-          f_hz: float = F_DESIGN) -> Model:
-    """Lumped model of `geo` drawn in the spiral metal of `kit_name`."""
+          f_hz: float = F_DESIGN, corners=None) -> Model:
+    """Lumped model of `geo` drawn in the spiral metal of `kit_name`; corners
+    (as floor_corners gives them) default to the kit's specification."""
     kit = kits.get(kit_name)
     metal = kit.spiral
     if metal.tc1 is None or metal.tc2 is None:
@@ -205,16 +281,21 @@ def model(kit_name: str, geo: Geometry, q0: float | None = None,
                           f"minimum of {metal.min_space_um:g}")
 
     l_h = inductance_wheeler(geo)
-    r0 = 2.0 * math.pi * f_hz * l_h / q0
     length = geo.length_um
     underpass = 0.5 * (geo.d_out_um - geo.d_in_um) + geo.width_um
     r_dc = (metal.rsh_ohm * length + metal.underpass_rsh_ohm * underpass) / geo.width_um
+    k = floor_factor(kit.name, corners)
+    r0, q_model = 2.0 * math.pi * f_hz * l_h / q0, float(q0)
+    if k * r_dc > r0:
+        r0 = k * r_dc
+        q_model = 2.0 * math.pi * f_hz * l_h / r0
 
     # two open edges: outer edge of the first turn, inner edge of the last
     open_edges = PERIMETER[geo.shape] * (geo.d_out_um + geo.d_in_um)
     c_f = (metal.area_cap_af_um2 * geo.width_um * length
            + metal.edge_cap_af_um * open_edges) * 1e-18
-    return Model(kit.name, geo, l_h, r0, c_f, r_dc, float(q0), metal.tc1, metal.tc2, f_hz)
+    return Model(kit.name, geo, l_h, r0, c_f, r_dc, q_model, metal.tc1, metal.tc2, f_hz,
+                 float(q0), k)
 
 
 # -----------------------------------------------------------------------------
@@ -232,8 +313,14 @@ def spice(m: Model, form: str, name: str | None = None) -> str:
         f"* {m.kit} spiral, {m.geometry.turns:g} turns, {m.geometry.shape}, "
         f"w {m.geometry.width_um:g} um, s {m.geometry.space_um:g} um, "
         f"d_out {m.geometry.d_out_um:g} um",
-        f"* L {m.l_h * 1e9:.4f} nH, Q0 {m.q0:g} at {m.f_hz / 1e9:g} GHz and 27 C, "
+        f"* L {m.l_h * 1e9:.4f} nH, Q0 {m.q0:.4g} at {m.f_hz / 1e9:g} GHz and 27 C, "
         f"R0 {m.r0_ohm:.4f} ohm, C {m.c_f * 1e15:.2f} fF",
+    ]
+    if m.at_floor:
+        lines.append(f"* R0 is {m.floor:.4f} times the DC resistance {m.r_dc_ohm:.4f} ohm, "
+                     f"under the stated Q0 {m.q0_stated:g}, so that R stays above the DC "
+                     f"floor at every corner")
+    lines += [
         f".subckt {name} a b sub",
         f"Ls a mid {m.l_h:.6e}",
         f".model {name}_metal r tc1={m.tc1:.4e} tc2={m.tc2:.4e} tnom={T_REF_C:g}",
@@ -264,11 +351,14 @@ def inductor2_spice(kit_name: str = "ihp-sg13g2") -> str:
         raise SpiralError(f"kit {kit.name} has no temperature coefficient or Q0 recorded")
     k1, k2 = WHEELER["octagonal"]
     perimeter = PERIMETER["octagonal"]
+    k = floor_factor(kit.name)
     return "\n".join([
         "* inductor2, generated by qfilter.spiral (python -m qfilter model inductor2); do not edit",
         f"* {kit.name} inductor2: modified Wheeler L of an octagonal spiral, series R",
         f"* from Q0 {metal.q0:g} at {F_DESIGN / 1e9:g} GHz and 27 C, shunt C from the "
         f"{metal.layer} capacitance.",
+        f"* R0 is never under {k:.5f} times the DC resistance of winding and underpass",
+        "* (rdc), which keeps R above that floor at every corner of the specification.",
         "* d is the inner diameter across flats; post=1 keeps only the corner shift of C.",
         ".subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 post=0",
         ".param din = {d*1e6}",
@@ -276,7 +366,9 @@ def inductor2_spice(kit_name: str = "ihp-sg13g2") -> str:
         ".param davg = {0.5*(dout+din)}",
         ".param rho = {(dout-din)/(dout+din)}",
         f".param lval = {{{k1:g}*{MU0:.10e}*nr_r*nr_r*davg*1e-6/(1+{k2:g}*rho)}}",
-        f".param rval = {{{2.0 * math.pi * F_DESIGN:.10e}*lval/{metal.q0:g}}}",
+        f".param rdc = {{({metal.rsh_ohm:g}*{perimeter:.8f}*nr_r*davg"
+        f" + {metal.underpass_rsh_ohm:g}*(0.5*(dout-din)+w*1e6))/(w*1e6)}}",
+        f".param rval = {{max({2.0 * math.pi * F_DESIGN:.10e}*lval/{metal.q0:g}, {k:.6f}*rdc)}}",
         f".param cval = {{({metal.area_cap_af_um2:g}*w*1e6*{perimeter:.8f}*nr_r*davg"
         f" + {metal.edge_cap_af_um:g}*{perimeter:.8f}*(dout+din))*1e-18}}",
         "L1 LA mid {lval}",

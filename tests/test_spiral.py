@@ -73,11 +73,16 @@ def test_dc_resistance_from_sheet_resistance():
     assert m.r_dc_ohm == pytest.approx(3.9634, rel=1e-3)
 
 
-def test_q0_better_than_the_metal_allows_is_caught():
-    # a stated Q0 of 12 puts R under the DC winding resistance, which the
-    # bound must show
+def test_q0_better_than_the_metal_allows_is_held_at_the_floor():
+    # a stated Q0 of 12 would put wL/Q0 = 2.859 ohm under the DC winding
+    # resistance of 3.963 ohm, so R0 is held at the floor, 1.0923 times it
+    # (SKY130's high sheet 35.8 over 28.5 mohm/sq, over spiral_rscale 1.15)
     m = spiral.model("sky130", spiral.geometry(TANK), q0=12.0)
-    assert m.r_ohm() < m.r_dc_at()
+    assert m.at_floor
+    assert m.r0_ohm == pytest.approx(1.0923 * 3.9634, rel=1e-3)
+    assert m.q() < 12.0
+    for temp, rscale, res in CORNERS.values():
+        assert m.r_ohm(temp, rscale) >= m.r_dc_at(temp, res) * (1 - 1e-9)
 
 
 def test_temperature_and_rscale_raise_r():

@@ -222,9 +222,9 @@ def test_gates_per_side_and_dummies(drawn, nets):
 def test_both_rows_as_planned(drawn, nets):
     plan = centroid.plan(NF)
     assert rows_of(drawn, nets) == plan.rows
-    # the committed point's 18 fingers a side, 9 a row: odd runs a row
-    assert NF == 18
-    assert plan.rows == ("DABBAABBAABBAABBAABD", "DBAABBAABBAABBAABBAD")
+    # the committed point's 14 fingers a side, 7 a row: odd runs a row
+    assert NF == 14
+    assert plan.rows == ("DABBAABBAABBAABD", "DBAABBAABBAABBAD")
 
 
 def test_both_sides_get_the_same_diffusion(nets):

@@ -191,7 +191,8 @@ let z3 = pk/sqrt(2)
 meas ac flo when mag=z3 rise=1
 meas ac fhi when mag=z3 fall=1
 let q_eff = fpk/(fhi-flo)
-print q_eff fpk
+let gain_db = 20 * log10(2 * pk)
+print q_eff fpk gain_db
 noise v(outp,outn) vsrc lin 1 {f0} {f0}
 let f_noise = noise1.inoise_spectrum^2 / (4 * {kb} * 290 * 50)
 print f_noise
@@ -227,7 +228,7 @@ def check_noise(kit_name: str, plan: Plan, kcs: dict, folder: Path, jobs: int) -
             dtemp=f"{equations.T0 - 273.15 - c.temp_c:.2f}", start=0.8 * F0, stop=1.2 * F0,
             f0=F0, kb=equations.K_B)
         values = _ngspice(kit, deck, folder / f"{name}_noise")
-        for key in ("q_eff", "f_noise", "fpk"):
+        for key in ("q_eff", "f_noise", "fpk", "gain_db"):
             if key not in values:
                 raise SizingError(f"noise check at {name} printed no {key}")
         return name, dict(code=code, q_model=q_model, **values)

@@ -27,8 +27,15 @@ TANK_L_HALF = (0.6e-9, 3.0e-9)
 TANK_CHOICES = 6
 
 
+TANK_L_WINDOW = 0.10             # spirals within 10 % of a target L compete on Q
+
+
 def tank_choices(candidates: list[dict]) -> list[int]:
-    """A spread of tank spirals over the useful L, smallest outline first."""
+    """A spread of tank spirals over the useful L: at each target L the
+    spiral of the best model Q within TANK_L_WINDOW of it (the nearest L
+    where none lies that close), then the nearest L, then the smallest
+    outline.  The model's Q is the one held at the DC floor, so a narrow
+    winding whose metal cannot reach the stated Q0 loses to a wider one."""
     useful = [i for i, c in enumerate(candidates)
               if TANK_L_HALF[0] <= 0.5 * c["l_h"] <= TANK_L_HALF[1]]
     if not useful:
@@ -36,8 +43,14 @@ def tank_choices(candidates: list[dict]) -> list[int]:
     targets = np.geomspace(TANK_L_HALF[0] * 2, TANK_L_HALF[1] * 2, TANK_CHOICES)
     picks = []
     for t in targets:
-        best = min(useful, key=lambda i: (abs(math.log(candidates[i]["l_h"] / t)),
-                                          candidates[i]["d_out"]))
+        near = [i for i in useful if abs(math.log(candidates[i]["l_h"] / t)) <= TANK_L_WINDOW]
+        if near:
+            best = min(near, key=lambda i: (-round(candidates[i]["model"].q0, 2),
+                                            abs(math.log(candidates[i]["l_h"] / t)),
+                                            candidates[i]["d_out"]))
+        else:
+            best = min(useful, key=lambda i: (abs(math.log(candidates[i]["l_h"] / t)),
+                                              candidates[i]["d_out"]))
         if best not in picks:
             picks.append(best)
     return picks

@@ -74,7 +74,7 @@ def report(plan: Plan) -> str:
         ("supply current, every code (mA)", lambda v: f"{v['idd_ma']:.3f}"),
         ("output common mode (V)", lambda v: f"{v['vout']:.3f}"),
         ("input pair drain (V)", lambda v: f"{v['vx']:.3f}"),
-        ("gain at Q_eff 25 (dB)", lambda v: f"{v['gain_db']:.1f}"),
+        ("gain at Q_eff 25, the model's estimate (dB)", lambda v: f"{v['gain_db']:.1f}"),
         ("gamma of input and PMOS devices", lambda v: f"{v['gamma_n']:.2f}, {v['gamma_p']:.2f}"),
     ]
     calibration = [dict(name=label, **{n: fn(fig[n]) for n in names}) for label, fn in cal]
@@ -143,6 +143,7 @@ def report(plan: Plan) -> str:
             code=noise[n]["code"], q_pred=_fmt(noise[n]["q_model"], "%.1f"),
             q_sim=f"{noise[n]['q_eff']:.1f}", nf_pred=f"{fig[n]['nf_db']:.2f}",
             nf_sim=f"{10 * math.log10(nf_sim):.2f}" if nf_sim > 0 else "none",
+            gain_pred=f"{fig[n]['gain_db']:.1f}", gain_sim=f"{noise[n]['gain_db']:.1f}",
             idd_pred=f"{fig[n]['idd_ma']:.3f}", idd_sim=f"{final[n][0]['idd'] * 1e3:.3f}"))
     tank = next(s for s in d["spirals"] if s["name"] == "tank")
     balun = next(s for s in d["spirals"] if s["name"] == "balun_series")

@@ -48,10 +48,12 @@ def spiral_candidates(kit_name: str) -> list[dict]:
 
 
 def nearest_spiral(candidates: list[dict], l_h: float) -> dict:
-    """The smallest spiral whose L lies within 3 % of l_h, else the nearest L."""
+    """Of the spirals whose L lies within 3 % of l_h, the one of the best
+    model Q (held at the DC floor), then the smallest; else the nearest L."""
     close = [c for c in candidates if abs(c["l_h"] / l_h - 1.0) <= 0.03]
     if close:
-        return min(close, key=lambda c: (c["d_out"], abs(c["l_h"] - l_h)))
+        return min(close, key=lambda c: (-round(c["model"].q0, 2), c["d_out"],
+                                         abs(c["l_h"] - l_h)))
     return min(candidates, key=lambda c: abs(math.log(c["l_h"] / l_h)))
 
 

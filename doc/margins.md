@@ -10,20 +10,20 @@ Runs of sky130: signoff (build/signoff/qfilter_sky130)
 
 | Row | Limit | Worst | Unit | Where | Run | Figures | Margin | Share | |
 |---|---|---|---|---|---|---|---|---|---|
-| f_low | at most 2.4 | 2.372 | GHz | ff_cold | signoff | 3 | 0.02778 | 1.2 % | under 10 % |
-| f_high | at least 2.48 | 2.513 | GHz | ss_hot | signoff | 3 | 0.03273 | 1.3 % | under 10 % |
-| band_overlap | at least 0 | 15.08 | MHz | ss_hot | signoff | 3 | 15.08 |  |  |
-| q_cal | at least 25 | 33.63 |  | ff_cold | signoff | 3 | 8.629 | 34.5 % |  |
-| no_osc | at most 1 | 0.03783 | mV | ss_hot | signoff | 3 | 0.9622 | 96.2 % |  |
-| t_ready | at most 5 | 3.957 | us | ss_hot | signoff | 3 | 1.043 | 20.9 % |  |
-| q_cal_mc | at least 25 | 36.24 |  | tt sample 5 | signoff | 20 | 11.24 | 44.9 % |  |
-| no_osc_mc | at most 1 | 0.415 | mV | tt sample 15 | signoff | 20 | 0.585 | 58.5 % |  |
-| t_ready_mc | at most 5 | 3.114 | us | tt sample 13 | signoff | 20 | 1.886 | 37.7 % |  |
-| nf | at most 12 | 8.543 | dB | ss_hot | signoff | 3 | 3.457 | 28.8 % |  |
-| nf_q | at least 24, at most 26 | 24.99 |  | ss_hot | signoff | 3 | 0.9894 | 98.9 % |  |
-| p1db | at least -30 | -42.22 | dBm | ss_hot | signoff | 3 | -12.22 | -40.7 % | missed |
-| idd_on | at most 6 | 4.678 | mA | ff_cold | signoff | 3 | 1.322 | 22.0 % |  |
-| idd_off | at most 1 | 0.009067 | uA | ss_hot | signoff | 3 | 0.9909 | 99.1 % |  |
+| f_low | at most 2.4 | 2.375 | GHz | ff_cold | signoff | 3 | 0.02539 | 1.1 % | under 10 % |
+| f_high | at least 2.48 | 2.513 | GHz | ss_hot | signoff | 3 | 0.03286 | 1.3 % | under 10 % |
+| band_overlap | at least 0 | 11.98 | MHz | ss_hot | signoff | 3 | 11.98 |  |  |
+| q_cal | at least 25 | 43.16 |  | ff_cold | signoff | 3 | 18.16 | 72.6 % |  |
+| no_osc | at most 1 | 0.036 | mV | ss_hot | signoff | 3 | 0.964 | 96.4 % |  |
+| t_ready | at most 5 | 3.869 | us | ss_hot | signoff | 3 | 1.131 | 22.6 % |  |
+| q_cal_mc | at least 25 | 44.92 |  | tt sample 14 | signoff | 20 | 19.92 | 79.7 % |  |
+| no_osc_mc | at most 1 | 0.4303 | mV | tt sample 15 | signoff | 20 | 0.5697 | 57.0 % |  |
+| t_ready_mc | at most 5 | 3.015 | us | tt sample 4 | signoff | 20 | 1.985 | 39.7 % |  |
+| nf | at most 12 | 11.16 | dB | ss_hot | signoff | 3 | 0.8412 | 7.0 % | under 10 % |
+| nf_q | at least 24, at most 26 | 24.99 |  | ff_cold | signoff | 3 | 0.9884 | 98.8 % |  |
+| p1db | at least -30 | -36.83 | dBm | ss_hot | signoff | 3 | -6.834 | -22.8 % | missed |
+| idd_on | at most 6 | 5.252 | mA | ff_cold | signoff | 3 | 0.7477 | 12.5 % |  |
+| idd_off | at most 1 | 0.009114 | uA | ss_hot | signoff | 3 | 0.9909 | 99.1 % |  |
 
 Runs of ihp-sg13g2: signoff (build/signoff/qfilter_sg13g2)
 
@@ -31,18 +31,18 @@ Runs of ihp-sg13g2: signoff (build/signoff/qfilter_sg13g2)
 
 | Row | Limit | Worst | Unit | Where | Run | Figures | Margin | Share | |
 |---|---|---|---|---|---|---|---|---|---|
-| f_low | at most 2.4 | 2.39 | GHz | ff_cold | signoff | 3 | 0.009704 | 0.4 % | under 10 % |
-| f_high | at least 2.48 | 2.512 | GHz | ss_hot | signoff | 3 | 0.03163 | 1.3 % | under 10 % |
-| band_overlap | at least 0 | 27.97 | MHz | ss_hot | signoff | 3 | 27.97 |  |  |
-| q_cal | at least 25 | 46.21 |  | tt | signoff | 3 | 21.21 | 84.8 % |  |
-| no_osc | at most 1 | 0.01115 | mV | ss_hot | signoff | 3 | 0.9888 | 98.9 % |  |
-| t_ready | at most 5 | 3.357 | us | ss_hot | signoff | 3 | 1.643 | 32.9 % |  |
-| q_cal_mc | at least 25 | 44.71 |  | tt sample 15 | signoff | 20 | 19.71 | 78.8 % |  |
-| no_osc_mc | at most 1 | 0.08671 | mV | tt sample 1 | signoff | 20 | 0.9133 | 91.3 % |  |
-| t_ready_mc | at most 5 | 2.657 | us | tt sample 11 | signoff | 20 | 2.343 | 46.9 % |  |
-| nf | at most 12 | 9.887 | dB | ss_hot | signoff | 3 | 2.113 | 17.6 % |  |
-| nf_q | at least 24, at most 26 | 24.98 |  | tt | signoff | 3 | 0.9832 | 98.3 % |  |
-| p1db | at least -30 | -34 | dBm | ss_hot | signoff | 3 | -4 | -13.3 % | missed |
-| idd_on | at most 6 | 4.752 | mA | ff_cold | signoff | 3 | 1.248 | 20.8 % |  |
-| idd_off | at most 1 | 0.3772 | uA | ff_cold | signoff | 3 | 0.6228 | 62.3 % |  |
+| f_low | at most 2.4 | 2.388 | GHz | ff_cold | signoff | 3 | 0.01168 | 0.5 % | under 10 % |
+| f_high | at least 2.48 | 2.512 | GHz | ss_hot | signoff | 3 | 0.03153 | 1.3 % | under 10 % |
+| band_overlap | at least 0 | 28.54 | MHz | ss_hot | signoff | 3 | 28.54 |  |  |
+| q_cal | at least 25 | 55.7 |  | tt | signoff | 3 | 30.7 | 122.8 % |  |
+| no_osc | at most 1 | 0.01197 | mV | ss_hot | signoff | 3 | 0.988 | 98.8 % |  |
+| t_ready | at most 5 | 3.576 | us | ss_hot | signoff | 3 | 1.424 | 28.5 % |  |
+| q_cal_mc | at least 25 | 46.78 |  | tt sample 6 | signoff | 20 | 21.78 | 87.1 % |  |
+| no_osc_mc | at most 1 | 0.09321 | mV | tt sample 1 | signoff | 20 | 0.9068 | 90.7 % |  |
+| t_ready_mc | at most 5 | 2.778 | us | tt sample 11 | signoff | 20 | 2.222 | 44.4 % |  |
+| nf | at most 12 | 9.49 | dB | ss_hot | signoff | 3 | 2.51 | 20.9 % |  |
+| nf_q | at least 24, at most 26 | 24.98 |  | ff_cold | signoff | 3 | 0.9848 | 98.5 % |  |
+| p1db | at least -30 | -34.6 | dBm | ss_hot | signoff | 3 | -4.596 | -15.3 % | missed |
+| idd_on | at most 6 | 4.704 | mA | ff_cold | signoff | 3 | 1.296 | 21.6 % |  |
+| idd_off | at most 1 | 0.3463 | uA | ff_cold | signoff | 3 | 0.6537 | 65.4 % |  |
 

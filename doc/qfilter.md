@@ -36,13 +36,13 @@ The calibration holds only for the channel at which it ran, because the tank's p
 
 ready is asserted when the code is held and fail is low. It stays low whenever fail is high, so that a calibration that ended at the top code without oscillation, or that found code 0 oscillating, is never reported as ready.
 
-The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
+The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. At ss_hot the short's gate drive is small and it removes little of the tone, so on SG13G2 a -30 dBm tone still raises det early and the calibration fails to hold Q_eff 25 there, a listed miss (run 33: code 6, ring-down Q_eff 20.41). Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
 
 The peak detector is a pair of NMOS rectifiers whose gates are coupled to outp and outn through small MIM capacitors and biased at vdet through poly resistors. Their drains share a PMOS mirror, whose output is held against a reference NMOS at vdet that carries 1.25 times the rectifiers' quiescent current. With no signal on the tank the reference wins and the comparison node sits low; once the rectified current of the pair exceeds the reference, the node rises and two inverters give det. A filter capacitor on the mirror's gate removes the ripple at twice the tank's frequency. With en low the comparison node is grounded, so det is low. The threshold, stated by the sizer for each corner as the peak differential tank voltage at which det rises, follows from the rectifiers' weak-inversion exponential and so rises with temperature. It must lie under the amplitude at which the tank's oscillation settles one code above the first unstable one, because the cross-coupled devices compress within a few thermal voltages and an oscillation that settles under the threshold is never seen: with a reference of twice the quiescent current, the SKY130 filter at ss_hot held code 11, which oscillated at 94 mV (run 6), so the reference carries 1.25 times the quiescent current of rectifiers biased deeper in weak inversion; design/KIT/sizing.md gives it with the bias settling time that sets settle_cycles.
 
 The gate short is one NMOS between the input pair's gates gp and gn, sized for about 30 ohm at tt. Both gates sit at vb through the balun (gp through its bias resistor, gn through the shunt spiral), so the short keeps their DC bias, and the sizer counts the switch's junctions in the gates' capacitance when it sizes the balun.
 
-The controller qcal (rtl/qcal.v) runs from a clock of clock_mhz, which must lie in 20 to 50 MHz. Its parameters come from the calibration object of the design point, as listed below. The object also holds clock_mhz and held_code, which are not parameters of the RTL.
+qcal runs from the design point's clock_mhz (50 MHz), at which its counts are sized. The counts are whole cycles, so a slower clock lengthens t_ready in proportion, and the controller builder accepts 20 to 50 MHz only as the key's range. The parameters of the controller qcal (rtl/qcal.v) come from the calibration object of the design point, as listed below. The object also holds clock_mhz and held_code, which are not parameters of the RTL.
 
 | parameter | design point key | function |
 |---|---|---|
@@ -157,12 +157,13 @@ Where the held codes agree the centres agree to the printed digits; one code hig
 
 ### 4.5 Margins
 
-`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 26 (SKY130) and 27 (SG13G2) of the design review's table. Rows under 10 %:
+`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 34 (SKY130) and 32 (SG13G2) of the design review's table. Rows under 10 %:
 
-- f_low and f_high, on both kits: the tuning range reaches 2.372 and 2.513 GHz on SKY130 and 2.390 and 2.512 GHz on SG13G2 at the worst corner and Q code, 10 to 33 MHz past the band edges, 0.4 to 1.3 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 35 % and 41 % and SG13G2 12 % and 40 % of the band. SG13G2's low edge at ff_cold lies under the aim: the sizer's model puts it at 2.3842 GHz, 6 MHz lower than the bench, whose first-round centre error is a few per cent (section 8.2) and whose trims hold the centre at frequency code 8 only. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (21 % margin on SG13G2) and nf (18 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with q_cal (10 % on SKY130) and nf (19 % on SG13G2) at or under it, so the search had no margin to give them that another row would not lose.
-- p1db is missed on both kits (section 4.2 and signoff/pending), though it is met at ff_cold on both kits and missed by 0.03 dB at tt on SG13G2 in runs 26 and 27, where the calibration holds a lower Q_eff than on the earlier design points.
+- f_low and f_high, on both kits: the tuning range reaches 2.375 and 2.513 GHz on SKY130 and 2.388 and 2.512 GHz on SG13G2 at the worst corner and Q code, 12 to 33 MHz past the band edges, 0.5 to 1.3 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 32 % and 41 % and SG13G2 15 % and 39 % of the band. SG13G2's low edge at ff_cold lies under the aim: the sizer's model puts it at 2.3840 GHz, 4 MHz lower than the bench, whose first-round centre error is a few per cent (section 8.2) and whose trims hold the centre at frequency code 8 only. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (22 % margin on SG13G2) and nf (21 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with nf (7 % on SKY130) and q_cal (11 % on SKY130) under it, so the search had no margin to give them that another row would not lose.
+- nf on SKY130: 11.16 dB at ss_hot, 7.0 % under the 12 dB limit, where the sizer's model gives 11.11 dB. It is the least margin of the rows that the search holds, and the search's score also pulls weakly toward the p1db estimate while that row is unmet (qfilter/sizer/optimise.py); the ac bench's gain there is 24.1 dB.
+- p1db is missed on both kits (section 4.2 and signoff/pending): -34.35, -36.83 and -27.61 dBm on SKY130 and -31.94, -34.60 and -30.80 dBm on SG13G2 at tt, ss_hot and ff_cold (runs 34 and 32), met only at ff_cold on SKY130.
 
-t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.343 us (46.9 %) in run 27: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
+t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.222 us (44.4 %) in run 32: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
 
 ## 5 Extraction
 
@@ -175,7 +176,7 @@ The figures below are wall times measured on the present 8-core machine on 2026-
 | step | runs a kit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm/ID tables (4 ngspice runs at once, both kits side by side, 2026-12-23) | 6 tables | 28 to 47 s of ngspice a table, 67 s wall | 15 to 22 s a table, 38 s wall |
-| sizer (`make`, both kits side by side, 4 search processes a kit, run 25) | 1 | 3 min 4 s | 2 min 57 s |
+| sizer (`make`, both kits side by side, 3 and 6 search processes, run 30) | 1 | 3 min 22 s for both | |
 | tune bench, one core (run 8) | 3 | 11, 25 and 281 s at tt, ss_hot, ff_cold | 18, 33 and 55 s |
 | ac bench, one core (run 8) | 3 | 8, 9 and 191 s | 8, 8 and 22 s |
 | dc bench, one core (run 8) | 3 | 15, 14 and about 800 s | 15, 13 and 32 s |
@@ -236,9 +237,9 @@ The cross-coupled pair cell adds little to either run. Its drc, lvs and pex take
 
 The clean-clone `.ci/run` of commit c39b348 (run 22, 2026-12-23, 8 cores, empty HOME) took 2507 s, 41 min 47 s, and ended with exit status 0. `make all` took about 6 min 40 s, and pytest (614 tests) took 291 s beside the sign-offs. SKY130 ran spec in 1385 s and faults in 293 s on 3 jobs, SG13G2 spec in 1530 s and faults in 578 s on 6 jobs; both ended SIGNOFF OPEN. It was 7 minutes shorter than run 14, with the cross-coupled pair cell's checks added, because machines of this kind differ by nearly a factor of 2 in speed; the 60 minutes hold only with that margin.
 
-### 6.4 Runs 26 and 27
+### 6.4 Runs 31, 32 and 34
 
-The sign-offs of the present design points ran side by side (2026-12-23, 8 cores, SKY130 with 3 jobs and SG13G2 with 5, without pytest), as CI runs them but for pytest. SKY130 took 1125 s of spec and 281 s of faults, SG13G2 1229 s and 474 s, and the whole command 28 min 23 s. Both ended SIGNOFF OPEN.
+The sign-offs of the present design points ran side by side (runs 31 and 32, 2026-12-23, 8 cores, SKY130 with 3 jobs and SG13G2 with 5, without pytest but with one SG13G2 wake_tone run beside them), as CI runs them but for pytest. SKY130 took 1155 s of spec and 281 s of faults, SG13G2 1370 s and 558 s, and the whole command 32 min 59 s. SG13G2 ended SIGNOFF OPEN; SKY130 ended SIGNOFF FAIL on the xpair cell's drc, whose generator placed mcon cuts outside the li1 strip at the new finger width. Run 34, SKY130 alone with 6 jobs after the generator's fix, took 546 s of spec and 263 s of faults, 13 min 30 s in all, and ended SIGNOFF OPEN with the same spec figures as run 31.
 
 ## 7 Cross-coupled pair cell
 
@@ -248,18 +249,18 @@ The cross-coupled PMOS pair M3a and M3b is the first transistor cell of the filt
 
 Each side is drawn as nf fingers of w/nf, split over two rows (qfilter/centroid.py). The second row is the first reversed, so every finger of a side has its point image about the cell's centre on the same side, and the two centroids coincide for any count per row. Within a row the fingers of one side share diffusion in runs of one or two, and both sides get the same runs: A1 B2 A2 ... B2 A2 B1 for an odd count per row, A1 B1 A2 B2 ... A2 B2 A1 B1 for an even one. Both tank nodes therefore carry the same number of drain diffusions. A single row would have to be a palindrome, which gives one side an extra drain (six against five on the SG13G2 pair). The sizer gives the pair an even finger count of at least two, and cross_half rounds its halved count to an even one.
 
-The drawn cells are listed below, from run 26 (SKY130) and run 27 (SG13G2) of the design review's table.
+The drawn cells are listed below, from run 34 (SKY130) and run 32 (SG13G2) of the design review's table.
 
 | figure | SKY130 | SG13G2 |
 |---|---|---|
-| device, each side | pfet_01v8, 32 fingers of 4.05 um by 0.15 um | sg13_lv_pmos, 18 fingers of 4.83 um by 0.13 um |
-| rows | DABAABBAA...BBAABD and its reverse, 16 fingers a side a row | DABBAABB...AABD and DBAABBAA...BBAD, 9 fingers a side a row |
-| cell outline | 26.7 by 12.2 um, 326 um2 | 20.5 by 18.9 um, 387 um2 |
-| extracted devices (fingers and dummies) | 68 | 40 |
-| wiring capacitance of outp and outn (Magic, signoff's pex) | 59.72 and 59.68 fF | 22.47 and 22.47 fF |
-| sa and sb | 63.70 and 63.56 fF | 29.16 and 29.16 fF |
+| device, each side | pfet_01v8, 26 fingers of 3.99 um by 0.15 um | sg13_lv_pmos, 14 fingers of 5.065 um by 0.13 um |
+| rows | DABBAABB...AABD and DBAABBAA...BBAD, 13 fingers a side a row | DABBAABB...AABD and DBAABBAA...BBAD, 7 fingers a side a row |
+| cell outline | 22.1 by 12.1 um, 267 um2 | 17.5 by 19.3 um, 338 um2 |
+| extracted devices (fingers and dummies) | 56 | 32 |
+| wiring capacitance of outp and outn (Magic, signoff's pex) | 47.11 and 47.02 fF | 18.76 and 18.75 fF |
+| sa and sb | 50.66 and 50.81 fF | 24.17 and 24.16 fF |
 
-The sizer puts every finger of a matched device on the 5 nm grid, so the drawn width equals the design point's (129.6 um a side on SKY130 and 86.94 um on SG13G2); on the design point of commit c39b348 the SKY130 generator rounded 268.54 um over 136 fingers to 268.6 um. On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
+The sizer puts every finger of a matched device on the 5 nm grid, so the drawn width equals the design point's (103.74 um a side on SKY130 and 70.91 um on SG13G2); on the design point of commit c39b348 the SKY130 generator rounded 268.54 um over 136 fingers to 268.6 um. On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
 
 ### 7.2 Guard-ring rule
 
@@ -279,17 +280,17 @@ The figures of the committed design points are listed below (design/KIT/sizes.js
 
 | pair | SKY130 | SG13G2 |
 |---|---|---|
-| cross-coupled, as drawn | 1.878 mV (threshold term alone 1.878 mV) | 1.183 mV (threshold term alone 0.926 mV) |
-| input, as the schematic simulates it | 1.679 mV | 3.277 mV |
-| ID/gm of the cross-coupled pair at its bench current | 0.118 V | 0.098 V |
+| cross-coupled, as drawn | 2.099 mV (threshold term alone 2.099 mV) | 1.389 mV (threshold term alone 1.025 mV) |
+| input, as the schematic simulates it | 2.121 mV | 3.281 mV |
+| ID/gm of the cross-coupled pair at its bench current | 0.137 V | 0.106 V |
 
-The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1260 uA on SKY130, 988 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 26 read 1.362 mV on SKY130 (0.725 times the figure) and run 27 read 1.360 mV on SG13G2 (1.149 times). The SKY130 draw lies low: 60 samples of the same bench (run 28) read 1.692 mV, 0.901 times the figure, so the 20-sample sigma of run 26 is a low draw of a spread whose standard error is about 16 %, not a bias of the figure. On the design point of commit c39b348, run 19 read 1.314 mV on SKY130 (1.007 times) and run 21 read 1.968 mV on SG13G2 (1.054 times).
+The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1406 uA on SKY130, 986 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 34 read 1.609 mV on SKY130 (0.766 times the figure) and run 32 read 1.521 mV on SG13G2 (1.095 times). The 20-sample sigma has a standard error of about 16 %; on the design point of commit a6371a0, 60 samples of the SKY130 bench (run 28) read 0.901 times the figure where 20 read 0.725 (run 26), a low draw rather than a bias of the figure. On the design point of commit c39b348, run 19 read 1.314 mV on SKY130 (1.007 times) and run 21 read 1.968 mV on SG13G2 (1.054 times).
 
 Two first forms did not hold. A bench that sank a fixed current from each drain of the cross-connected pair read 1.83 mV in a `signoff sim` of the SKY130 schematic on the earlier design point (134 fingers a side), 1.40 times the figure, because each device's drain is the other's gate, which multiplies the threshold difference by 1 / (1 - gds/gm); the swept form reads the offset at equal VSD. And the threshold term alone, 1.293 mV on SG13G2, failed run 20 at 1.968 mV, because the kit's length step of 2 nm moves VGS by 2.96 mV an instance at L = 0.13 um (dVGS/dL = 1.48 V/um in the sizer's probe of the design point); with ten fingers it gives a length term of 1.32 mV in the pair's sigma.
 
 The SG13G2 schematic simulates each matched device as one instance, so its mismatch samples see the whole length step: on the design point of commit c39b348, 4.4 mV of offset on the cross-coupled pair, against 1.9 mV once it is drawn. The schematic mismatch rows of SG13G2 are therefore judged on more mismatch than the drawn filter will carry.
 
-The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.838 of the loss on SKY130 and 0.045 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.741 of the loss on SKY130 and 0.109 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
 
 ## 8 Sizer
 
@@ -313,6 +314,8 @@ The sizer is the package qfilter/sizer, whose modules follow the steps of its fl
 
 The package was split from the single module with no change of the design: at commit d56f677 it wrote sizes.json, qfilter.spice and sizing.md equal byte for byte to the committed files of both kits from the same gm/ID tables (run 23).
 
+The spiral candidates are a coarse grid of turns, widths and outlines on each kit, each with the spiral model of doc/spiral.md, whose series R is held at the winding's DC floor where the stated Q0 would put it under it. The search takes six tank spirals spread over the useful L: at each target L, the one of the best model Q within 10 % of it, then the nearest L, then the smallest outline. Each balun spiral is the one of the best model Q within 3 % of the L that the balun asks, then the smallest. The committed design points' tanks are a 10 um, 3-turn inductor2 of 1.793 nH (SG13G2, at the stated Q0 of 12) and a 14 um, 3.5-turn met5 spiral of 3.156 nH (SKY130, at Q0 7); no spiral of either design point is held at the floor.
+
 ### 8.1 Finger widths and counts
 
 The current per um of a device moves with its finger width, so the gm/ID tables are swept on a reference device of two fingers of the width that the sizer draws (kits.FilterFacts.finger_um), 5 um on SG13G2 and 4 um on SKY130. An ngspice operating point of two-finger devices at tt gave the currents per um below (run 24; VGS = VDS = 0.6 V on SG13G2 and 0.8 V on SKY130, L 0.13 and 0.15 um).
@@ -331,33 +334,44 @@ The finger counts follow four rules:
 1. A device takes the least count whose fingers are no wider than the drawn width.
 2. The matched devices, which are drawn common-centroid (the input pair and its cascodes, the cross-coupled pair), take the even count, at least two, whose fingers come nearest the drawn width, each finger on the 5 nm grid.
 3. The Q bank repeats one unit finger: its least bit takes the even count of rule 1, and bit k has 2^k times as many fingers of the same width, so the bits stand exactly in binary ratio whatever the finger width does to the current per um.
-4. The bias core and the mirrors repeat a unit finger in the same way: the wide core device has 8 times the narrow one's fingers, the bias output 20 times the bias diode's, and the reference device repeats the input device's finger about 10 times fewer, the drawn ratio setting the bias current.
+4. The bias core and the mirrors repeat a unit finger in the same way: the wide core device has 8 times the narrow one's fingers, the bias output 20 times the bias diode's, and the reference device repeats the input device's finger 8 (SKY130) and 10 (SG13G2) times fewer, the drawn ratio setting the bias current.
 
 The counts of the committed design points are listed below (fingers, finger width).
 
 | device | SKY130 | SG13G2 |
 |---|---|---|
-| input pair and cascodes, each | 26 of 3.88 um | 20 of 5.17 um |
-| reference and its cascode | 3 of 3.88 um | 2 of 5.17 um |
-| cross-coupled pair, each side | 32 of 4.05 um | 18 of 4.83 um |
-| Q bank bits 0 to 3, each copy | 2, 4, 8 and 16 of 2.625 um | 2, 4, 8 and 16 of 2.91 um |
-| bias core, narrow and wide | 3 and 24 of 3.66 um | 2 and 16 of 3.885 um |
+| input pair and cascodes, each | 16 of 3.98 um | 20 of 5.05 um |
+| reference and its cascode | 2 of 3.98 um | 2 of 5.05 um |
+| cross-coupled pair, each side | 26 of 3.99 um | 14 of 5.065 um |
+| Q bank bits 0 to 3, each copy | 2, 4, 8 and 16 of 2.29 um | 2, 4, 8 and 16 of 2.335 um |
+| bias core, narrow and wide | 4 and 32 of 3.43 um | 2 and 16 of 3.85 um |
 
 The Q bank's unit finger is narrower than the tables' width, so the bank's model carries the finger-width error (about 16 % of PMOS current per um on SKY130, whose bank fingers fall in the 2 to 3 um bin, and under 1 % on SG13G2); the check runs correct the bank step. The input device's fingers lie within 4 % of the table's width on both kits, and `tests/test_fingers.py` holds the tt table within 5 % of a fresh operating point of the drawn input device, which the same width in 2 um fingers misses by more than 8 %.
 
 ### 8.2 Model against ngspice
 
-Each design point's sizing report (design/KIT/sizing.md, section 4) gives the first round of the model against the sizer's ngspice check runs, before any correction, at each corner. The errors of the committed design points (run 25) are listed below against those of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left out the terms below. They are model over ngspice less one.
+Each design point's sizing report (design/KIT/sizing.md, section 4) gives the first round of the model against the sizer's ngspice check runs, before any correction, at each corner. The errors of the committed design points (run 30) are listed below against those of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left out the terms below. They are model over ngspice less one.
 
-| kit, corner | supply, run 25 | supply, c39b348 | centre, run 25 | centre, c39b348 | code step, run 25 | code step, c39b348 |
+| kit, corner | supply, run 30 | supply, c39b348 | centre, run 30 | centre, c39b348 | code step, run 30 | code step, c39b348 |
 |---|---|---|---|---|---|---|
-| SG13G2, tt | -2.4 % | -18.3 % | -3.5 % | -0.6 % | +17.3 % | +5.0 % |
-| SG13G2, ss_hot | +1.5 % | -4.9 % | -3.0 % | -0.3 % | +24.2 % | +19.5 % |
-| SG13G2, ff_cold | -5.0 % | -27.4 % | -3.9 % | -0.6 % | +11.1 % | -6.2 % |
-| SKY130, tt | +2.4 % | +2.1 % | +1.9 % | -6.1 % | +22.4 % | +28.2 % |
-| SKY130, ss_hot | +2.2 % | +5.4 % | +2.6 % | -5.4 % | +25.2 % | +35.0 % |
-| SKY130, ff_cold | +2.5 % | -1.4 % | +1.9 % | -6.1 % | +23.5 % | +22.9 % |
+| SG13G2, tt | -2.4 % | -18.3 % | -3.2 % | -0.6 % | +17.0 % | +5.0 % |
+| SG13G2, ss_hot | +1.5 % | -4.9 % | -2.7 % | -0.3 % | +23.9 % | +19.5 % |
+| SG13G2, ff_cold | -5.0 % | -27.4 % | -3.6 % | -0.6 % | +10.9 % | -6.2 % |
+| SKY130, tt | +2.7 % | +2.1 % | +1.9 % | -6.1 % | +23.5 % | +28.2 % |
+| SKY130, ss_hot | +2.6 % | +5.4 % | +2.5 % | -5.4 % | +26.5 % | +35.0 % |
+| SKY130, ff_cold | +3.0 % | -1.4 % | +1.8 % | -6.1 % | +24.7 % | +22.9 % |
 
 The tables at the drawn finger width moved the SG13G2 supply error only a little: the first sizer run of this change, on those tables with the earlier bias model, still read -18.6 % at tt and -28.3 % at ff_cold. The rest lay in the bias core (run 24). Its wide device's drain sits a PMOS diode's VSG under vdd (0.43 to 0.75 V over the SG13G2 corners), not at the 0.5 V that the model took, its narrow device carries the PMOS mirror's copy at a larger VSD plus the start-up device's trickle (0.83 uA at tt), 11 % more than the wide device on SG13G2 at tt, and the body-effect run had lowered the device's VDS with its source, which put the SG13G2 body coefficient at 0.169 instead of 0.129 V/V. The model now takes all three, and `tests/test_bias_model.py` holds its uncorrected core, side and supply currents within 5 % of an ngspice operating point of each committed design point at tt. The remaining error (-5.0 % at ff_cold on SG13G2) is shared by the core (about -2 %) and the input mirror, whose output and reference run at VDS about 10 mV apart at the extreme corners, which the model does not take. The net conductance at code 0, a small difference of two large ones, and the code step are corrected by the check runs, and NF by its noise run; their first-round errors are in the sizing reports.
 
-The sizer took 3 min 4 s on SKY130 and 2 min 57 s on SG13G2, both side by side with 4 search processes a kit (run 25), against 3 min 26 s and 3 min 19 s before this change (run 23).
+The sizing report's gain at Q_eff 25 (section 3) is the model's estimate, which the check runs do not correct. Section 5 gives beside it the gain of the sizer's noise check run, with the ac bench's definition (twice the differential output over a 1 V source EMF behind 50 ohm), at the run's peak and at the code whose predicted Q_eff lies nearest 25, so at a Q_eff of 20 to 26 rather than 25. The sign-off's ac bench takes the same definition at 2.44 GHz at its own Q_eff 25 setting. The three are listed below (dB; check runs of run 30, ac bench of runs 34 and 32). Where the check run's Q_eff lies near 25, as on SG13G2 at ss_hot (25.8), it agrees with the ac bench within 0.2 dB; the model lies 1.3 to 4.2 dB above the ac bench, most at ss_hot.
+
+| kit, corner | model's estimate | check run (its Q_eff) | ac bench |
+|---|---|---|---|
+| SKY130, tt | 30.1 | 27.6 (22.3) | 28.81 |
+| SKY130, ss_hot | 27.6 | 22.5 (22.1) | 24.09 |
+| SKY130, ff_cold | 32.3 | 31.3 (24.4) | 30.92 |
+| SG13G2, tt | 28.2 | 24.6 (20.0) | 26.48 |
+| SG13G2, ss_hot | 25.9 | 21.6 (25.8) | 21.75 |
+| SG13G2, ff_cold | 29.2 | 26.6 (20.1) | 27.91 |
+
+Both sizers together took 3 min 22 s, side by side with 3 (SKY130) and 6 (SG13G2) search processes (run 30); with 4 a kit they had taken 3 min 4 s and 2 min 57 s on the design points of run 25.

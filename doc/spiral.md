@@ -4,7 +4,7 @@
 
 The tank spirals are simulated with a lumped model of the project's own, written by `qfilter/spiral.py`. The inductance is the modified Wheeler formula of *Simple Accurate Expressions for Planar Spiral Inductances* (Mohan, Hershenson, Boyd, Lee), section II, with the coefficients of its Table I for square and octagonal spirals. The current-sheet expression of section III of the same paper is printed beside it as a second estimate, and the two agree within 3 % for the tank spiral.
 
-The series resistance is set by a stated Q0 at 2.44 GHz and 27 C, R0 = wL/Q0. It is scaled by the spiral metal's temperature coefficients (tc1, tc2 of the kit's resistor model of that metal) and by the corner parameter spiral_rscale. The stated Q0 must be no better than the drawn metal allows, so R at each corner is held above the DC resistance of the winding and underpass from the kit's sheet resistance at the matching resistor corner.
+The series resistance is set by a stated Q0 at 2.44 GHz and 27 C, R0 = wL/Q0. It is scaled by the spiral metal's temperature coefficients (tc1, tc2 of the kit's resistor model of that metal) and by the corner parameter spiral_rscale. The stated Q0 must be no better than the drawn metal allows, so R at each corner is held at or above the DC resistance of the winding and underpass from the kit's sheet resistance at the matching resistor corner. Where wL/Q0 would lie under that floor, the model sets R0 to k times the winding's DC resistance at the typical sheet resistance, where k is the greatest ratio, over the corners of the specification, of the sheet resistance at the corner's resistor corner (against its typical value) to the corner's spiral_rscale: 1.1462 on SG13G2 (wcs against 1.15 at ss_hot) and 1.0923 on SKY130 (high against 1.15 at ss_hot). The model's Q0 is then lower than the stated one. R and the floor carry the same temperature coefficients, so the floor holds at each corner's temperature. The SG13G2 inductor2 model evaluates the same floor from the instance's w, s, d and nr_r. The floor is a DC one: skin effect and substrate loss are not in it, so a winding held at the floor loses more than the model gives. `tests/test_spiral_floor.py` runs every spiral of both committed design points in ngspice, in the form that the filter benches simulate, at each corner of the specification, and holds the DC resistance that ngspice reads to the floor.
 
 The shunt capacitance to substrate is the kit's area capacitance of the spiral metal over the winding, plus its edge capacitance on the two edges that face no other turn (the outer edge of the first turn and the inner edge of the last). It is scaled by spiral_cscale.
 
