@@ -45,7 +45,7 @@ import shutil
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -131,6 +131,8 @@ class Corner:
     temp_c: float
     res: str | None = None
     cap: str | None = None
+    # the spiral model's series-R scale; the tables do not depend on it
+    rscale: float = field(default=1.0, compare=False)
 
 
 def limits_file(kit_name: str) -> Path:
@@ -169,8 +171,13 @@ def corners(kit_name: str, path=None) -> list[Corner]:
                 raise GmidError(f"{name}: corner {label} has {field} {value!r}")
         if vdd <= 0:
             raise GmidError(f"{name}: corner {label} has vdd {vdd!r}")
+        params = entry.get("params", {})
+        rscale = params.get("spiral_rscale", 1.0) if isinstance(params, dict) else None
+        if isinstance(rscale, bool) or not isinstance(rscale, (int, float)) \
+                or not math.isfinite(rscale) or rscale <= 0:
+            raise GmidError(f"{name}: corner {label} has spiral_rscale {rscale!r}")
         result.append(Corner(label, process, float(vdd), float(temp),
-                             entry.get("res"), entry.get("cap")))
+                             entry.get("res"), entry.get("cap"), float(rscale)))
     return result
 
 

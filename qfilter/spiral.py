@@ -31,17 +31,9 @@ from __future__ import annotations
 
 import functools
 import math
-import tomllib
 from dataclasses import dataclass, asdict
-from pathlib import Path
 
 from . import kits
-
-ROOT = Path(__file__).resolve().parent.parent
-# the kit's specification copy, whose [[corner]] entries pair a resistor
-# corner and a temperature with spiral_rscale
-LIMITS = {"sky130": "signoff/qfilter_sky130.limits.toml",
-          "ihp-sg13g2": "signoff/qfilter_sg13g2.limits.toml"}
 
 MU0 = 4e-7 * math.pi
 F_DESIGN = 2.44e9
@@ -158,44 +150,31 @@ def inductance_sheet(geo: Geometry) -> float:
 
 def floor_corners(kit_name: str, path=None) -> list[tuple[str, float, str, float]]:
     """(name, temperature, resistor corner, spiral_rscale) of every corner of
-    the kit's specification copy, or of `path`."""
+    the kit's specification copy, or of `path`, as gmid.corners reads them."""
     kit = kits.get(kit_name)
     if path is None:
         return list(_spec_corners(kit.name))
-    return _read_corners(kit, Path(path))
+    return _floor_corners(kit, path)
 
 
 @functools.lru_cache(maxsize=None)
 def _spec_corners(kit_name: str) -> tuple:
-    return tuple(_read_corners(kits.get(kit_name), ROOT / LIMITS[kit_name]))
+    return tuple(_floor_corners(kits.get(kit_name), None))
 
 
-def _read_corners(kit: kits.Kit, path: Path) -> list:
+def _floor_corners(kit: kits.Kit, path) -> list:
+    from . import gmid              # gmid imports bench, which imports this module
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise SpiralError(f"cannot read the specification {path.name}: {err}") from None
-    entries = data.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise SpiralError(f"the specification {path.name} holds no [[corner]]")
+        held = gmid.corners(kit.name, path)
+    except gmid.GmidError as err:
+        raise SpiralError(f"cannot read the specification's corners: {err}") from None
     found = []
-    for entry in entries:
-        name = entry.get("name", "?") if isinstance(entry, dict) else "?"
-        if not isinstance(entry, dict):
-            raise SpiralError(f"{path.name}: a [[corner]] is not a table")
-        res = entry.get("res", "typical")
+    for c in held:
+        res = c.res or "typical"
         if res not in kit.spiral.rsh_corner_ohm:
-            raise SpiralError(f"{path.name}: corner {name} has resistor corner {res!r}, "
-                              f"for which kit {kit.name} has no {kit.spiral.layer} sheet resistance")
-        temp = entry.get("temp")
-        rscale = entry.get("params", {}).get("spiral_rscale", 1.0)
-        for field, value in (("temp", temp), ("spiral_rscale", rscale)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise SpiralError(f"{path.name}: corner {name} has {field} {value!r}")
-        if rscale <= 0.0:
-            raise SpiralError(f"{path.name}: corner {name} has spiral_rscale {rscale!r}")
-        found.append((name, float(temp), res, float(rscale)))
+            raise SpiralError(f"corner {c.name} has resistor corner {res!r}, for which kit "
+                              f"{kit.name} has no {kit.spiral.layer} sheet resistance")
+        found.append((c.name, c.temp_c, res, c.rscale))
     return found
 
 
@@ -256,9 +235,9 @@ class Model:
 
 
 def model(kit_name: str, geo: Geometry, q0: float | None = None,
-          f_hz: float = F_DESIGN, corners=None) -> Model:
-    """Lumped model of `geo` drawn in the spiral metal of `kit_name`; corners
-    (as floor_corners gives them) default to the kit's specification."""
+          f_hz: float = F_DESIGN) -> Model:
+    """Lumped model of `geo` drawn in the spiral metal of `kit_name`, held at
+    the DC floor over the corners of the kit's specification."""
     kit = kits.get(kit_name)
     metal = kit.spiral
     if metal.tc1 is None or metal.tc2 is None:
@@ -284,7 +263,7 @@ def model(kit_name: str, geo: Geometry, q0: float | None = None,
     length = geo.length_um
     underpass = 0.5 * (geo.d_out_um - geo.d_in_um) + geo.width_um
     r_dc = (metal.rsh_ohm * length + metal.underpass_rsh_ohm * underpass) / geo.width_um
-    k = floor_factor(kit.name, corners)
+    k = floor_factor(kit.name)
     r0, q_model = 2.0 * math.pi * f_hz * l_h / q0, float(q0)
     if k * r_dc > r0:
         r0 = k * r_dc

@@ -135,11 +135,15 @@ def test_spice_form_says_when_the_floor_sets_r0():
     assert "times the DC resistance" not in text
 
 
+# a corner that gmid.corners reads, up to the field each case spoils
+CORNER = "kit = 'sky130'\n[[corner]]\nname = 'x'\nprocess = 'tt'\nvdd = 1.8\n"
+
+
 @pytest.mark.parametrize("body, word", [
     ("kit = 'sky130'\n", r"no \[\[corner\]\]"),
-    ("[[corner]]\nname = 'x'\ntemp = 27\nres = 'nokit'\n", "resistor corner 'nokit'"),
-    ("[[corner]]\nname = 'x'\ntemp = 'hot'\n", "temp 'hot'"),
-    ("[[corner]]\nname = 'x'\ntemp = 27\nparams = {spiral_rscale = 0}\n", "spiral_rscale 0"),
+    (CORNER + "temp = 27\nres = 'nokit'\n", "resistor corner 'nokit'"),
+    (CORNER + "temp = 'hot'\n", "temp 'hot'"),
+    (CORNER + "temp = 27\nparams = {spiral_rscale = 0}\n", "spiral_rscale 0"),
     ("[[corner]\nname = 'x'\n", "cannot read"),
 ])
 def test_bad_specification_is_refused(tmp_path, body, word):
@@ -194,3 +198,11 @@ def test_tank_choice_of_better_q_within_the_window(order):
              _candidate(1.40, 13.0, 120.0)][::order]
     first = tank_choices(found)[0]
     assert found[first]["coil"]["q"] == 12.0
+
+
+def test_good_specification_gives_each_corner(tmp_path):
+    path = tmp_path / "spec.limits.toml"
+    path.write_text(CORNER + "temp = 85\nres = 'high'\nparams = {spiral_rscale = 1.15}\n"
+                    "[[corner]]\nname = 'y'\nprocess = 'ff'\nvdd = 1.98\ntemp = -40\n")
+    assert spiral.floor_corners("sky130", path) == [("x", 85.0, "high", 1.15),
+                                                    ("y", -40.0, "typical", 1.0)]
