@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. S1 and S2 are faults found in the built work after the review. The pending row ``qfilter:review`` stays until every finding names a test or a run.
+The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. S1 to S3 are faults found in the built work after the review. The pending row ``qfilter:review`` stays until every finding names a test or a run.
 
 1 Findings
 ----------
@@ -162,6 +162,11 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - low
      - Statements narrowed; the report adds the check runs' gain.
      - Run 33; ``design/KIT/sizing.md`` section 5.
+   * - S3
+     - Linearity tones at 2.44 GHz stood 10.7 MHz above the 15 ps simulated tank; p1db read 3 to 5 dB high.
+     - medium
+     - Tones driven where the trapezoidal rule maps them onto their frequencies.
+     - ``tests/test_linearity_step.py``; runs 37 to 39.
 
 2 Runs
 ------
@@ -274,3 +279,12 @@ The runs named in the table are listed below.
    * - 34
      - ``signoff run signoff/qfilter_sky130.toml -j 6`` on 2026-12-23 (8 cores, pytest beside it), the design point of run 30 with the xpair generator's mcon cuts kept inside the li1 strip
      - SIGNOFF OPEN: spec 546 s, faults 263 s. xpair passes drc, lvs and pex (56 extracted devices); xpair_offset reads 1.609 mV against 1.260 to 3.002. Every schematic item but p1db passes: held codes 5, 10 and 2, Q_eff 53.72, 86.92 and 43.16, t_ready 2.896, 3.869 and 2.296 us at tt, ss_hot and ff_cold, none re-centred; least Q_eff 44.92, largest osc_mv 0.430 mV and longest t_ready 3.015 us over 20 samples; nf 7.29, 11.16 and 5.27 dB; idd_on at most 5.252 mA; p1db -34.35, -36.83 and -27.61 dBm. live_tone_q 20.39 at tt. backoff_sense, msb_cap and guard_ring are caught; cross_half is missed as listed.
+   * - 37
+     - ``make signoff`` on 2026-12-24 (8 cores, both kits side by side, run 39 beside them), holding ``signoff run signoff/qfilter_sky130.toml -j 3``, on the design points of run 30 with the linearity bench driving its tones where the trapezoidal rule maps them onto their own frequencies
+     - SIGNOFF OPEN: spec 2240 s, faults 450 s. The margins report reads as in run 34 but for p1db, and so do the stretch rows gain, nf_stretch and live_tone_q. p1db -34.71 and -42.42 dBm at tt and ss_hot; at ff_cold the gain expands by up to 3.8 dB and the step at -39 dBm had not settled, so no p1db is printed. iip3 -23.65, -29.74 and -29.64 dBm at tt, ss_hot and ff_cold.
+   * - 38
+     - The same command, holding ``signoff run signoff/qfilter_sg13g2.toml -j 6``
+     - SIGNOFF OPEN: spec 2235 s, faults 838 s; the whole command took 60 min 45 s. The margins report reads as in run 32 but for p1db, and so do the stretch rows gain, nf_stretch and live_tone_q. p1db -34.99, -38.15 and -34.72 dBm and iip3 -24.91, -25.93 and -28.99 dBm at tt, ss_hot and ff_cold.
+   * - 39
+     - ``build/venv/bin/python -m pytest -q -s tests/test_linearity_step.py`` on 2026-12-24, beside runs 37 and 38
+     - All four tests pass in 12 min 5 s. SG13G2 at ff_cold (code 3): small-signal gain 29.567 dB against 29.611 dB by AC, p1db -34.72 dBm at 15 ps and at 7.5 ps. SKY130 at tt (code 5): 29.359 against 29.467 dB, p1db -34.71 and -34.72 dBm.

@@ -17,6 +17,14 @@ window following a settling time:
 A held tank of high Q_eff settles for longer: at least 8, 6 and 6 of its
 time constants 2 Q_eff / w, from the AC check's Q_eff.
 
+The trapezoidal rule at a step h answers at f as the circuit does at
+tan(pi f h) / (pi h), which pulls the simulated tank's resonance down by
+(w h)^2 / 12, 0.44 % (10.7 MHz) at the tones run's 15 ps.  The tones are
+therefore driven at the frequencies that the rule maps onto 2.43, 2.44 and
+2.45 GHz, every frequency of the run scaled by the same factor, and each
+window holds whole periods of the driven tones.  The tank then stands
+against the tones as the circuit does against 2.44 GHz.
+
 The waveform is integrated exactly as the straight lines between ngspice's
 time points, so that the uneven time step leaks little of the tones into
 the empty bins that the floor is read from.  The tones run holds the code
@@ -54,13 +62,9 @@ STEP_DB = 3.0
 START_BELOW = 15.0               # first step under the sizer's p1db estimate
 TOP_DBM = -10.0                  # last step
 T_END_MARGIN = 1e-9              # the tones run ends this long after the last window
-# The trapezoidal rule pulls the tank's resonance down by (w h)^2 / 12, 1 %
-# at the 20 ps steps that the calibration takes, and at larger amplitudes the
-# step control takes shorter steps, which reads as a gain expansion of
-# tenths of a dB.  At 15 ps the step stays at its largest at every level,
-# and the pull is 0.4 %, the same at every level.
-T_TONES_STEP_MAX = 15e-12
+T_TONES_STEP_MAX = 15e-12        # largest step of the tones runs
 T_EN_TONES = -1e-6               # en already high when the tones run starts
+NOISE_TS_TONES = 1.0             # noise source's sample time in the tones runs
 
 # measures
 REFERENCE_DB = 0.2               # the first two steps agree within this
@@ -74,6 +78,16 @@ PAIR_DRIFT_DB = 0.2              # the pair's halves of window agree within this
 # -----------------------------------------------------------------------------
 # Fourier measure
 # -----------------------------------------------------------------------------
+
+def drive_scale(step: float) -> float:
+    """Driven over wanted frequency at 2.44 GHz for a fixed step: the
+    trapezoidal rule answers at f_d as the circuit does at
+    tan(pi f_d h) / (pi h), so f_d = atan(pi f h) / (pi h)."""
+    if not step > 0:
+        raise MeasureError(f"a largest step of {step!r} s sets no drive frequency")
+    x = math.pi * F_TONE * step
+    return math.atan(x) / x
+
 
 def phasor(t, v, f: float, t_from: float, t_to: float) -> complex:
     """Complex amplitude at f of the waveform over [t_from, t_to]: twice
@@ -123,22 +137,27 @@ def settling(q_eff: float) -> tuple[float, float, float]:
 SETTLE_LEAST = T_PAIR_SETTLE + (T_STEP_SETTLE,)
 
 
-def step_windows(t_start: float, count: int, settle=SETTLE_LEAST) -> list[tuple[float, float]]:
-    """End of the previous window and end of the last window of each step."""
-    span = settle[2] + T_STEP_WINDOW
-    return [(t_start + (k + 1) * span - T_STEP_WINDOW, t_start + (k + 1) * span)
+def step_windows(t_start: float, count: int, settle=SETTLE_LEAST,
+                 scale: float = 1.0) -> list[tuple[float, float]]:
+    """End of the previous window and end of the last window of each step,
+    with the tone driven at scale times 2.44 GHz."""
+    window = T_STEP_WINDOW / scale
+    span = settle[2] + window
+    return [(t_start + (k + 1) * span - window, t_start + (k + 1) * span)
             for k in range(count)]
 
 
-def step_gains(t, v, t_start: float, levels_dbm, settle=SETTLE_LEAST
+def step_gains(t, v, t_start: float, levels_dbm, settle=SETTLE_LEAST, scale: float = 1.0
                ) -> tuple[list[float], list[float]]:
     """Gain of each step in dB, from the source EMF to the differential
     fundamental, and the change of that gain over the window before."""
     gains, drifts = [], []
-    for (a, b), level in zip(step_windows(t_start, len(levels_dbm), settle), levels_dbm):
+    f, window = F_TONE * scale, T_STEP_WINDOW / scale
+    for (a, b), level in zip(step_windows(t_start, len(levels_dbm), settle, scale),
+                             levels_dbm):
         emf = wake.tone_volts(level)
-        last = amplitude(t, v, F_TONE, a, b)
-        before = amplitude(t, v, F_TONE, a - T_STEP_WINDOW, a)
+        last = amplitude(t, v, f, a, b)
+        before = amplitude(t, v, f, a - window, a)
         gains.append(db(last / emf))
         drifts.append(db(last) - db(before))
     return gains, drifts
@@ -180,22 +199,25 @@ def compression_point(levels_dbm, gains_db, drifts_db) -> float:
 # Two-tone intercept
 # -----------------------------------------------------------------------------
 
-def pair_window(t_start: float, index: int, settle=SETTLE_LEAST) -> tuple[float, float]:
-    end = t_start + sum(settle[:index + 1]) + (index + 1) * T_PAIR_WINDOW
-    return end - T_PAIR_WINDOW, end
+def pair_window(t_start: float, index: int, settle=SETTLE_LEAST,
+                scale: float = 1.0) -> tuple[float, float]:
+    window = T_PAIR_WINDOW / scale
+    end = t_start + sum(settle[:index + 1]) + (index + 1) * window
+    return end - window, end
 
 
-def pair_products(t, v, t_from: float, t_to: float) -> dict[str, float]:
-    """Amplitudes of the tones, the third-order products and the floor."""
-    lower, upper = 2 * F_ONE - F_TWO, 2 * F_TWO - F_ONE
-    values = {"one": amplitude(t, v, F_ONE, t_from, t_to),
-              "two": amplitude(t, v, F_TWO, t_from, t_to),
-              "lower": amplitude(t, v, lower, t_from, t_to),
-              "upper": amplitude(t, v, upper, t_from, t_to),
-              "floor": max(amplitude(t, v, f, t_from, t_to) for f in FLOOR_BINS)}
+def pair_products(t, v, t_from: float, t_to: float, scale: float = 1.0) -> dict[str, float]:
+    """Amplitudes of the tones, the third-order products and the floor, with
+    every frequency driven at scale times its own."""
+    one, two = F_ONE * scale, F_TWO * scale
+    values = {"one": amplitude(t, v, one, t_from, t_to),
+              "two": amplitude(t, v, two, t_from, t_to),
+              "lower": amplitude(t, v, 2 * one - two, t_from, t_to),
+              "upper": amplitude(t, v, 2 * two - one, t_from, t_to),
+              "floor": max(amplitude(t, v, f * scale, t_from, t_to) for f in FLOOR_BINS)}
     middle = 0.5 * (t_from + t_to)
-    values["one_drift"] = (db(amplitude(t, v, F_ONE, middle, t_to))
-                           - db(amplitude(t, v, F_ONE, t_from, middle)))
+    values["one_drift"] = (db(amplitude(t, v, one, middle, t_to))
+                           - db(amplitude(t, v, one, t_from, middle)))
     return values
 
 
@@ -266,22 +288,25 @@ def pair_levels(p1db: float) -> dict[str, float]:
 
 
 def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None = None,
-               settle=SETTLE_LEAST, part: str = "steps") -> list[str]:
+               settle=SETTLE_LEAST, part: str = "steps",
+               step: float = T_TONES_STEP_MAX) -> list[str]:
     """The .param lines of a calibration run, or, where `code` is given, of
-    a tones run at the held code: the steps from the operating point, or the
-    pair at its two levels."""
+    a tones run at the held code with the given largest step: the steps from
+    the operating point, or the pair at its two levels."""
     values = wake.calibration_parameters(ctx.design, ctx.corner, ctx.temp, None, first, plan_)
-    t_span = settle[2] + T_STEP_WINDOW
+    scale = 1.0 if code is None else drive_scale(step)
+    t_span = settle[2] + T_STEP_WINDOW / scale
     if part == "steps":
         t_pair1, t_steps = 0.0, settle[0]
         t_done = t_steps + levels["steps"] * t_span + T_END_MARGIN
     elif part == "pair":
-        t_pair1 = settle[0] + T_PAIR_WINDOW
-        t_steps = pair_window(0.0, 1, settle)[1] + T_END_MARGIN
+        t_pair1 = settle[0] + T_PAIR_WINDOW / scale
+        t_steps = pair_window(0.0, 1, settle, scale)[1] + T_END_MARGIN
         t_done = t_steps
     else:
         raise ValueError(f"no tones run {part!r}")
-    values.update(tones=0 if code is None else 1, f_tone=F_TONE, f_one=F_ONE, f_two=F_TWO,
+    values.update(tones=0 if code is None else 1, f_tone=F_TONE * scale,
+                  f_one=F_ONE * scale, f_two=F_TWO * scale,
                   pair_v1=wake.tone_volts(levels["pair1"]),
                   pair_v2=wake.tone_volts(levels["pair2"]),
                   step_v0=wake.tone_volts(levels["start"]), step_ratio=10 ** (STEP_DB / 20.0),
@@ -292,8 +317,10 @@ def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None =
     for k in range(4):
         values[f"held_qc{k}"] = 0 if code is None else (code >> k) & 1
     if code is not None:
-        # en high from the operating point, so that the bias starts settled
-        values.update(t_step_max=T_TONES_STEP_MAX, t_en=T_EN_TONES)
+        # en high from the operating point, so that the bias starts settled.
+        # The noise source is off here, and its breakpoints would cut the
+        # step every sample, so it samples once in the run.
+        values.update(t_step_max=step, t_en=T_EN_TONES, noise_ts=NOISE_TS_TONES)
     return [f".param {k} = {v:.10g}" for k, v in values.items()]
 
 
@@ -301,12 +328,13 @@ def parameters(ctx: wake.Context, levels: dict, first, plan_, code: int | None =
 # Command bench
 # -----------------------------------------------------------------------------
 
-def tones_run(ctx: wake.Context, held: dict, levels: dict, settle, part: str):
+def tones_run(ctx: wake.Context, held: dict, levels: dict, settle, part: str,
+              step: float = T_TONES_STEP_MAX):
     """One tones run at the held code; its waveform, or None."""
     waveform = ctx.workdir / "linearity_vd.txt"
     waveform.unlink(missing_ok=True)
     deck = ctx.workdir / f"linearity_{part}.spice"
-    lines = parameters(ctx, levels, held["setting"], None, held["code"], settle, part)
+    lines = parameters(ctx, levels, held["setting"], None, held["code"], settle, part, step)
     deck.write_text(filterbench.compose(ctx.deck_text, ctx.includes,
                                         ctx.options[:1] + lines + ctx.options[1:]))
     rows = wake._log_value(bench.ngspice(deck, ctx.workdir), "lin_rows")
@@ -334,6 +362,7 @@ def run(design_path) -> tuple[dict, list[str]]:
     figures.update(code=held["code"], f_ac_ghz=held["f_ac"] / 1e9,
                    recentred=held["recentred"])
     settle = settling(held["q_ac"])
+    scale = drive_scale(T_TONES_STEP_MAX)
 
     # compression from the single tone's steps
     waveform = tones_run(ctx, held, levels, settle, "steps")
@@ -343,7 +372,7 @@ def run(design_path) -> tuple[dict, list[str]]:
     t, v = waveform
     step_levels = [levels["start"] + k * STEP_DB for k in range(levels["steps"])]
     try:
-        gains, drifts = step_gains(t, v, settle[0], step_levels, settle)
+        gains, drifts = step_gains(t, v, settle[0], step_levels, settle, scale)
         figures["gain_db"] = gains[0] + db(2.0)
         notes.append("linearity: steps " + ", ".join(
             f"{p:.0f} dBm {g - gains[0]:+.2f} dB" for p, g in zip(step_levels, gains)))
@@ -362,7 +391,8 @@ def run(design_path) -> tuple[dict, list[str]]:
         return figures, notes
     t, v = waveform
     try:
-        products = [pair_products(t, v, *pair_window(0.0, i, settle)) for i in range(2)]
+        products = [pair_products(t, v, *pair_window(0.0, i, settle, scale), scale)
+                    for i in range(2)]
         figures["iip3_dbm"], more = intercept([levels["pair1"], levels["pair2"]], products)
         notes += [f"linearity: {line}" for line in more]
     except MeasureError as err:

@@ -3,11 +3,13 @@
 # =============================================================================
 
 import math
+import os
+import subprocess
 
 import numpy as np
 import pytest
 
-from qfilter import linearity
+from qfilter import linearity, wake
 from qfilter.linearity import F_ONE, F_TONE, F_TWO
 from qfilter.wake import MeasureError
 
@@ -277,3 +279,77 @@ def test_intercept_reads_each_product_against_its_tone():
     text = " ".join(notes)
     assert "intercept -40.00 dBm from the lower product, -43.01 dBm from the upper" in text
     assert value == pytest.approx(-40.0 - 3.0103, abs=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Drive frequency against the trapezoidal rule
+# -----------------------------------------------------------------------------
+
+def test_drive_scale_by_hand():
+    # atan(x) / x as its series, x = pi f h = 0.11498 at 15 ps
+    x = math.pi * F_TONE * 15e-12
+    series = 1 - x ** 2 / 3 + x ** 4 / 5 - x ** 6 / 7
+    assert linearity.drive_scale(15e-12) == pytest.approx(series, rel=1e-8)
+    assert F_TONE * (1 - linearity.drive_scale(15e-12)) == pytest.approx(10.67e6, rel=1e-3)
+
+
+def test_drive_scale_shrinks_with_the_step():
+    assert linearity.drive_scale(4e-12) > linearity.drive_scale(7.5e-12) \
+        > linearity.drive_scale(15e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, -15e-12, math.nan])
+def test_drive_scale_refuses_a_bad_step(step):
+    with pytest.raises(MeasureError, match="sets no drive frequency"):
+        linearity.drive_scale(step)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.99])
+def test_pair_windows_hold_whole_periods_of_the_driven_tones(scale):
+    a, b = linearity.pair_window(0.0, 1, linearity.SETTLE_LEAST, scale)
+    for f in (F_ONE, F_TWO, 2 * F_ONE - F_TWO, 2 * F_TWO - F_ONE) + linearity.FLOOR_BINS:
+        cycles = f * scale * (b - a)
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_step_gains_read_the_driven_tone():
+    # each window holds 20 whole periods of the driven tone
+    scale = linearity.drive_scale(15e-12)
+    levels = [-60.0, -57.0]
+    windows = linearity.step_windows(0.0, 2, linearity.SETTLE_LEAST, scale)
+    for a, b in windows:
+        assert (b - a) * F_TONE * scale == pytest.approx(linearity.STEP_PERIODS, abs=1e-9)
+    t = np.arange(0.0, windows[-1][1] + 1e-9, 1e-12)
+    amp = np.where(t < windows[0][1], 1.0, 10 ** (3 / 20)) * wake.tone_volts(-60.0) * 10.0
+    v = amp * np.sin(2 * math.pi * F_TONE * scale * t)
+    gains, drifts = linearity.step_gains(t, v, 0.0, levels, linearity.SETTLE_LEAST, scale)
+    assert gains == pytest.approx([20.0, 20.0], abs=0.005)
+    assert drifts[0] == pytest.approx(0.0, abs=0.005)
+
+
+def test_trapezoidal_tank_answers_at_the_driven_frequency(tmp_path):
+    # A parallel RLC tank at 2.44 GHz, Q 60, driven by a current at the
+    # driven frequency with a 15 ps step, rings at R times the current, as
+    # the tank does at 2.44 GHz itself.  Driven at 2.44 GHz, it stands
+    # 10.7 MHz above the simulated centre, about half its half-bandwidth,
+    # and reads 1 dB low.
+    step, r, q = 15e-12, 1000.0, 60.0
+    w0 = 2 * math.pi * F_TONE
+    c = q / (w0 * r)
+    l_h = 1 / (w0 ** 2 * c)
+    read = {}
+    for name, f in (("driven", F_TONE * linearity.drive_scale(step)), ("plain", F_TONE)):
+        deck = tmp_path / f"tank_{name}.spice"
+        deck.write_text("\n".join([
+            f"* RLC tank driven at {f:.6g} Hz", f"I1 0 t sin(0 1m {f:.10g})",
+            f"R1 t 0 {r:g}", f"C1 t 0 {c:.10g}", f"L1 t 0 {l_h:.10g}",
+            ".control", "set num_threads=1", f"tran 10p 200n 0 {step:.10g}",
+            "wrdata tank.txt v(t)", "quit", ".endc", ".end"]) + "\n")
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        assert run.returncode == 0, run.stdout + run.stderr
+        t, v = np.loadtxt(tmp_path / "tank.txt", unpack=True)
+        periods = math.floor(40e-9 * f)
+        read[name] = linearity.amplitude(t, v, f, 200e-9 - periods / f, 200e-9)
+    assert read["driven"] == pytest.approx(r * 1e-3, rel=0.01)
+    assert 20 * math.log10(read["plain"] / (r * 1e-3)) < -0.8

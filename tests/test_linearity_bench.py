@@ -39,13 +39,11 @@ def hand_iip3(a3: float) -> float:
 
 
 def tank_db(p, f: float) -> float:
-    """Response of the stub's held tank at f against its centre.  The
-    trapezoidal rule at the tones run's step h pulls the centre down by
-    (w h)^2 / 12, some 10 MHz, which tips the two products apart."""
+    """Response of the stub's held tank at f against its centre.  The bench
+    drives the tones where the trapezoidal rule maps them onto their own
+    frequencies, so the tank stands against them at its own centre."""
     q = p["q0"] / (1 - p["x_code"] * 4)
-    w_h = 2 * math.pi * p["f0"] * linearity.T_TONES_STEP_MAX
-    centre = p["f0"] * (1 - w_h ** 2 / 12)
-    x = q * (f / centre - centre / f)
+    x = q * (f / p["f0"] - p["f0"] / f)
     return -10 * math.log10(1 + x * x)
 
 

@@ -99,6 +99,8 @@ The specification's ranges also allow corners that its three rows do not name. E
 
 The kit's res and cap model corners cannot be set by `--at`, so cases 4 and 5 change only the spiral scales, and the kit's resistors and capacitors stay at the corner's. The linearity runs of cases 4 and 5 passed both scales in one `--at` value, which signoff read as a sweep of spiral_rscale alone, so they changed spiral_rscale and not spiral_cscale; only their first point is reported.
 
+Every p1db figure of this section and of section 3 was read with the tones driven at 2.44 GHz with a largest step of 15 ps, where the trapezoidal rule left the simulated tank 10.7 MHz under the tone. The linearity bench now drives the tones where the rule maps them onto their own frequencies (section 4.2 of the qfilter block description), and at the named corners the earlier reading lay 0.4 to 5.6 dB above the present one (runs 37 and 38 of the design review against runs 34 and 32). The crossings and sweeps have not been re-run, so their p1db figures are likely high by about as much. Every miss among them stands, and the one figure that met the limit, -29.54 dBm on SG13G2 slow and cold, is not known to hold.
+
 ### 2.2 Results
 
 The rows judged at each crossing are listed below, with the worst figure of each and whether it meets the row's limit. A dash marks a figure that the run did not give, with the reason under the table.
@@ -150,7 +152,7 @@ Every miss in sections 2.2 and 2.3 is a listed row under qfilter:crossings in si
 
 ### 3.1 Run
 
-`make long` runs tune, ac and dc at tt over temperature (-40, -10, 27, 55 and 85 C), and tune, ac, dc and linearity at tt over supply (1.62, 1.71, 1.89 and 1.98 V on SKY130, 1.08, 1.14, 1.26 and 1.32 V on SG13G2). The results below come from run 16: the same four `signoff sim` commands as the target, run directly from the main tree at commit 81d50e2 with two jobs each, SKY130 and SG13G2 side by side, on 2026-12-22 from 23:05 to 23:36 UTC, beside the SG13G2 mismatch run of section 1.4. The target itself was not used, because its prerequisite `all` would have started the sizer again in a tree whose sources were newer than its build.
+`make long` runs tune, ac and dc at tt over temperature (-40, -10, 27, 55 and 85 C), and tune, ac, dc and linearity at tt over supply (1.62, 1.71, 1.89 and 1.98 V on SKY130, 1.08, 1.14, 1.26 and 1.32 V on SG13G2). The results below come from run 16: the same four `signoff sim` commands as the target, run directly from the main tree at commit 81d50e2 with two jobs each, SKY130 and SG13G2 side by side, on 2026-12-22 from 23:05 to 23:36 UTC, beside the SG13G2 mismatch run of section 1.4. The target itself was not used, because its prerequisite `all` would have started the sizer again in a tree whose sources were newer than its build. Its p1db figures were read before the bench's drive frequency was corrected (section 2.1).
 
 ### 3.2 Results
 

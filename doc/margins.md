@@ -21,7 +21,7 @@ Runs of sky130: signoff (build/signoff/qfilter_sky130)
 | t_ready_mc | at most 5 | 3.015 | us | tt sample 4 | signoff | 20 | 1.985 | 39.7 % |  |
 | nf | at most 12 | 11.16 | dB | ss_hot | signoff | 3 | 0.8412 | 7.0 % | under 10 % |
 | nf_q | at least 24, at most 26 | 24.99 |  | ff_cold | signoff | 3 | 0.9884 | 98.8 % |  |
-| p1db | at least -30 | -36.83 | dBm | ss_hot | signoff | 3 | -6.834 | -22.8 % | missed |
+| p1db | at least -30 | no schematic figure | dBm | | | 0 | | | |
 | idd_on | at most 6 | 5.252 | mA | ff_cold | signoff | 3 | 0.7477 | 12.5 % |  |
 | idd_off | at most 1 | 0.009114 | uA | ss_hot | signoff | 3 | 0.9909 | 99.1 % |  |
 
@@ -42,7 +42,7 @@ Runs of ihp-sg13g2: signoff (build/signoff/qfilter_sg13g2)
 | t_ready_mc | at most 5 | 2.778 | us | tt sample 11 | signoff | 20 | 2.222 | 44.4 % |  |
 | nf | at most 12 | 9.49 | dB | ss_hot | signoff | 3 | 2.51 | 20.9 % |  |
 | nf_q | at least 24, at most 26 | 24.98 |  | ff_cold | signoff | 3 | 0.9848 | 98.5 % |  |
-| p1db | at least -30 | -34.6 | dBm | ss_hot | signoff | 3 | -4.596 | -15.3 % | missed |
+| p1db | at least -30 | -38.15 | dBm | ss_hot | signoff | 3 | -8.153 | -27.2 % | missed |
 | idd_on | at most 6 | 4.704 | mA | ff_cold | signoff | 3 | 1.296 | 21.6 % |  |
 | idd_off | at most 1 | 0.3463 | uA | ff_cold | signoff | 3 | 0.6537 | 65.4 % |  |
 

@@ -112,7 +112,9 @@ The linearity bench (xschem/linearity.sch, run by `python -m qfilter bench filte
 1. Two tones of equal power at 2.43 and 2.45 GHz, 16 dB under the sizer's p1db estimate for 150 ns, then 12 dB under it for 60 ns. Each level is followed by a window of 100 ns, a whole period of the tones' common divisor of 10 MHz.
 2. A single tone at 2.44 GHz, starting 15 dB under the estimate (on a multiple of 3 dB) and rising by 3 dB up to -10 dBm. Each step settles for 40 ns and is followed by a window of 20 periods (8.2 ns).
 
-Every amplitude is a Fourier integral over its window, with the waveform taken as straight lines between ngspice's time points, so that the integral is exact for that form and the uneven step leaks little of the tones into other bins. The largest step of this run is 15 ps: the trapezoidal rule pulls the tank's resonance down by (w h)^2 / 12, 1 % at the 20 ps steps of the calibration, and there the step control shortens the steps at larger amplitudes, which reads as a gain expansion of tenths of a dB; at 15 ps every step is at the largest at every level, and the pull is 0.4 % at every level.
+Every amplitude is a Fourier integral over its window, with the waveform taken as straight lines between ngspice's time points, so that the integral is exact for that form and the uneven step leaks little of the tones into other bins.
+
+The largest step of the tones runs is 15 ps. At a step h the trapezoidal rule answers at a frequency f as the circuit does at tan(pi f h) / (pi h), so the simulated tank rings (w h)^2 / 12 under its own centre, 0.44 % or 10.7 MHz at 15 ps, about half the half-bandwidth at the held Q_eff. A tone driven at 2.44 GHz would then sit on the tank's upper skirt, read the small-signal gain low and the amplitude-dependent shift of the resonance as a gain expansion, and so read p1db high, by 0.4 to 5.6 dB at the named corners (runs 34 and 32 against runs 37 and 38). The bench therefore drives every tone at atan(pi f h) / (pi h), the frequency that the rule maps onto f: 2.44 GHz is driven at 2.4293 GHz, and the pair and its products by the same factor of 0.99563, which moves them within 0.1 MHz of their own mapping. Each window holds whole periods of the driven tones, 20 periods of 2.4293 GHz for a step and a period of 9.956 MHz for the pair. The noise source samples once in the tones runs, so that its breakpoints do not cut the step. The mapping is exact only where the step is at its largest, and the step control still shortens it where the tank compresses, so two other simulations hold the bench in `tests/test_linearity_step.py`, on SG13G2 at ff_cold and SKY130 at tt: its small-signal gain must meet an AC analysis of the held code and setting at 2.44 GHz within 0.2 dB, and its p1db the same run at half the step within 0.3 dB. In run 39 they agree within 0.11 dB and 0.01 dB.
 
 The figures are listed below.
 
@@ -126,7 +128,7 @@ A figure is left out, with the reason in the log, where the first two steps diff
 
 ### 4.3 Hand checks of the linearity figures
 
-The bench's measures are held to a hand calculation on the behavioural stub of the wake tests, whose input stage draws gm_in(v - a3 v^3) from the matched rfin and whose tank is linear (`tests/test_linearity_bench.py`). With a3 = 14497 V^-2 the fundamental falls by 1 dB where 3/4 a3 A^2 = 1 - 10^(-1/20), which is -40.00 dBm, and the products meet the tones at A^2 = 4/(3 a3), -30.36 dBm. Each product is read against the tone next to it, so the tank's response at the product and at that tone enters the figure; at the 15 ps step the trapezoidal rule places the stub's tank 10 MHz under 2.44 GHz, which makes the hand intercepts -30.05 dBm from the lower product and -29.58 dBm from the upper. The bench reads p1db -39.71 dBm, and intercepts of -29.84 and -29.45 dBm (a run of that test on 2026-12-22). A power off by a factor of 2 would move either figure by 3 dB, which the test's limits of 0.5 dB on p1db and 0.3 dB on each intercept catch. A product taken against the other tone would move its intercept by only 0.3 dB on this stub, because the tank barely tells tones 20 MHz apart, so the stub does not catch that swap; `tests/test_linearity.py::test_intercept_reads_each_product_against_its_tone` does, with tones 6 dB apart.
+The bench's measures are held to a hand calculation on the behavioural stub of the wake tests, whose input stage draws gm_in(v - a3 v^3) from the matched rfin and whose tank is linear (`tests/test_linearity_bench.py`). With a3 = 14497 V^-2 the fundamental falls by 1 dB where 3/4 a3 A^2 = 1 - 10^(-1/20), which is -40.00 dBm, and the products meet the tones at A^2 = 4/(3 a3), -30.36 dBm. Each product is read against the tone next to it, so the tank's response at the product and at that tone enters the figure, which makes the hand intercepts -29.75 dBm from the lower product and -29.76 dBm from the upper. The bench reads p1db -39.70 dBm, and intercepts of -29.53 and -29.64 dBm (a run of that test on 2026-12-24). A power off by a factor of 2 would move either figure by 3 dB, which the test's limits of 0.5 dB on p1db and 0.3 dB on each intercept catch. A product taken against the other tone would move its intercept by only 0.3 dB on this stub, because the tank barely tells tones 20 MHz apart, so the stub does not catch that swap; `tests/test_linearity.py::test_intercept_reads_each_product_against_its_tone` does, with tones 6 dB apart.
 
 The input pair's own transfer curve gives the hand estimate for the filter. From the gm/ID table of each kit at tt, at the input device's current and drain voltage of the design point, the third-order coefficient g3 = (1/6) d^3 I/dV^3 and g1 give a gate amplitude at the intercept of sqrt(4/3 |g1/g3|), which the balun's step-up refers to rfin. The figures are listed below, beside the sizer's estimate, which takes the compression of the cross-coupled PMOS devices alone, and the bench's figures at tt (run 9), all on the design points of that run.
 
@@ -138,7 +140,7 @@ The input pair's own transfer curve gives the hand estimate for the filter. From
 | sizer's p1db estimate (cross-coupled PMOS) | -50.8 dBm | -44.6 dBm |
 | bench: p1db, iip3 | -37.8, -29.4 dBm | -31.8, -20.7 dBm |
 
-Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sits close to the zero of g3, so its own intercept is large and uncertain. Either way the input pair alone would compress 26 dB (SKY130) and 40 dB (SG13G2) above the filter. The filter's compression is therefore set by the tank and the cross-coupled pair, whose amplitude at the held Q_eff is about 32 dB above rfin, and the sizer's estimate of that mechanism lies 13 dB under the bench on both kits. The hand estimate from the input pair does not predict the filter's figures, and it is stated here as the bound that it is.
+Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sits close to the zero of g3, so its own intercept is large and uncertain. Either way the input pair alone would compress 26 dB (SKY130) and 40 dB (SG13G2) above the filter. The filter's compression is therefore set by the tank and the cross-coupled pair, whose amplitude at the held Q_eff is about 32 dB above rfin, and the sizer's estimate of that mechanism lay 13 dB under the bench on both kits in run 9. The bench figures of run 9 were read with the tones at 2.44 GHz, before the bench drove them where the trapezoidal rule maps them (section 4.2); on the present design points the estimate lies 12.4 dB (SKY130) and 10.3 dB (SG13G2) under the bench at tt (runs 37 and 38). The hand estimate from the input pair does not predict the filter's figures, and it is stated here as the bound that it is.
 
 ### 4.4 Centre of the held filter at the named corners
 
@@ -157,13 +159,13 @@ Where the held codes agree the centres agree to the printed digits; one code hig
 
 ### 4.5 Margins
 
-`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 34 (SKY130) and 32 (SG13G2) of the design review's table. Rows under 10 %:
+`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 37 (SKY130) and 38 (SG13G2) of the design review's table, which read every figure of runs 34 and 32 again but p1db. It shows no SKY130 p1db figure, because signoff records no value of a row one of whose runs printed none (ff_cold here); the figures of the other corners are given below. Rows under 10 %:
 
 - f_low and f_high, on both kits: the tuning range reaches 2.375 and 2.513 GHz on SKY130 and 2.388 and 2.512 GHz on SG13G2 at the worst corner and Q code, 12 to 33 MHz past the band edges, 0.5 to 1.3 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 32 % and 41 % and SG13G2 15 % and 39 % of the band. SG13G2's low edge at ff_cold lies under the aim: the sizer's model puts it at 2.3840 GHz, 4 MHz lower than the bench, whose first-round centre error is a few per cent (section 8.2) and whose trims hold the centre at frequency code 8 only. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (22 % margin on SG13G2) and nf (21 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with nf (7 % on SKY130) and q_cal (11 % on SKY130) under it, so the search had no margin to give them that another row would not lose.
 - nf on SKY130: 11.16 dB at ss_hot, 7.0 % under the 12 dB limit, where the sizer's model gives 11.11 dB. It is the least margin of the rows that the search holds, and the search's score also pulls weakly toward the p1db estimate while that row is unmet (qfilter/sizer/optimise.py); the ac bench's gain there is 24.1 dB.
-- p1db is missed on both kits (section 4.2 and signoff/pending): -34.35, -36.83 and -27.61 dBm on SKY130 and -31.94, -34.60 and -30.80 dBm on SG13G2 at tt, ss_hot and ff_cold (runs 34 and 32), met only at ff_cold on SKY130.
+- p1db is missed at every corner of both kits (section 4.2 and signoff/pending). SKY130 reads -34.71 and -42.42 dBm at tt and ss_hot and prints no figure at ff_cold, where its gain expands by up to 3.8 dB before it compresses and one step had not settled. SG13G2 reads -34.99, -38.15 and -34.72 dBm at tt, ss_hot and ff_cold (runs 37 and 38).
 
-t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.222 us (44.4 %) in run 32: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
+t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.222 us (44.4 %) in run 38: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
 
 ## 5 Extraction
 
