@@ -288,3 +288,6 @@ The runs named in the table are listed below.
    * - 39
      - ``build/venv/bin/python -m pytest -q -s tests/test_linearity_step.py`` on 2026-12-24, beside runs 37 and 38
      - All four tests pass in 12 min 5 s. SG13G2 at ff_cold (code 3): small-signal gain 29.567 dB against 29.611 dB by AC, p1db -34.72 dBm at 15 ps and at 7.5 ps. SKY130 at tt (code 5): 29.359 against 29.467 dB, p1db -34.71 and -34.72 dBm.
+   * - 40
+     - The wake bench with a -30 dBm tone and a largest step of 8 ps, run on 2026-12-24 from a script outside signoff with a header of the same models, corner and seed, on the SG13G2 design point of run 30 at tt
+     - det rose at code 5, the calibration held code 3 with ready high and fail low: ring-down Q_eff 21.38 (q_ac 21.27), t_ready 2.073 us, 1219 s on the loaded machine. Run 32 read Q_eff 31.15 at the 25 ps step.

@@ -38,6 +38,10 @@ T_QUIET = 500e-9                 # oscillation window starts after ready
 T_WINDOW = 150e-9                # length of the oscillation window
 T_RING = 100e-9                  # ring-down kept after the tone stops
 T_STEP_MAX = 25e-12              # largest time step, 16 a period
+# A live tone must sit where the circuit puts it against the tank, and the
+# trapezoidal rule pulls the simulated tank down by (w h)^2 / 12: 30 MHz at
+# 25 ps, more than half the half-bandwidth at Q_eff 25, and 3.1 MHz at 8 ps.
+T_STEP_TONE = 8e-12              # largest time step of a run with a live tone
 T_STORE_BEFORE = 1e-9            # a re-centring run keeps its points from this before en rises
 # Each sample of the noise source is a breakpoint that costs ngspice steps, so
 # the samples are held for 1.47 periods of the tank and their amplitude is
@@ -206,7 +210,8 @@ def calibration_parameters(design: filterbench.Design, corner: filterbench.Corne
     t_start = plan.t_en_on if plan else T_EN
     values = dict(t_en=T_EN, f_clk=design.clock_mhz * 1e6, t_limit=t_start + T_LIMIT,
                   t_store=plan.t_en_on - T_STORE_BEFORE if plan else 0.0,
-                  t_step_max=T_STEP_MAX, noise_ts=NOISE_TS, noise_i=noise_amps(temp, w.tank_g_s),
+                  t_step_max=T_STEP_MAX if live_dbm is None else T_STEP_TONE,
+                  noise_ts=NOISE_TS, noise_i=noise_amps(temp, w.tank_g_s),
                   tone_v_en=0.0 if live_dbm is None else tone_volts(live_dbm))
     values.update(recentre.schedule_parameters(first, plan))
     return values

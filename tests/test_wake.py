@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qfilter import equations, proof, wake
+from qfilter import equations, filterbench, proof, recentre, wake
+
+ROOT = Path(__file__).resolve().parent.parent
 
 F = 2.44e9
 
@@ -119,6 +121,27 @@ def test_gain_settling_refuses_a_tone_that_has_not_settled():
 def test_tone_volts_by_hand():
     # -30 dBm available from 50 ohm: 1 uW, 10 mV peak across the match, 20 mV open
     assert wake.tone_volts(-30.0) == pytest.approx(0.020, rel=1e-9)
+
+
+def test_live_tone_takes_the_finer_step():
+    # the pull (w h)^2 / 12 at the live tone's step stays under a tenth of the
+    # half-bandwidth at Q_eff 25 (48.8 MHz), and at the plain step it does not
+    def pull_hz(step):
+        return wake.F_TONE * (2 * math.pi * wake.F_TONE * step) ** 2 / 12
+    half_band = wake.F_TONE / 25 / 2
+    assert pull_hz(wake.T_STEP_TONE) == pytest.approx(3.05e6, rel=0.01)
+    assert pull_hz(wake.T_STEP_TONE) < half_band / 10 < pull_hz(wake.T_STEP_MAX)
+
+
+def test_live_tone_run_plan(tmp_path):
+    design = filterbench.load_design(ROOT / "design" / "sg13g2" / "sizes.json")
+    corner = design.corners[0]
+    first = recentre.Setting(corner.wake.fcode, corner.wake.vt)
+    plain = wake.calibration_parameters(design, corner, 27.0, None, first, None)
+    live = wake.calibration_parameters(design, corner, 27.0, -30.0, first, None)
+    assert plain["t_step_max"] == wake.T_STEP_MAX and plain["tone_v_en"] == 0.0
+    assert live["t_step_max"] == wake.T_STEP_TONE
+    assert live["tone_v_en"] == pytest.approx(0.020, rel=1e-9)
 
 
 def test_noise_amps_by_hand():

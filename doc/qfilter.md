@@ -36,7 +36,7 @@ The calibration holds only for the channel at which it ran, because the tank's p
 
 ready is asserted when the code is held and fail is low. It stays low whenever fail is high, so that a calibration that ended at the top code without oscillation, or that found code 0 oscillating, is never reported as ready.
 
-The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. At ss_hot the short's gate drive is small and it removes little of the tone, so on SG13G2 a -30 dBm tone still raises det early and the calibration fails to hold Q_eff 25 there, a listed miss (run 33: code 6, ring-down Q_eff 20.41). Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
+The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. The short does not remove enough of the tone, so a -30 dBm tone still raises det early and the calibration fails to hold Q_eff 25, a listed miss: on SG13G2 at tt a tone at 2.44 GHz taken with the 8 ps step raises det at code 5 and the calibration holds code 3, Q_eff 21.38 (run 40), and at ss_hot, where the short's gate drive is small, it held code 6, Q_eff 20.41 at the 25 ps step (run 33). Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
 
 The peak detector is a pair of NMOS rectifiers whose gates are coupled to outp and outn through small MIM capacitors and biased at vdet through poly resistors. Their drains share a PMOS mirror, whose output is held against a reference NMOS at vdet that carries 1.25 times the rectifiers' quiescent current. With no signal on the tank the reference wins and the comparison node sits low; once the rectified current of the pair exceeds the reference, the node rises and two inverters give det. A filter capacitor on the mirror's gate removes the ripple at twice the tank's frequency. With en low the comparison node is grounded, so det is low. The threshold, stated by the sizer for each corner as the peak differential tank voltage at which det rises, follows from the rectifiers' weak-inversion exponential and so rises with temperature. It must lie under the amplitude at which the tank's oscillation settles one code above the first unstable one, because the cross-coupled devices compress within a few thermal voltages and an oscillation that settles under the threshold is never seen: with a reference of twice the quiescent current, the SKY130 filter at ss_hot held code 11, which oscillated at 94 mV (run 6), so the reference carries 1.25 times the quiescent current of rectifiers biased deeper in weak inversion; design/KIT/sizing.md gives it with the bias settling time that sets settle_cycles.
 
@@ -95,7 +95,7 @@ The figures are listed below.
 | f_ring_ghz | GHz | ring-down frequency |
 | q_ac, q_ratio | | Q_eff from the -3 dB bandwidth of an AC analysis at the held code and setting (a second simulation in the same run), and q_eff over q_ac |
 
-The wake and linearity benches print their figures only when ready is high, fail is low and det rose during the calibration. The same calibration runs once with a -30 dBm in-band tone from en (the bench wake_tone).
+The wake and linearity benches print their figures only when ready is high, fail is low and det rose during the calibration. The same calibration runs once with a -30 dBm in-band tone from en (the bench wake_tone), with a largest step of 8 ps. The trapezoidal rule pulls the simulated tank down by (w h)^2 / 12, 30 MHz at the wake bench's 25 ps, which would leave the tone on the tank's skirt and under the detector's threshold one code too long, and 3.1 MHz at 8 ps. The run takes about three times as long as a wake run.
 
 ### 4.1 Re-centring
 
