@@ -103,7 +103,7 @@ After ready both benches take the centre of the held filter from an AC analysis 
 
 The sizer takes the same step once, at design time, so that a filter at a named corner needs no second calibration. For each corner it starts from the model's setting nearest 2.44 GHz at code 0, takes the code that calibration holds there from its ngspice scan of the codes (first unstable code less the back-off), and runs the benches' own AC check (templates/wake_ac.spice.j2) at that code. Where the centre lies more than a fifth of the tolerance (1.95 MHz) from 2.44 GHz it moves the setting by the same retuning, aiming within that fifth, scans the codes again at the new setting, and repeats while the held code moves, at most three times. It aims closer than the benches because the code that a transient calibration holds may lie one above the scan's, which moves the centre about 1.7 MHz down: in run 12 the SG13G2 benches held one code above the sizer's at all three corners, and SKY130 at ff_cold. The setting, the held code and the centre at it go into design/KIT/sizes.json and sizing.md. Before this the setting was chosen at code 0, and the held code (5 to 10 codes higher) moved the centre by up to 31 MHz: the SKY130 filter at ss_hot sat 31.43 MHz high and re-centred, which put t_ready at 7.877 us in CI run 11 (the failed run of 8a7030e). In runs 12 and 13 (the wake bench at the three named corners of each kit, after this change) no filter re-centred; the centres are listed in section 4.4.
 
-ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A normal wake run stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us, but the bench does not count them.
+ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A wake run at 25 ps stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us. A wake_tone run at 8 ps stores about 80,000 a microsecond and stops with some 170,000 to 260,000 points, over that count. It ran to its figures on SG13G2 in run 40 and on both kits in the CI run of 8631680, but the hazard is not excluded, and the bench does not count the points.
 
 ### 4.2 Linearity bench
 
