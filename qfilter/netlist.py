@@ -27,7 +27,7 @@ DEVICES = ("logic_p", "logic_n", "bias_switch", "bias_foot", "tank_pullup", "sta
            "core_wide",
            "bias_p",
            "bias_out", "ref", "ref_cascode", "input", "cascode", "cross", "fine_q",
-           "varactor", "gate_short", "det_source", "det_rect", "det_ref", "det_mirror")
+           "varactor", "gate_short", "input_shunt", "det_source", "det_rect", "det_ref", "det_mirror")
 # drawn as common-centroid pairs, as is each Q bank bit's device
 MATCHED = ("input", "cascode", "cross")
 RESISTORS = ("bias", "cas_top", "cas_bottom", "gate_bias", "det_bias")

@@ -48,8 +48,9 @@ BIAS_FOOT_UM = 40.0              # width of the switch at the foot of Rbias
 CORE_K = 8                       # wide core device over narrow one
 CORE_GMID_FRACTION = 0.6         # core gm/ID against the table's weak-inversion peak
 
-# peak detector and gate short
+# peak detector, gate short and input shunt
 GATE_SHORT_OHM = 30.0            # channel resistance of the input gate short at tt
+INPUT_SHUNT_OHM = 1.0            # channel resistance of the shunt from rfin to vss at tt
 DET_UNIT_A = 0.5e-6              # quiescent current of each rectifier at tt
 DET_L_UM = 0.5                   # length of the detector's NMOS and PMOS devices
 DET_RECT_UM = 4.0                # rectifier and bias diode width

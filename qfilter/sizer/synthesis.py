@@ -11,7 +11,7 @@ from .. import kits, netlist
 from .spec import (BIAS_FOOT_UM, BIAS_P_DENSITY, BITS, CODES, CORE_K, Choice, DEGENERATION,
                    DET_BIAS_OHM, DET_COUPLE_F, DET_DECOUPLE_F, DET_FILTER_F, DET_L_UM,
                    DET_MIRROR_UM, DET_RATIO, DET_RECT_UM, DET_UNIT_A, F0, F_TOP_RATIO,
-                   GATE_SHORT_OHM, MIRROR_N, MIRROR_P, Plan, RS, START_TRICKLE_UM, SizingError,
+                   GATE_SHORT_OHM, INPUT_SHUNT_OHM, MIRROR_N, MIRROR_P, Plan, RS, START_TRICKLE_UM, SizingError,
                    VDS_X, W0)
 from .devices import (KitCorner, _bank, _core_vgs, _dev, _id, _matched, _mirror, _plate, _pt,
                       _ratioed, _resistor, _triode, _vgs_at, _vgs_for_gmid)
@@ -106,6 +106,11 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
 
     # gate short: its junctions add to the gates' capacitance
     w_gs = 1.0 / (GATE_SHORT_OHM * _triode(tt.n, lmin, tt.corner.vdd - vgs_n))
+    # input shunt: while gshort is high it takes rfin to vss in front of the
+    # input block, so an in-band tone is reflected at the port rather than
+    # reaching the tank; its source sits at vss, so it sees the whole supply.
+    # Its junctions hang on rfin, outside the balun, and are not folded into it
+    w_sh = 1.0 / (INPUT_SHUNT_OHM * _triode(tt.n, lmin, tt.corner.vdd))
 
     # balun: lattice of two spirals and two MIMs at the gates
     cgg1 = (op_n.cgg + 2.0 * op_n.cgd) * w1 + tt.cj_n * w_gs
@@ -149,6 +154,7 @@ def _build(kit: kits.Kit, kcs: dict, tanks: list[dict], baluns: list[dict], choi
             "fine_q": _dev(w_t, long_l, finger),
             "varactor": {"w": 10.0, "l": 0.5, "nf": 2},
             "gate_short": _dev(w_gs, lmin, finger),
+            "input_shunt": _dev(w_sh, lmin, finger),
             "det_source": _dev(w_bp * DET_UNIT_A / i_core, 0.5, finger),
             "det_rect": _dev(DET_RECT_UM, DET_L_UM, finger),
             "det_ref": _dev(2 * DET_RATIO * DET_RECT_UM, DET_L_UM, finger),

@@ -3,7 +3,7 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 1.793 nH (inductor2, 3 turns, w 10 um, d 100 um), PMOS devices at gm/ID 8.81, input devices at gm/ID 10.57 and a balun step-up of 1.79 (inductor2, 7 turns, w 6 um, d 60 um). Each side carries 1.961 mA at tt. The Q bank steps the negative conductance by 1.145 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 1.793 nH (inductor2, 3 turns, w 10 um, d 100 um), PMOS devices at gm/ID 8.87, input devices at gm/ID 11.89 and a balun step-up of 1.70 (inductor2, 6 turns, w 6 um, d 80 um). Each side carries 1.944 mA at tt. The Q bank steps the negative conductance by 1.145 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
 The bank rules hold the bottom of the Q_eff window at 30.00, the top code's negative conductance 10 % over the loss at every corner and code B's 10 % under it with mismatch, the first of their 4 tiers.
 
@@ -15,63 +15,63 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2928 GHz | 2.2062 GHz | 2.3840 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.5950 GHz | 2.4960 GHz | 2.6963 GHz | +20 % |
-| band_overlap | at least 0 MHz | 28.8 MHz | 20.2 MHz | 37.7 MHz | +25 % |
-| nf | at most 12 dB | 5.29 dB | 9.35 dB | 3.77 dB | +22 % |
-| p1db | at least -30 dBm | -45.3 dBm | -46.8 dBm | -43.1 dBm | -168 % |
-| idd_on | at most 6 mA | 4.682 mA | 4.291 mA | 4.704 mA | +22 % |
-| idd_off | at most 1 uA | 1.37e-02 uA | 1.73e-02 uA | 4.19e-03 uA | +98 % |
-| q_cal | at least 25 | 34.7 to 69.4 | 41.2 to 82.5 | 29.9 to 59.9 | +20 % |
+| f_low | at most 2.4 GHz | 2.2937 GHz | 2.2076 GHz | 2.3842 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.5943 GHz | 2.4963 GHz | 2.6946 GHz | +20 % |
+| band_overlap | at least 0 MHz | 28.8 MHz | 20.2 MHz | 37.6 MHz | +25 % |
+| nf | at most 12 dB | 5.63 dB | 8.80 dB | 4.24 dB | +27 % |
+| p1db | at least -30 dBm | -45.8 dBm | -47.6 dBm | -43.5 dBm | -176 % |
+| idd_on | at most 6 mA | 4.678 mA | 4.336 mA | 4.689 mA | +22 % |
+| idd_off | at most 1 uA | 1.78e-02 uA | 2.22e-02 uA | 5.27e-03 uA | +98 % |
+| q_cal | at least 25 | 34.5 to 69.1 | 40.7 to 81.4 | 29.8 to 59.7 | +19 % |
 | nf_q | at least 24 and at most 26 | 3.5 to none | 3.3 to none | 3.6 to none | +599 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given; the search takes the pair's threshold mismatch alone (1.522 mV of offset). The offsets below come from the kit's whole mismatch model (threshold, current factor, width and length, qfilter/matching.py), with the sensitivities read off a nominal ngspice operating point at tt. The input pair's is taken as its schematic simulates it, one instance a device; with it, the worst code-0 negative conductance is 0.109 of the loss. The cross-coupled pair's is taken as drawn, one instance a finger, and the xpair_offset bench holds it against 20 mismatch samples of the extracted cell at 986 uA a side. Its offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given; the search takes the pair's threshold mismatch alone (1.292 mV of offset). The offsets below come from the kit's whole mismatch model (threshold, current factor, width and length, qfilter/matching.py), with the sensitivities read off a nominal ngspice operating point at tt. The input pair's is taken as its schematic simulates it, one instance a device; with it, the worst code-0 negative conductance is 0.096 of the loss. The cross-coupled pair's is taken as drawn, one instance a finger, and the xpair_offset bench holds it against 20 mismatch samples of the extracted cell at 976 uA a side. Its offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
 
 | pair | offset sigma, whole model | threshold term alone | ID/gm |
 |---|---|---|---|
-| input | 3.281 mV | 1.522 mV | 0.0889 V |
-| cross-coupled | 1.389 mV | 1.025 mV | 0.1065 V |
+| input | 3.245 mV | 1.292 mV | 0.0798 V |
+| cross-coupled | 1.381 mV | 1.022 mV | 0.1057 V |
 
 The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 7.174 | 10.467 | 5.009 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.086 | 0.059 | 0.109 |
-| mismatch rise of code-0 G | 1.18e-04 | 8.69e-05 | 1.38e-04 |
-| negative G at code 15 over loss | 2.269 | 1.321 | 3.732 |
-| step per code (mS) | 1.0481 | 0.8822 | 1.2151 |
-| first oscillating code | 7 | 12 | 4 |
-| highest code calibration can hold | 5 | 10 | 2 |
-| Q_eff at the held code | 52.8 | 69.1 | 34.5 |
-| Q_eff window | 34.7 to 69.4 | 41.2 to 82.5 | 29.9 to 59.9 |
+| net G of the tank's loss (mS) | 7.148 | 10.367 | 4.987 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.078 | 0.053 | 0.096 |
+| mismatch rise of code-0 G | 1.08e-04 | 8.61e-05 | 1.25e-04 |
+| negative G at code 15 over loss | 2.281 | 1.345 | 3.750 |
+| step per code (mS) | 1.0533 | 0.8943 | 1.2193 |
+| first oscillating code | 7 | 11 | 4 |
+| highest code calibration can hold | 5 | 9 | 2 |
+| Q_eff at the held code | 52.8 | 40.7 | 34.0 |
+| Q_eff window | 34.5 to 69.1 | 40.7 to 81.4 | 29.8 to 59.7 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
 | centre shift of one Q step (MHz) | 0.23 | 0.18 | 0.29 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 28.8 | 20.2 | 37.7 |
-| supply current, every code (mA) | 4.682 | 4.291 | 4.704 |
-| output common mode (V) | 0.568 | 0.410 | 0.730 |
-| input pair drain (V) | 0.241 | 0.132 | 0.351 |
-| gain at Q_eff 25, the model's estimate (dB) | 28.2 | 25.9 | 29.2 |
-| gamma of input and PMOS devices | 0.85, 1.45 | 1.18, 1.45 | 0.79, 1.45 |
+| band overlap at the worst Q code (MHz) | 28.8 | 20.2 | 37.6 |
+| supply current, every code (mA) | 4.678 | 4.336 | 4.689 |
+| output common mode (V) | 0.570 | 0.410 | 0.731 |
+| input pair drain (V) | 0.242 | 0.136 | 0.347 |
+| gain at Q_eff 25, the model's estimate (dB) | 28.8 | 26.9 | 29.7 |
+| gamma of input and PMOS devices | 0.82, 1.45 | 1.04, 1.45 | 0.78, 1.45 |
 | first unstable code in ngspice, per setting (fc, vt); the top of the range first | 6 (0, 0), 7 (8, 1.2), 7 (6, 1.2), 6 (6, 0) | 10 (0, 0), 11 (3, 1.08), 10 (3, 0), 10 (1, 0) | 4 (0, 0), 4 (14, 1.32), 4 (11, 1.32), 4 (12, 0) |
 | held code in ngspice, least over the settings | 4 | 8 | 2 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (42.7), 44.9, 60.8, 36.0 | (50.0), 60.4, 41.9, 48.0 | (37.7), 34.2, 36.8, 33.6 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (42.1), 45.0, 60.6, 35.9 | (55.0), 68.2, 45.3, 52.4 | (35.6), 33.5, 36.1, 33.0 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 89.2 to 151.5 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 87.9 to 150.1 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 6, 1.0396 V | 3, 0.6974 V | 12, 1.1584 V |
-| held code at that setting | 5 | 9 | 2 |
-| centre at the held code, AC check of the sizer (GHz) | 2.4402 | 2.4383 | 2.4383 |
-| detector threshold, peak differential tank voltage (mV) | 120.0 | 151.5 | 89.2 |
-| bias settled to 1 % after en (ns) | 303 | 398 | 234 |
+| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 6, 1.0524 V | 3, 0.6999 V | 12, 1.1608 V |
+| held code at that setting | 5 | 8 | 2 |
+| centre at the held code, AC check of the sizer (GHz) | 2.4399 | 2.4402 | 2.4388 |
+| detector threshold, peak differential tank voltage (mV) | 118.4 | 150.1 | 87.9 |
+| bias settled to 1 % after en (ns) | 311 | 406 | 241 |
 | tank thermal noise sqrt(kT/C), differential (uV rms) | 41.8 | 45.2 | 36.7 |
 
-The controller runs at 50 MHz. It waits 30 cycles after en (1.5 times the slowest settling above), then dwells 12 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 82 ns at ss_hot, frequency code 3, vt 0 V, Q code 11, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
+The controller runs at 50 MHz. It waits 31 cycles after en (1.5 times the slowest settling above), then dwells 11 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 70 ns at ss_hot, frequency code 3, vt 0 V, Q code 11, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
 ## 4 Model against ngspice
 
@@ -79,17 +79,17 @@ Before its last search the sizer ran ngspice AC on the rendered netlist (the sch
 
 | corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) | supply, model (mA) | supply, ngspice (mA) | NF, model (dB) | NF, ngspice (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4434 | 2.5252 | 8.469 | 6.523 | 1.0615 | 0.9074 | 4.681 | 4.794 | 7.89 | 9.28 |
-| ss_hot | 2.3608 | 2.4268 | 12.492 | 11.040 | 0.9605 | 0.7753 | 4.570 | 4.503 | 9.34 | 11.36 |
-| ff_cold | 2.5345 | 2.6281 | 4.876 | 3.096 | 1.1715 | 1.0568 | 4.592 | 4.833 | 6.53 | 7.52 |
+| tt | 2.4434 | 2.5252 | 8.469 | 6.523 | 1.0615 | 0.9074 | 4.681 | 4.794 | 7.89 | 9.98 |
+| ss_hot | 2.3608 | 2.4268 | 12.492 | 11.040 | 0.9605 | 0.7753 | 4.570 | 4.503 | 9.34 | 12.06 |
+| ff_cold | 2.5345 | 2.6281 | 4.876 | 3.096 | 1.1715 | 1.0568 | 4.592 | 4.833 | 6.53 | 8.22 |
 
 The gm/ID tables of this run were swept with fingers of 5 um, the width that the sizer draws on its wide devices, and its bias model takes the bias core's drain voltages and the start-up device's trickle. The first-round error of the model is given below for this run and for the design point of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left those terms out (its sizing report's first round). Errors are model over ngspice less one, in percent, and model less ngspice for NF, in dB.
 
 | corner | supply, this run | supply, c39b348 | centre, this run | centre, c39b348 | net G at code 0, this run | net G at code 0, c39b348 | step, this run | step, c39b348 | NF (dB), this run | NF (dB), c39b348 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -2.4 | -18.3 | -3.2 | -0.6 | +29.8 | +26.4 | +17.0 | +5.0 | -1.38 | -0.89 |
-| ss_hot | +1.5 | -4.9 | -2.7 | -0.3 | +13.2 | +8.5 | +23.9 | +19.5 | -2.03 | -2.27 |
-| ff_cold | -5.0 | -27.4 | -3.6 | -0.6 | +57.5 | +46.3 | +10.9 | -6.2 | -0.99 | -0.49 |
+| tt | -2.4 | -18.3 | -3.2 | -0.6 | +29.8 | +26.4 | +17.0 | +5.0 | -2.09 | -0.89 |
+| ss_hot | +1.5 | -4.9 | -2.7 | -0.3 | +13.2 | +8.5 | +23.9 | +19.5 | -2.72 | -2.27 |
+| ff_cold | -5.0 | -27.4 | -3.6 | -0.6 | +57.5 | +46.3 | +10.9 | -6.2 | -1.69 | -0.49 |
 
 ## 5 Predicted against simulated
 
@@ -97,8 +97,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | gain (dB), model's estimate at Q_eff 25 | gain (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4467 | 2.4467 | 3 | 20.9 | 20.0 | 5.29 | 5.29 | 28.2 | 24.6 | 4.682 | 4.682 |
-| ss_hot | 2.3485 | 2.3485 | 8 | 25.8 | 25.8 | 9.35 | 9.35 | 25.9 | 21.6 | 4.291 | 4.291 |
-| ff_cold | 2.5497 | 2.5497 | 1 | 21.9 | 20.1 | 3.77 | 3.77 | 29.2 | 26.6 | 4.704 | 4.704 |
+| tt | 2.4470 | 2.4470 | 3 | 20.9 | 19.8 | 5.63 | 5.63 | 28.8 | 24.4 | 4.678 | 4.678 |
+| ss_hot | 2.3495 | 2.3495 | 8 | 27.1 | 26.8 | 8.80 | 8.80 | 26.9 | 22.8 | 4.336 | 4.336 |
+| ff_cold | 2.5491 | 2.5491 | 1 | 21.7 | 19.6 | 4.24 | 4.24 | 29.7 | 26.1 | 4.689 | 4.689 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.

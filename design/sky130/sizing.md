@@ -3,9 +3,9 @@
 
 ## 1 Design point
 
-The sizer chose a tank spiral of 3.156 nH (3.5 turns, w 14 um, s 2 um, d_out 220 um), PMOS devices at gm/ID 6.48, input devices at gm/ID 7.85 and a balun step-up of 1.60 (5.5 turns, w 8 um, s 2 um, d_out 180 um). Each side carries 2.337 mA at tt. The Q bank steps the negative conductance by 0.805 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
+The sizer chose a tank spiral of 3.156 nH (3.5 turns, w 14 um, s 2 um, d_out 220 um), PMOS devices at gm/ID 7.26, input devices at gm/ID 9.13 and a balun step-up of 1.63 (5.5 turns, w 8 um, s 2 um, d_out 180 um). Each side carries 2.051 mA at tt. The Q bank steps the negative conductance by 0.794 mS per code at tt, the calibration backs off by 2 codes, and the fine-Q control rests at vq_nom = 0.000 V during calibration. The margins aimed for are 20 % of each limit (of the 80 MHz band for the frequency rows, 2 dB for p1db).
 
-The bank rules hold the bottom of the Q_eff window at 27.50, the top code's negative conductance 10 % over the loss at every corner and code B's 10 % under it with mismatch: tier 2 of 4, because the loss spreads too far over the corners for the first tier (Q_eff window at 30.00, margins of 10 %).
+The bank rules hold the bottom of the Q_eff window at 27.50, the top code's negative conductance 5 % over the loss at every corner and code B's 5 % under it with mismatch: tier 3 of 4, because the loss spreads too far over the corners for the first tier (Q_eff window at 30.00, margins of 10 %).
 
 p1db is unmet by the sizer's estimate (section 2). The sizer estimates compression only, so this row does not stop it; the row stays listed as unmet until the linearity bench measures it.
 
@@ -15,63 +15,63 @@ The figures below come from the sizer's model after its correction by the check 
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| f_low | at most 2.4 GHz | 2.2529 GHz | 2.1276 GHz | 2.3840 GHz | +20 % |
-| f_high | at least 2.48 GHz | 2.6411 GHz | 2.4959 GHz | 2.7860 GHz | +20 % |
-| band_overlap | at least 0 MHz | 28.7 MHz | 22.2 MHz | 34.8 MHz | +28 % |
-| nf | at most 12 dB | 7.31 dB | 11.11 dB | 5.31 dB | +7 % |
-| p1db | at least -30 dBm | -47.1 dBm | -47.9 dBm | -46.7 dBm | -179 % |
-| idd_on | at most 6 mA | 4.882 mA | 4.536 mA | 5.252 mA | +12 % |
-| idd_off | at most 1 uA | 1.89e-02 uA | 3.94e-02 uA | 5.28e-03 uA | +96 % |
-| q_cal | at least 25 | 31.9 to 63.9 | 37.5 to 74.9 | 27.7 to 55.4 | +11 % |
-| nf_q | at least 24 and at most 26 | 2.4 to none | 2.2 to none | 2.5 to none | +913 % |
+| f_low | at most 2.4 GHz | 2.2537 GHz | 2.1291 GHz | 2.3840 GHz | +20 % |
+| f_high | at least 2.48 GHz | 2.6396 GHz | 2.4961 GHz | 2.7823 GHz | +20 % |
+| band_overlap | at least 0 MHz | 28.7 MHz | 22.3 MHz | 34.7 MHz | +28 % |
+| nf | at most 12 dB | 7.70 dB | 10.62 dB | 5.75 dB | +11 % |
+| p1db | at least -30 dBm | -48.3 dBm | -49.2 dBm | -47.7 dBm | -192 % |
+| idd_on | at most 6 mA | 4.359 mA | 4.078 mA | 4.706 mA | +22 % |
+| idd_off | at most 1 uA | 1.49e-02 uA | 3.14e-02 uA | 4.17e-03 uA | +97 % |
+| q_cal | at least 25 | 31.5 to 62.9 | 36.8 to 73.6 | 27.0 to 54.0 | +8 % |
+| nf_q | at least 24 and at most 26 | 2.4 to none | 2.2 to none | 2.4 to none | +931 % |
 
 ## 3 Calibration
 
-The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given; the search takes the pair's threshold mismatch alone (2.121 mV of offset). The offsets below come from the kit's whole mismatch model (threshold, current factor, width and length, qfilter/matching.py), with the sensitivities read off a nominal ngspice operating point at tt. The input pair's is taken as its schematic simulates it, one instance a device; with it, the worst code-0 negative conductance is 0.741 of the loss. The cross-coupled pair's is taken as drawn, one instance a finger, and the xpair_offset bench holds it against 20 mismatch samples of the extracted cell at 1406 uA a side. Its offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+The sizer states the calibration figures below for each corner at vq_nom. The back-off count (2) and the codes that calibration holds come from ngspice: every Q code is scanned at the top of the tuning range (frequency code 0 at the varactor's small-C end), where the tank starts to oscillate at the lowest code, and at the settings whose centre lies nearest 2.40, 2.44 and 2.48 GHz. The back-off is the largest that leaves Q_eff at or above 30.00 at the held code of every in-band setting (at the top of the range the controller's code may saturate at 0); the held code of a corner is the least over its settings, so the tune bench must find it stable at every setting. The model's rows above the ngspice rows are taken at that back-off. Code 0 is held stable with 4 sigma of the input pair's mismatch, which raises the code-0 negative conductance by the relative amount given; the search takes the pair's threshold mismatch alone (1.977 mV of offset). The offsets below come from the kit's whole mismatch model (threshold, current factor, width and length, qfilter/matching.py), with the sensitivities read off a nominal ngspice operating point at tt. The input pair's is taken as its schematic simulates it, one instance a device; with it, the worst code-0 negative conductance is 0.709 of the loss. The cross-coupled pair's is taken as drawn, one instance a finger, and the xpair_offset bench holds it against 20 mismatch samples of the extracted cell at 1231 uA a side. Its offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
 
 | pair | offset sigma, whole model | threshold term alone | ID/gm |
 |---|---|---|---|
-| input | 2.121 mV | 2.121 mV | 0.1122 V |
-| cross-coupled | 2.099 mV | 2.099 mV | 0.1373 V |
+| input | 1.977 mV | 1.977 mV | 0.0981 V |
+| cross-coupled | 1.987 mV | 1.987 mV | 0.1224 V |
 
 The Q_eff window is the range over which the held Q_eff can fall, depending on where the oscillation threshold lies between two codes.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| net G of the tank's loss (mS) | 7.745 | 10.364 | 6.318 |
-| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.483 | 0.290 | 0.741 |
-| mismatch rise of code-0 G | 1.45e-04 | 1.04e-04 | 1.92e-04 |
-| negative G at code 15 over loss | 1.682 | 1.079 | 2.407 |
-| step per code (mS) | 0.6471 | 0.5518 | 0.7459 |
+| net G of the tank's loss (mS) | 7.762 | 10.315 | 6.362 |
+| negative G at code 0 over loss, with mismatch, the worse of 2.44 GHz and the top of the range | 0.461 | 0.277 | 0.709 |
+| mismatch rise of code-0 G | 1.65e-04 | 1.24e-04 | 2.14e-04 |
+| negative G at code 15 over loss | 1.679 | 1.084 | 2.415 |
+| step per code (mS) | 0.6571 | 0.5617 | 0.7654 |
 | first oscillating code | 7 | 14 | 4 |
 | highest code calibration can hold | 5 | 12 | 2 |
-| Q_eff at the held code | 34.8 | 49.4 | 51.2 |
-| Q_eff window | 31.9 to 63.9 | 37.5 to 74.9 | 27.7 to 55.4 |
+| Q_eff at the held code | 31.8 | 50.7 | 43.5 |
+| Q_eff window | 31.5 to 62.9 | 36.8 to 73.6 | 27.0 to 54.0 |
 | fine-Q range above vq_nom, in codes | 0.00 | 0.00 | 0.00 |
-| centre shift of one Q step (MHz) | 0.44 | 0.23 | 0.84 |
+| centre shift of one Q step (MHz) | 0.49 | 0.25 | 0.93 |
 | a tenth of the bandwidth at Q_eff 25 (MHz) | 9.76 | 9.76 | 9.76 |
-| band overlap at the worst Q code (MHz) | 28.7 | 22.2 | 34.8 |
-| supply current, every code (mA) | 4.882 | 4.536 | 5.252 |
-| output common mode (V) | 0.839 | 0.688 | 0.988 |
-| input pair drain (V) | 0.368 | 0.231 | 0.518 |
-| gain at Q_eff 25, the model's estimate (dB) | 30.1 | 27.6 | 32.3 |
-| gamma of input and PMOS devices | 1.72, 1.19 | 1.87, 1.15 | 1.65, 1.31 |
-| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 5 (0, 1.8), 7 (7, 0), 7 (8, 1.8), 6 (6, 1.8) | 11 (0, 1.62), 12 (2, 0), 11 (2, 1.62), 11 (1, 1.62) | 3 (0, 1.98), 4 (14, 0), 4 (14, 1.98), 4 (12, 1.98) |
-| held code in ngspice, least over the settings | 3 | 9 | 1 |
-| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (29.3), 46.6, 43.8, 32.3 | (71.4), 62.1, 43.2, 55.2 | (34.3), 39.3, 46.0, 48.1 |
+| band overlap at the worst Q code (MHz) | 28.7 | 22.3 | 34.7 |
+| supply current, every code (mA) | 4.359 | 4.078 | 4.706 |
+| output common mode (V) | 0.869 | 0.719 | 1.013 |
+| input pair drain (V) | 0.366 | 0.233 | 0.511 |
+| gain at Q_eff 25, the model's estimate (dB) | 30.3 | 28.2 | 32.4 |
+| gamma of input and PMOS devices | 1.74, 1.19 | 1.87, 1.15 | 1.64, 1.29 |
+| first unstable code in ngspice, per setting (fc, vt); the top of the range first | 6 (0, 1.8), 7 (7, 0), 7 (8, 1.8), 7 (6, 1.8) | 10 (0, 1.62), 12 (2, 0), 11 (2, 1.62), 11 (1, 1.62) | 3 (0, 1.98), 4 (14, 0), 4 (14, 1.98), 4 (12, 1.98) |
+| held code in ngspice, least over the settings | 4 | 8 | 1 |
+| Q_eff at the held code in ngspice, per setting (top of the range, out of band, in brackets) | (48.6), 41.4, 39.3, 56.7 | (35.7), 61.9, 43.1, 55.4 | (29.4), 34.7, 39.7, 41.3 |
 
-The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 101.2 to 236.2 mV over the corners.
+The peak detector's threshold and the controller's counts come from one ngspice transient a corner at the calibration setting nearest 2.44 GHz: with en raised and no drive, the bias nodes settle and det must stay low; a differential drive on the tank then ramps up slowly until det rises, and the threshold is the tank's peak differential voltage at that moment. The threshold spreads from 100.4 to 167.0 mV over the corners.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 7, 0.3364 V | 2, 0.2933 V | 14, 1.98 V |
+| calibration setting whose centre at its held code lies nearest 2.44 GHz in ngspice (fc, vt) | 7, 0.3508 V | 2, 0.2992 V | 14, 1.98 V |
 | held code at that setting | 5 | 9 | 2 |
-| centre at the held code, AC check of the sizer (GHz) | 2.4412 | 2.4406 | 2.4413 |
-| detector threshold, peak differential tank voltage (mV) | 133.5 | 236.2 | 101.2 |
-| bias settled to 1 % after en (ns) | 662 | 766 | 441 |
+| centre at the held code, AC check of the sizer (GHz) | 2.4403 | 2.4403 | 2.4408 |
+| detector threshold, peak differential tank voltage (mV) | 133.0 | 167.0 | 100.4 |
+| bias settled to 1 % after en (ns) | 590 | 793 | 394 |
 | tank thermal noise sqrt(kT/C), differential (uV rms) | 54.9 | 59.6 | 49.0 |
 
-The controller runs at 50 MHz. It waits 58 cycles after en (1.5 times the slowest settling above), then dwells 10 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 63 ns at ss_hot, frequency code 2, vt 1.62 V, Q code 12, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
+The controller runs at 50 MHz. It waits 60 cycles after en (1.5 times the slowest settling above), then dwells 11 cycles at each code and counts oscillation once det is high on 3 consecutive samples. The dwell is 1.5 times the slowest build-up from the tank's thermal noise to the threshold at the code above the first unstable one, 72 ns at ss_hot, frequency code 0, vt 1.62 V, Q code 11, plus the samples and two cycles of synchroniser. The back-off is 2 codes and the start code 0.
 
 ## 4 Model against ngspice
 
@@ -79,17 +79,17 @@ Before its last search the sizer ran ngspice AC on the rendered netlist (the sch
 
 | corner | centre, model (GHz) | centre, ngspice (GHz) | net G at code 0, model (mS) | net G at code 0, ngspice (mS) | step, model (mS) | step, ngspice (mS) | supply, model (mA) | supply, ngspice (mA) | NF, model (dB) | NF, ngspice (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.3799 | 2.3352 | 4.180 | 3.544 | 0.5865 | 0.4748 | 3.914 | 3.811 | 7.42 | 8.16 |
-| ss_hot | 2.2628 | 2.2068 | 6.564 | 6.894 | 0.5118 | 0.4045 | 3.655 | 3.563 | 9.63 | 11.42 |
-| ff_cold | 2.5106 | 2.4652 | 2.326 | 1.012 | 0.6884 | 0.5521 | 4.233 | 4.110 | 5.41 | 6.14 |
+| tt | 2.3799 | 2.3352 | 4.180 | 3.544 | 0.5865 | 0.4748 | 3.914 | 3.811 | 7.42 | 8.72 |
+| ss_hot | 2.2628 | 2.2068 | 6.564 | 6.894 | 0.5118 | 0.4045 | 3.655 | 3.563 | 9.63 | 11.85 |
+| ff_cold | 2.5106 | 2.4652 | 2.326 | 1.012 | 0.6884 | 0.5521 | 4.233 | 4.110 | 5.41 | 6.78 |
 
 The gm/ID tables of this run were swept with fingers of 4 um, the width that the sizer draws on its wide devices, and its bias model takes the bias core's drain voltages and the start-up device's trickle. The first-round error of the model is given below for this run and for the design point of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left those terms out (its sizing report's first round). Errors are model over ngspice less one, in percent, and model less ngspice for NF, in dB.
 
 | corner | supply, this run | supply, c39b348 | centre, this run | centre, c39b348 | net G at code 0, this run | net G at code 0, c39b348 | step, this run | step, c39b348 | NF (dB), this run | NF (dB), c39b348 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | +2.7 | +2.1 | +1.9 | -6.1 | +17.9 | +2.0 | +23.5 | +28.2 | -0.74 | -1.92 |
-| ss_hot | +2.6 | +5.4 | +2.5 | -5.4 | -4.8 | -8.1 | +26.5 | +35.0 | -1.79 | -2.80 |
-| ff_cold | +3.0 | -1.4 | +1.8 | -6.1 | +129.7 | +25.7 | +24.7 | +22.9 | -0.73 | -1.24 |
+| tt | +2.7 | +2.1 | +1.9 | -6.1 | +17.9 | +2.0 | +23.5 | +28.2 | -1.30 | -1.92 |
+| ss_hot | +2.6 | +5.4 | +2.5 | -5.4 | -4.8 | -8.1 | +26.5 | +35.0 | -2.22 | -2.80 |
+| ff_cold | +3.0 | -1.4 | +1.8 | -6.1 | +129.7 | +25.7 | +24.7 | +22.9 | -1.37 | -1.24 |
 
 ## 5 Predicted against simulated
 
@@ -97,8 +97,8 @@ The simulated figures below are the sizer's own ngspice runs of the final design
 
 | corner | centre (GHz), predicted | centre (GHz), simulated | code | Q_eff, predicted | Q_eff, simulated | NF (dB), predicted at Q_eff 25 | NF (dB), simulated at that code | gain (dB), model's estimate at Q_eff 25 | gain (dB), simulated at that code | supply (mA), predicted | supply (mA), simulated |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4355 | 2.3844 | 4 | 22.5 | 22.3 | 7.31 | 7.31 | 30.1 | 27.6 | 4.882 | 4.882 |
-| ss_hot | 2.2977 | 2.2575 | 10 | 21.3 | 22.1 | 11.11 | 11.11 | 27.6 | 22.5 | 4.536 | 4.536 |
-| ff_cold | 2.5764 | 2.5130 | 1 | 26.6 | 24.4 | 5.31 | 5.31 | 32.3 | 31.3 | 5.252 | 5.252 |
+| tt | 2.4351 | 2.3841 | 4 | 21.1 | 20.9 | 7.70 | 7.70 | 30.3 | 26.8 | 4.359 | 4.359 |
+| ss_hot | 2.2985 | 2.2583 | 10 | 21.3 | 22.1 | 10.62 | 10.62 | 28.2 | 23.2 | 4.078 | 4.078 |
+| ff_cold | 2.5741 | 2.5111 | 1 | 24.1 | 22.1 | 5.75 | 5.75 | 32.4 | 30.1 | 4.706 | 4.706 |
 
 The p1db estimate takes the compression of the PMOS devices alone, with their mean current held by the NMOS pair, at the top of the Q_eff window, and the output headroom; the input pair's own compression is not in it. The leakage estimate takes the subthreshold current of the input pair, the reference and the bias mirror at VGS = 0.
