@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. S1 to S3 are faults found in the built work after the review. The pending row ``qfilter:review`` stays until every finding names a test or a run.
+The design review of the filter's plan took three passes. The first took the architecture from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second reading of the plan and the specification found six further cases (C), and a reading of the work items for the sizer, the controller, the remaining benches and the cross-coupled pair found five more (I). Each finding has one row in the table below, whose last cell names the test or run that shows the fix, or says why there is none. Where the part is not built yet, that cell names the row of ``signoff/pending`` that carries it, and it is replaced by the test or run once the part lands. The rules that the unbuilt parts must follow are stated in the qfilter block description, under Ports, Calibration, Benches and Extraction. A later review of the schematic design and the layout plan found W1 and R1 to R5; of those, R3 is in the table, and the others join it as their parts are built. S1 to S4 are faults found in the built work after the review. The pending row ``qfilter:review`` stays until every finding names a test or a run.
 
 1 Findings
 ----------
@@ -95,8 +95,8 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
    * - C1
      - Live tone during calibration. A -30 dBm in-band tone raises det with no oscillation and leaves Q_eff near 24.
      - high
-     - The input pair's gates are shorted at their bias from en until the code is held, and the tone case runs in CI.
-     - The gate-short switch in ``templates/qfilter.spice.j2``, driven by qcal's gshort, and the bench wake_tone with the project's rows live_tone_q and live_tone_osc in both configurations, printed until the layout exists. In run 8 SG13G2 holds Q_eff 27.25 with no oscillation; SKY130 holds 19.99, a listed miss (``qfilter:crossings:live_tone``).
+     - The input pair's gates are shorted at their bias and rfin is tied to vss from en until the code is held, and the tone case runs in CI.
+     - The gate-short and input-shunt switches in ``templates/qfilter.spice.j2``, driven by qcal's gshort; ``tests/test_input_shunt.py``; the bench wake_tone with the project's rows live_tone_q and live_tone_osc in both configurations, printed until the layout exists. In runs 42 and 43 both kits hold Q_eff 37.19 or more at the three named corners with no oscillation; the crossings are not run again yet (``qfilter:crossings:live_tone``).
    * - C2
      - Ready on a failed calibration. ready rises after fail, and a saturated or dead detector can pass the wake rows.
      - high
@@ -167,6 +167,11 @@ Severity is graded in three levels: high if the filter could fail on silicon or 
      - medium
      - Tones driven where the trapezoidal rule maps them onto their frequencies.
      - ``tests/test_linearity_step.py``; runs 37 to 39.
+   * - S4
+     - A -30 dBm tone at the 8 ps step raised det two codes early on SG13G2 at tt; Q_eff 21.38 (run 40).
+     - high
+     - A 1 ohm NMOS shunt on rfin, closed with the gate short.
+     - ``tests/test_input_shunt.py``; runs 41 to 43.
 
 2 Runs
 ------
@@ -291,3 +296,12 @@ The runs named in the table are listed below.
    * - 40
      - The wake bench with a -30 dBm tone and a largest step of 8 ps, run on 2026-12-24 from a script outside signoff with a header of the same models, corner and seed, on the SG13G2 design point of run 30 at tt
      - det rose at code 5, the calibration held code 3 with ready high and fail low: ring-down Q_eff 21.38 (q_ac 21.27), t_ready 2.073 us, 1219 s on the loaded machine. Run 32 read Q_eff 31.15 at the 25 ps step.
+   * - 41
+     - ``make design`` on 2026-12-24 (8 cores, nothing beside it), the sizers with the input shunt of 1 ohm at tt
+     - Both design points written, side by side: SG13G2 in 4 min 35 s, SKY130 in 5 min 57 s, after 3 min 20 s of gm/ID tables. SG13G2's shunt is 648.02 um in 130 fingers, SKY130's 790.5 um in 198; every other size moved with the search (the input pair 140.28 um on SG13G2, the cross-coupled pair 115.78 um on SKY130). ``tests/test_input_shunt.py`` reads the shunt at 0.960 and 0.964 ohm and the gate short at 47.2 and 62.6 ohm at tt.
+   * - 42
+     - ``.ci/run`` on a clean clone of commit 32b8c30 on 2026-12-24 with an empty HOME (8 cores, run 43 beside it)
+     - Exit status 0 in 78 min 25 s. 690 tests pass and 2 are listed misses. Both kits end SIGNOFF OPEN: SKY130 spec 3029 s and faults 482 s, SG13G2 spec 3081 s and faults 1000 s. Every schematic item but p1db passes; no run re-centred. Held codes 5, 10 and 2 on SKY130 (Q_eff 47.00, 87.72 and 37.66) and 5, 9 and 3 on SG13G2 (54.84, 80.52 and 59.40) at tt, ss_hot and ff_cold. p1db -34.64, -44.25 and -27.61 dBm on SKY130 (no iip3 at ff_cold) and -34.47, -40.42 and -33.91 dBm on SG13G2. live_tone_q 46.47 (SKY130) and 54.30 (SG13G2) at tt. xpair_offset 1.563 and 1.069 mV. backoff_sense, msb_cap and guard_ring are caught; cross_half is missed as listed. ``doc/margins.md`` is generated from this run.
+   * - 43
+     - ``signoff sim signoff/qfilter_KIT.toml wake_tone --schematic -j 1 --corner C`` for ss_hot and ff_cold on both kits, 2026-12-24, beside run 42
+     - With the -30 dBm tone from en: SG13G2 holds code 9, Q_eff 79.98 at ss_hot and code 3, 58.81 at ff_cold; SKY130 code 10, 87.10 and code 2, 37.19. osc_mv is at most 0.035 mV, no run re-centred, and t_ready is at most 4.127 us.

@@ -12,11 +12,20 @@ reads 0.960 ohm on SG13G2 and 0.964 ohm on SKY130, the gate short 47.2 and
 62.6 ohm.  The sizer takes the triode conductance of the
 gm/ID table's device at its gate drive and leaves the body effect and the
 series resistance of the contacts out, so where the transistor-level figure
-falls outside the band the case stays in as a listed miss."""
+falls outside the band the case stays in as a listed miss.
+
+An AC analysis of the same filter from a 50 ohm source on rfin then reads
+the differential voltage on the gates at 2.44 GHz with gshort high and low;
+with both switches closed it must lie at least ATTENUATION_DB under the open
+figure, which is what keeps a -30 dBm tone under the detector's threshold
+during the search.  On the design points of this commit it lies 42.9 dB
+under on SG13G2 and 39.9 dB under on SKY130, and rfin itself carries 0.0374
+of the source's open voltage with gshort high on both."""
 
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -28,6 +37,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.15
 I_SHUNT = 1e-3         # A into rfin
 I_SHORT = 1e-4         # A from gn to gp
+ATTENUATION_DB = 30.0  # least drop of the gates' tone with gshort high
 
 OP_DECK = """\
 * test_input_shunt: operating point of the filter at tt with gshort high
@@ -61,6 +71,16 @@ print r_shunt r_short
 .end
 """
 
+AC_DECK = OP_DECK.replace("Irf 0 rfin dc {i_shunt}", "Vs src 0 dc 0 ac 2\nRs src rfin 50") \
+    .replace("Vgs gshort 0 {{vdd}}", "Vgs gshort 0 {gshort}") \
+    .replace("""op
+let r_shunt = v(rfin) / {i_shunt}
+let r_short = (v(xdut.gp) - v(xdut.gn)) / {i_short}
+print r_shunt r_short""", """ac lin 3 2.43e9 2.45e9
+let vg = mag(v(xdut.gp, xdut.gn))
+meas ac vgate find vg at=2.44e9""")
+
+
 def _with_test_current(text: str) -> str:
     """The filter's subcircuit with a DC current source from gn to gp
     before its .ends, so that the gate short's voltage drop can be read."""
@@ -84,6 +104,26 @@ def _resistances(kit_dir: str, tmp_path: Path) -> dict[str, float]:
         if key not in values:
             raise AssertionError(f"{kit_dir}: the operating point printed no {key}")
     return values
+
+
+def _gate_tone(kit_dir: str, gshort: str, tmp_path: Path) -> float:
+    design = json.loads((ROOT / "design" / kit_dir / "sizes.json").read_text())
+    kit = checks.kits.get(design["kit"])
+    _, corners = specification(design["kit"])
+    tt = next(c for c in corners if c.name == "tt")
+    text, models = checks.dut(design)
+    deck = AC_DECK.format(header=devices._header(kit, tt), models=models, netlist=text,
+                          gshort=gshort)
+    values = devices._ngspice(kit, deck, tmp_path / f"{kit_dir}_{gshort.strip('{}')}")
+    if "vgate" not in values:
+        raise AssertionError(f"{kit_dir}: the AC analysis printed no vgate")
+    return values["vgate"]
+
+
+def _attenuated(closed: float, open_: float) -> bool:
+    if closed <= 0.0 or open_ <= 0.0:
+        raise AssertionError(f"gate tone of {closed} and {open_} V cannot be compared")
+    return 20.0 * math.log10(open_ / closed) >= ATTENUATION_DB
 
 
 def _within(value: float, rule: float) -> bool:
@@ -110,6 +150,26 @@ CASES = [
 def test_channel_resistance_meets_the_sizer_rule(kit_dir, key, rule, tmp_path):
     values = _resistances(kit_dir, tmp_path)
     assert _within(values[key], rule), f"{kit_dir} {key} {values[key]:.3f} ohm against {rule}"
+
+
+@pytest.mark.parametrize("kit_dir", ["sg13g2", "sky130"])
+def test_switches_keep_the_tone_off_the_gates(kit_dir, tmp_path):
+    open_ = _gate_tone(kit_dir, "0", tmp_path)
+    closed = _gate_tone(kit_dir, "{vdd}", tmp_path)
+    assert _attenuated(closed, open_), (f"{kit_dir}: gate tone {closed * 1e3:.2f} mV closed "
+                                        f"against {open_ * 1e3:.2f} mV open")
+
+
+@pytest.mark.parametrize("closed, open_, ok", [(1.0, 31.7, True), (1.0, 31.5, False),
+                                               (31.7, 1.0, False)])
+def test_attenuation_edges(closed, open_, ok):
+    assert _attenuated(closed, open_) is ok
+
+
+@pytest.mark.parametrize("closed, open_", [(0.0, 1.0), (1.0, 0.0)])
+def test_attenuation_of_no_figure_is_refused(closed, open_):
+    with pytest.raises(AssertionError, match="cannot be compared"):
+        _attenuated(closed, open_)
 
 
 @pytest.mark.parametrize("value, ok", [(1.0, True), (1.149, True), (1.151, False),

@@ -80,4 +80,4 @@ The sizer stops with the row that it cannot meet and the best figure it reached,
 
 `make test` prints the proofs of the equation core and runs pytest. `make check` is the test command of this project and of CI (`.ci/run`), which first runs `make -j` for the tables and the two sizers side by side, then `make -j 2 check`, so that pytest runs beside the two sign-offs, and at the end prints `signoff/pending`.
 
-The tests hold the gm/ID tables against fresh ngspice operating points (`tests/test_gmid.py`), the sizer's and the netlist's refusals of bad input and the back-off rule of its ngspice scan (`tests/test_sizer.py`), the drawn finger widths and the even finger counts of every matched device, with one table point against a fresh operating point of the drawn input device (`tests/test_fingers.py`), every spiral of both design points against its winding's DC resistance at each corner, in ngspice (`tests/test_spiral_floor.py`), and the tune, ac and dc benches on a behavioural stub whose figures are known by hand, among them the noise figure at 85 C with the source at 290 K and the unit of idd_off_ua (`tests/test_benches.py`). The wake bench's measures are held by hand-made waveforms, by the ideal RLC tank of the equation proofs rung down in ngspice (Q_eff 36.4 within 5 %) and by its noise source on that tank (sqrt(kT/C) within a quarter) (`tests/test_wake.py`), and the whole wake command by a behavioural stub of the filter whose held code, ready time, Q_eff and osc_mv are computed by hand, beside its refusals (`tests/test_wake_bench.py`). The linearity bench's drive frequency is held by an ideal RLC tank in ngspice at its largest step (`tests/test_linearity.py`), and the bench on each design point by an AC analysis of the held code and by the same steps run at half the step, on SG13G2 at ff_cold and SKY130 at tt (`tests/test_linearity_step.py`, about 12 minutes). The common-centroid plan of the cross-coupled pair, its schematic, its offset bench and the Pelgrom figure are held by `tests/test_xpair_cell.py`, the pair's layouts by `tests/test_xpair_sky130.py` and `tests/test_xpair_sg13g2.py`, and the guard-ring rule by `tests/test_guard_rule.py`, which cuts, re-ties and rearranges the drawn cells and expects each to fail. The calibration controller is held by its Icarus testbench under four parameter sets (`tests/test_qcal.py`, also `make test-rtl`) and by one ngspice run of its library in d_cosim, beside the library's stamp check and the refusals of bad calibration parameters (`tests/test_controller.py`). The filter's own figures on the schematic are judged by `signoff` alone; the wall times of every step are in the budget section of `doc/qfilter.md`.
+The tests hold the gm/ID tables against fresh ngspice operating points (`tests/test_gmid.py`), the sizer's and the netlist's refusals of bad input and the back-off rule of its ngspice scan (`tests/test_sizer.py`), the drawn finger widths and the even finger counts of every matched device, with one table point against a fresh operating point of the drawn input device (`tests/test_fingers.py`), every spiral of both design points against its winding's DC resistance at each corner, in ngspice (`tests/test_spiral_floor.py`), and the tune, ac and dc benches on a behavioural stub whose figures are known by hand, among them the noise figure at 85 C with the source at 290 K and the unit of idd_off_ua (`tests/test_benches.py`). The wake bench's measures are held by hand-made waveforms, by the ideal RLC tank of the equation proofs rung down in ngspice (Q_eff 36.4 within 5 %) and by its noise source on that tank (sqrt(kT/C) within a quarter) (`tests/test_wake.py`), and the whole wake command by a behavioural stub of the filter whose held code, ready time, Q_eff and osc_mv are computed by hand, beside its refusals (`tests/test_wake_bench.py`). The linearity bench's drive frequency is held by an ideal RLC tank in ngspice at its largest step (`tests/test_linearity.py`), and the bench on each design point by an AC analysis of the held code and by the same steps run at half the step, on SG13G2 at ff_cold and SKY130 at tt (`tests/test_linearity_step.py`, about 12 minutes). The channel resistance of the input shunt and the gate short, and the drop of an in-band tone on the input pair's gates when both close, are held on each design point by an operating point and an AC analysis of the whole filter at tt (`tests/test_input_shunt.py`; the gate short's two cases are listed misses). The common-centroid plan of the cross-coupled pair, its schematic, its offset bench and the Pelgrom figure are held by `tests/test_xpair_cell.py`, the pair's layouts by `tests/test_xpair_sky130.py` and `tests/test_xpair_sg13g2.py`, and the guard-ring rule by `tests/test_guard_rule.py`, which cuts, re-ties and rearranges the drawn cells and expects each to fail. The calibration controller is held by its Icarus testbench under four parameter sets (`tests/test_qcal.py`, also `make test-rtl`) and by one ngspice run of its library in d_cosim, beside the library's stamp check and the refusals of bad calibration parameters (`tests/test_controller.py`). The filter's own figures on the schematic are judged by `signoff` alone; the wall times of every step are in the budget section of `doc/qfilter.md`.

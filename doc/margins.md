@@ -10,20 +10,20 @@ Runs of sky130: signoff (build/signoff/qfilter_sky130)
 
 | Row | Limit | Worst | Unit | Where | Run | Figures | Margin | Share | |
 |---|---|---|---|---|---|---|---|---|---|
-| f_low | at most 2.4 | 2.375 | GHz | ff_cold | signoff | 3 | 0.02539 | 1.1 % | under 10 % |
-| f_high | at least 2.48 | 2.513 | GHz | ss_hot | signoff | 3 | 0.03286 | 1.3 % | under 10 % |
-| band_overlap | at least 0 | 11.98 | MHz | ss_hot | signoff | 3 | 11.98 |  |  |
-| q_cal | at least 25 | 43.16 |  | ff_cold | signoff | 3 | 18.16 | 72.6 % |  |
-| no_osc | at most 1 | 0.036 | mV | ss_hot | signoff | 3 | 0.964 | 96.4 % |  |
-| t_ready | at most 5 | 3.869 | us | ss_hot | signoff | 3 | 1.131 | 22.6 % |  |
-| q_cal_mc | at least 25 | 44.92 |  | tt sample 14 | signoff | 20 | 19.92 | 79.7 % |  |
-| no_osc_mc | at most 1 | 0.4303 | mV | tt sample 15 | signoff | 20 | 0.5697 | 57.0 % |  |
-| t_ready_mc | at most 5 | 3.015 | us | tt sample 4 | signoff | 20 | 1.985 | 39.7 % |  |
-| nf | at most 12 | 11.16 | dB | ss_hot | signoff | 3 | 0.8412 | 7.0 % | under 10 % |
-| nf_q | at least 24, at most 26 | 24.99 |  | ff_cold | signoff | 3 | 0.9884 | 98.8 % |  |
-| p1db | at least -30 | no schematic figure | dBm | | | 0 | | | |
-| idd_on | at most 6 | 5.252 | mA | ff_cold | signoff | 3 | 0.7477 | 12.5 % |  |
-| idd_off | at most 1 | 0.009114 | uA | ss_hot | signoff | 3 | 0.9909 | 99.1 % |  |
+| f_low | at most 2.4 | 2.375 | GHz | ff_cold | signoff | 3 | 0.02452 | 1.0 % | under 10 % |
+| f_high | at least 2.48 | 2.515 | GHz | ss_hot | signoff | 3 | 0.03469 | 1.4 % | under 10 % |
+| band_overlap | at least 0 | 14.27 | MHz | ss_hot | signoff | 3 | 14.27 |  |  |
+| q_cal | at least 25 | 37.66 |  | ff_cold | signoff | 3 | 12.66 | 50.6 % |  |
+| no_osc | at most 1 | 0.03504 | mV | ss_hot | signoff | 3 | 0.965 | 96.5 % |  |
+| t_ready | at most 5 | 4.15 | us | ss_hot | signoff | 3 | 0.8499 | 17.0 % |  |
+| q_cal_mc | at least 25 | 36.17 |  | tt sample 18 | signoff | 20 | 11.17 | 44.7 % |  |
+| no_osc_mc | at most 1 | 0.2416 | mV | tt sample 12 | signoff | 20 | 0.7584 | 75.8 % |  |
+| t_ready_mc | at most 5 | 3.284 | us | tt sample 13 | signoff | 20 | 1.716 | 34.3 % |  |
+| nf | at most 12 | 10.68 | dB | ss_hot | signoff | 3 | 1.318 | 11.0 % |  |
+| nf_q | at least 24, at most 26 | 25.02 |  | ss_hot | signoff | 3 | 0.9806 | 98.1 % |  |
+| p1db | at least -30 | -44.25 | dBm | ss_hot | signoff | 3 | -14.25 | -47.5 % | missed |
+| idd_on | at most 6 | 4.706 | mA | ff_cold | signoff | 3 | 1.294 | 21.6 % |  |
+| idd_off | at most 1 | 0.009076 | uA | ss_hot | signoff | 3 | 0.9909 | 99.1 % |  |
 
 Runs of ihp-sg13g2: signoff (build/signoff/qfilter_sg13g2)
 
@@ -31,18 +31,18 @@ Runs of ihp-sg13g2: signoff (build/signoff/qfilter_sg13g2)
 
 | Row | Limit | Worst | Unit | Where | Run | Figures | Margin | Share | |
 |---|---|---|---|---|---|---|---|---|---|
-| f_low | at most 2.4 | 2.388 | GHz | ff_cold | signoff | 3 | 0.01168 | 0.5 % | under 10 % |
-| f_high | at least 2.48 | 2.512 | GHz | ss_hot | signoff | 3 | 0.03153 | 1.3 % | under 10 % |
-| band_overlap | at least 0 | 28.54 | MHz | ss_hot | signoff | 3 | 28.54 |  |  |
-| q_cal | at least 25 | 55.7 |  | tt | signoff | 3 | 30.7 | 122.8 % |  |
-| no_osc | at most 1 | 0.01197 | mV | ss_hot | signoff | 3 | 0.988 | 98.8 % |  |
-| t_ready | at most 5 | 3.576 | us | ss_hot | signoff | 3 | 1.424 | 28.5 % |  |
-| q_cal_mc | at least 25 | 46.78 |  | tt sample 6 | signoff | 20 | 21.78 | 87.1 % |  |
-| no_osc_mc | at most 1 | 0.09321 | mV | tt sample 1 | signoff | 20 | 0.9068 | 90.7 % |  |
-| t_ready_mc | at most 5 | 2.778 | us | tt sample 11 | signoff | 20 | 2.222 | 44.4 % |  |
-| nf | at most 12 | 9.49 | dB | ss_hot | signoff | 3 | 2.51 | 20.9 % |  |
-| nf_q | at least 24, at most 26 | 24.98 |  | ff_cold | signoff | 3 | 0.9848 | 98.5 % |  |
-| p1db | at least -30 | -38.15 | dBm | ss_hot | signoff | 3 | -8.153 | -27.2 % | missed |
-| idd_on | at most 6 | 4.704 | mA | ff_cold | signoff | 3 | 1.296 | 21.6 % |  |
-| idd_off | at most 1 | 0.3463 | uA | ff_cold | signoff | 3 | 0.6537 | 65.4 % |  |
+| f_low | at most 2.4 | 2.39 | GHz | ff_cold | signoff | 3 | 0.01026 | 0.4 % | under 10 % |
+| f_high | at least 2.48 | 2.512 | GHz | ss_hot | signoff | 3 | 0.03163 | 1.3 % | under 10 % |
+| band_overlap | at least 0 | 28.83 | MHz | ss_hot | signoff | 3 | 28.83 |  |  |
+| q_cal | at least 25 | 54.84 |  | tt | signoff | 3 | 29.84 | 119.4 % |  |
+| no_osc | at most 1 | 0.01201 | mV | ss_hot | signoff | 3 | 0.988 | 98.8 % |  |
+| t_ready | at most 5 | 3.37 | us | ss_hot | signoff | 3 | 1.63 | 32.6 % |  |
+| q_cal_mc | at least 25 | 40.14 |  | tt sample 3 | signoff | 20 | 15.14 | 60.6 % |  |
+| no_osc_mc | at most 1 | 0.236 | mV | tt sample 6 | signoff | 20 | 0.764 | 76.4 % |  |
+| t_ready_mc | at most 5 | 2.676 | us | tt sample 12 | signoff | 20 | 2.324 | 46.5 % |  |
+| nf | at most 12 | 8.921 | dB | ss_hot | signoff | 3 | 3.079 | 25.7 % |  |
+| nf_q | at least 24, at most 26 | 25.01 |  | ff_cold | signoff | 3 | 0.9931 | 99.3 % |  |
+| p1db | at least -30 | -40.42 | dBm | ss_hot | signoff | 3 | -10.42 | -34.7 % | missed |
+| idd_on | at most 6 | 4.689 | mA | ff_cold | signoff | 3 | 1.311 | 21.9 % |  |
+| idd_off | at most 1 | 0.3454 | uA | ff_cold | signoff | 3 | 0.6546 | 65.5 % |  |
 

@@ -24,7 +24,7 @@ The block's ports are listed below.
 | vq | input | fine Q control voltage: the gate of the triode devices in the cross-coupled pair's sources, strongest at 0 V and weakest at vdd; the sizer states vq_nom, the voltage at which calibration runs |
 | vt | input | varactor tuning voltage |
 | det | output | peak detector flag, high while the tank oscillates |
-| gshort | input | high shorts the input pair's gates together at their DC bias, from the controller's gate-short output |
+| gshort | input | high shorts the input pair's gates together at their DC bias and ties rfin to vss, from the controller's gate-short output |
 
 The next stage loads each output with 50 fF, which every bench and the sizer put on outp and outn. det is a full-swing logic output and gshort a logic input, both referred to vdd.
 
@@ -36,11 +36,13 @@ The calibration holds only for the channel at which it ran, because the tank's p
 
 ready is asserted when the code is held and fail is low. It stays low whenever fail is high, so that a calibration that ended at the top code without oscillation, or that found code 0 oscillating, is never reported as ready.
 
-The input pair's two gates are shorted together, keeping their DC bias, from the rising edge of en until the code is held. An in-band tone at the input then cannot reach the tank during the search, so the detector sees only the tank's own oscillation. The short does not remove enough of the tone, so a -30 dBm tone still raises det early and the calibration fails to hold Q_eff 25, a listed miss: on SG13G2 at tt a tone at 2.44 GHz taken with the 8 ps step raises det at code 5 and the calibration holds code 3, Q_eff 21.38 (run 40), and at ss_hot, where the short's gate drive is small, it held code 6, Q_eff 20.41 at the 25 ps step (run 33). Without it, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off.
+The input pair's two gates are shorted together, keeping their DC bias, and rfin is tied to vss in front of the input block, from the rising edge of en until the code is held. An in-band tone at the input is then reflected at the port and kept off the tank during the search, so the detector sees only the tank's own oscillation. With a -30 dBm tone at 2.44 GHz from en, taken with the 8 ps step, the calibration holds the same codes as without it: SG13G2 holds codes 5, 9 and 3, Q_eff 54.30, 79.98 and 58.81, and SKY130 codes 5, 10 and 2, Q_eff 46.47, 87.10 and 37.19, at tt, ss_hot and ff_cold (runs 42 and 43). Without the switches, a -30 dBm tone gives 100 mV on the tank at Q_eff 45, which raises det with no oscillation and leaves Q_eff near 24 after the back-off; with the gate short alone the tone still reached the detector's threshold two codes under the first unstable code on SG13G2 at tt.
 
 The peak detector is a pair of NMOS rectifiers whose gates are coupled to outp and outn through small MIM capacitors and biased at vdet through poly resistors. Their drains share a PMOS mirror, whose output is held against a reference NMOS at vdet that carries 1.25 times the rectifiers' quiescent current. With no signal on the tank the reference wins and the comparison node sits low; once the rectified current of the pair exceeds the reference, the node rises and two inverters give det. A filter capacitor on the mirror's gate removes the ripple at twice the tank's frequency. With en low the comparison node is grounded, so det is low. The threshold, stated by the sizer for each corner as the peak differential tank voltage at which det rises, follows from the rectifiers' weak-inversion exponential and so rises with temperature. It must lie under the amplitude at which the tank's oscillation settles one code above the first unstable one, because the cross-coupled devices compress within a few thermal voltages and an oscillation that settles under the threshold is never seen: with a reference of twice the quiescent current, the SKY130 filter at ss_hot held code 11, which oscillated at 94 mV (run 6), so the reference carries 1.25 times the quiescent current of rectifiers biased deeper in weak inversion; design/KIT/sizing.md gives it with the bias settling time that sets settle_cycles.
 
-The gate short is one NMOS between the input pair's gates gp and gn, sized for about 30 ohm at tt. Both gates sit at vb through the balun (gp through its bias resistor, gn through the shunt spiral), so the short keeps their DC bias, and the sizer counts the switch's junctions in the gates' capacitance when it sizes the balun.
+The gate short is one NMOS between the input pair's gates gp and gn, sized by the sizer's triode rule for 30 ohm at tt. Both gates sit at vb through the balun (gp through its bias resistor, gn through the shunt spiral), so the short keeps their DC bias, and the sizer counts the switch's junctions in the gates' capacitance when it sizes the balun. Its source sits at vb, and the rule leaves the body effect out, so on the schematic it reads 47.2 ohm on SG13G2 and 62.6 ohm on SKY130 (tests/test_input_shunt.py, two listed misses against the rule's band of 15 %).
+
+The input shunt is one NMOS from rfin to vss in front of the input block Cin, on the same gshort. Its source is at vss, so it sees the whole supply as gate drive, and the sizer sizes it for 1 ohm at tt (648 um in 130 fingers on SG13G2, 790.5 um in 198 on SKY130); on the schematic it reads 0.960 and 0.964 ohm. Against the 50 ohm source it reflects an in-band tone at the port, ahead of the balun's step-up, where the gate short acts after it: by the divider of 0.96 ohm against 50 ohm, rfin carries 1/53 of the source's open voltage, against 1/2 at a matched port, 28.5 dB less. An AC analysis at tt (tests/test_input_shunt.py, Q code 0, frequency code 8) gives 0.0374 of the open voltage on rfin with gshort high on both kits, and the differential tone on the gates at 2.44 GHz 42.9 dB (SG13G2) and 39.9 dB (SKY130) under its figure with gshort low; the test holds that drop to at least 30 dB. With gshort low it adds its drain junction to rfin, which the sizer's check runs of the noise figure and of the tank include, but which the balun's sizing does not fold in.
 
 qcal runs from the design point's clock_mhz (50 MHz), at which its counts are sized. The counts are whole cycles, so a slower clock lengthens t_ready in proportion, and the controller builder accepts 20 to 50 MHz only as the key's range. The parameters of the controller qcal (rtl/qcal.v) come from the calibration object of the design point, as listed below. The object also holds clock_mhz and held_code, which are not parameters of the RTL.
 
@@ -103,7 +105,7 @@ After ready both benches take the centre of the held filter from an AC analysis 
 
 The sizer takes the same step once, at design time, so that a filter at a named corner needs no second calibration. For each corner it starts from the model's setting nearest 2.44 GHz at code 0, takes the code that calibration holds there from its ngspice scan of the codes (first unstable code less the back-off), and runs the benches' own AC check (templates/wake_ac.spice.j2) at that code. Where the centre lies more than a fifth of the tolerance (1.95 MHz) from 2.44 GHz it moves the setting by the same retuning, aiming within that fifth, scans the codes again at the new setting, and repeats while the held code moves, at most three times. It aims closer than the benches because the code that a transient calibration holds may lie one above the scan's, which moves the centre about 1.7 MHz down: in run 12 the SG13G2 benches held one code above the sizer's at all three corners, and SKY130 at ff_cold. The setting, the held code and the centre at it go into design/KIT/sizes.json and sizing.md. Before this the setting was chosen at code 0, and the held code (5 to 10 codes higher) moved the centre by up to 31 MHz: the SKY130 filter at ss_hot sat 31.43 MHz high and re-centred, which put t_ready at 7.877 us in CI run 11 (the failed run of 8a7030e). In runs 12 and 13 (the wake bench at the three named corners of each kit, after this change) no filter re-centred; the centres are listed in section 4.4.
 
-ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A wake run at 25 ps stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us. A wake_tone run at 8 ps stores about 80,000 a microsecond and stops with some 170,000 to 260,000 points, over that count. It ran to its figures on SG13G2 in run 40 and on both kits in the CI run of 8631680, but the hazard is not excluded, and the bench does not count the points.
+ngspice 45 was seen to read past the end of its vectors, and to crash, when a transient stopped with more than 2^17 points stored (a deck of the behavioural stub crashed when it stopped at 131,000 points and ran when it stopped at 129,000). A re-centring run therefore keeps its points only from 1 ns before the second rise of en, and the linearity bench's tones run ends at its stop time with no stop condition. A wake run at 25 ps stops with fewer points, since it stores about 25,000 a microsecond for at most about 4.5 us. A wake_tone run at 8 ps stores about 80,000 a microsecond and stops with some 170,000 to 260,000 points, over that count. It ran to its figures at the three named corners on both kits in runs 42 and 43, but the hazard is not excluded, and the bench does not count the points.
 
 ### 4.2 Linearity bench
 
@@ -140,7 +142,7 @@ The input pair's own transfer curve gives the hand estimate for the filter. From
 | sizer's p1db estimate (cross-coupled PMOS) | -50.8 dBm | -44.6 dBm |
 | bench: p1db, iip3 | -37.8, -29.4 dBm | -31.8, -20.7 dBm |
 
-Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sits close to the zero of g3, so its own intercept is large and uncertain. Either way the input pair alone would compress 26 dB (SKY130) and 40 dB (SG13G2) above the filter. The filter's compression is therefore set by the tank and the cross-coupled pair, whose amplitude at the held Q_eff is about 32 dB above rfin, and the sizer's estimate of that mechanism lay 13 dB under the bench on both kits in run 9. The bench figures of run 9 were read with the tones at 2.44 GHz, before the bench drove them where the trapezoidal rule maps them (section 4.2); on the present design points the estimate lies 12.4 dB (SKY130) and 10.3 dB (SG13G2) under the bench at tt (runs 37 and 38). The hand estimate from the input pair does not predict the filter's figures, and it is stated here as the bound that it is.
+Both input pairs are expansive (g3 > 0) at their bias, and the SG13G2 device sits close to the zero of g3, so its own intercept is large and uncertain. Either way the input pair alone would compress 26 dB (SKY130) and 40 dB (SG13G2) above the filter. The filter's compression is therefore set by the tank and the cross-coupled pair, whose amplitude at the held Q_eff is about 32 dB above rfin, and the sizer's estimate of that mechanism lay 13 dB under the bench on both kits in run 9. The bench figures of run 9 were read with the tones at 2.44 GHz, before the bench drove them where the trapezoidal rule maps them (section 4.2); on the present design points the estimate lies 13.7 dB (SKY130) and 11.3 dB (SG13G2) under the bench at tt (run 42). The hand estimate from the input pair does not predict the filter's figures, and it is stated here as the bound that it is.
 
 ### 4.4 Centre of the held filter at the named corners
 
@@ -159,13 +161,12 @@ Where the held codes agree the centres agree to the printed digits; one code hig
 
 ### 4.5 Margins
 
-`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from runs 37 (SKY130) and 38 (SG13G2) of the design review's table, which read every figure of runs 34 and 32 again but p1db. It shows no SKY130 p1db figure, because signoff records no value of a row one of whose runs printed none (ff_cold here); the figures of the other corners are given below. Rows under 10 %:
+`make margins` writes doc/margins.md with `python -m qfilter margins` from the sign-off runs in build/signoff: per binding row and kit, the worst schematic figure over the corners and the 20 mismatch samples, its limit and its margin, as a share of the limit (of half the window for nf_q). The committed report comes from run 42 of the design review's table, the CI run of the present design points. Rows under 10 %:
 
-- f_low and f_high, on both kits: the tuning range reaches 2.375 and 2.513 GHz on SKY130 and 2.388 and 2.512 GHz on SG13G2 at the worst corner and Q code, 12 to 33 MHz past the band edges, 0.5 to 1.3 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 32 % and 41 % and SG13G2 15 % and 39 % of the band. SG13G2's low edge at ff_cold lies under the aim: the sizer's model puts it at 2.3840 GHz, 4 MHz lower than the bench, whose first-round centre error is a few per cent (section 8.2) and whose trims hold the centre at frequency code 8 only. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (22 % margin on SG13G2) and nf (21 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with nf (7 % on SKY130) and q_cal (11 % on SKY130) under it, so the search had no margin to give them that another row would not lose.
-- nf on SKY130: 11.16 dB at ss_hot, 7.0 % under the 12 dB limit, where the sizer's model gives 11.11 dB. It is the least margin of the rows that the search holds, and the search's score also pulls weakly toward the p1db estimate while that row is unmet (qfilter/sizer/optimise.py); the ac bench's gain there is 24.1 dB.
-- p1db is missed at every corner of both kits (section 4.2 and signoff/pending). SKY130 reads -34.71 and -42.42 dBm at tt and ss_hot and prints no figure at ff_cold, where its gain expands by up to 3.8 dB before it compresses and one step had not settled. SG13G2 reads -34.99, -38.15 and -34.72 dBm at tt, ss_hot and ff_cold (runs 37 and 38).
+- f_low and f_high, on both kits: the tuning range reaches 2.375 and 2.515 GHz on SKY130 and 2.390 and 2.512 GHz on SG13G2 at the worst corner and Q code, 10 to 35 MHz past the band edges, 0.4 to 1.4 % of the limit. A share of the 2.4 GHz limit is the wrong scale for these rows: 10 % of it would ask for 240 MHz past each edge, three times the 80 MHz band. The sizer measures them in parts of the band and aims, as for every row, at 20 % (16 MHz); by that measure SKY130 keeps 31 % and 43 % and SG13G2 13 % and 40 % of the band. SG13G2's low edge at ff_cold lies under the aim: the sizer's model puts it at 2.3842 GHz, 5.5 MHz lower than the bench, whose first-round centre error is a few per cent (section 8.2) and whose trims hold the centre at frequency code 8 only. The sizer could widen it with a larger bank or varactor ratio, at the cost of the Q of the added capacitance and the switches' parasitics, which raise idd_on (22 % margin on SG13G2) and nf (26 %). In the sizer's own model both rows stand at its 20 % aim on both kits (design/KIT/sizing.md), with nf (11 % on SKY130) and q_cal (8 % on SKY130) under it, so the search had no margin to give them that another row would not lose.
+- p1db is missed at every corner of SG13G2 and at tt and ss_hot on SKY130 (section 4.2 and signoff/pending). SKY130 reads -34.64, -44.25 and -27.61 dBm at tt, ss_hot and ff_cold, SG13G2 -34.47, -40.42 and -33.91 dBm (run 42).
 
-t_ready_mc on SG13G2, which kept 64 ns (1.3 %) in run 11, keeps 2.222 us (44.4 %) in run 38: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
+nf on SKY130 keeps 11.0 % (10.68 dB at ss_hot, where the sizer's model gives 10.62 dB), and t_ready_mc on SG13G2 keeps 2.324 us (46.5 %) in run 42: no sample re-centres since the sizer centres the setting at the held code (section 4.1).
 
 ## 5 Extraction
 
@@ -251,18 +252,18 @@ The cross-coupled PMOS pair M3a and M3b is the first transistor cell of the filt
 
 Each side is drawn as nf fingers of w/nf, split over two rows (qfilter/centroid.py). The second row is the first reversed, so every finger of a side has its point image about the cell's centre on the same side, and the two centroids coincide for any count per row. Within a row the fingers of one side share diffusion in runs of one or two, and both sides get the same runs: A1 B2 A2 ... B2 A2 B1 for an odd count per row, A1 B1 A2 B2 ... A2 B2 A1 B1 for an even one. Both tank nodes therefore carry the same number of drain diffusions. A single row would have to be a palindrome, which gives one side an extra drain (six against five on the SG13G2 pair). The sizer gives the pair an even finger count of at least two, and cross_half rounds its halved count to an even one.
 
-The drawn cells are listed below, from run 34 (SKY130) and run 32 (SG13G2) of the design review's table.
+The drawn cells are listed below, from run 42 of the design review's table.
 
 | figure | SKY130 | SG13G2 |
 |---|---|---|
-| device, each side | pfet_01v8, 26 fingers of 3.99 um by 0.15 um | sg13_lv_pmos, 14 fingers of 5.065 um by 0.13 um |
-| rows | DABBAABB...AABD and DBAABBAA...BBAD, 13 fingers a side a row | DABBAABB...AABD and DBAABBAA...BBAD, 7 fingers a side a row |
-| cell outline | 22.1 by 12.1 um, 267 um2 | 17.5 by 19.3 um, 338 um2 |
-| extracted devices (fingers and dummies) | 56 | 32 |
-| wiring capacitance of outp and outn (Magic, signoff's pex) | 47.11 and 47.02 fF | 18.76 and 18.75 fF |
-| sa and sb | 50.66 and 50.81 fF | 24.17 and 24.16 fF |
+| device, each side | pfet_01v8, 28 fingers of 4.135 um by 0.15 um | sg13_lv_pmos, 14 fingers of 5.095 um by 0.13 um |
+| rows | DABBAABB...AABD and DBAABBAA...BBAD, 14 fingers a side a row | DABBAABB...AABD and DBAABBAA...BBAD, 7 fingers a side a row |
+| cell outline | 24.0 by 12.4 um, 297 um2 | 17.5 by 19.4 um, 339 um2 |
+| extracted devices (fingers and dummies) | 60 | 32 |
+| wiring capacitance of outp and outn (Magic, signoff's pex) | 53.65 and 53.63 fF | 18.76 and 18.75 fF |
+| sa and sb | 56.84 and 56.69 fF | 24.20 and 24.19 fF |
 
-The sizer puts every finger of a matched device on the 5 nm grid, so the drawn width equals the design point's (103.74 um a side on SKY130 and 70.91 um on SG13G2); on the design point of commit c39b348 the SKY130 generator rounded 268.54 um over 136 fingers to 268.6 um. On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
+The sizer puts every finger of a matched device on the 5 nm grid, so the drawn width equals the design point's (115.78 um a side on SKY130 and 71.33 um on SG13G2); on the design point of commit c39b348 the SKY130 generator rounded 268.54 um over 136 fingers to 268.6 um. On SKY130 each run is its own diffusion island at the 0.43 um gate pitch of a contacted finger, with 0.27 um between islands; A's gates are contacted above each row and B's below, four met2 buses run over each row and met3 straps join the rows in pairs. On SG13G2 both rows follow one rule (A's gates below the row, B's above), so the lower row is the upper one mirrored with A and B exchanged and outp and outn see mirrored wiring. Each cell is enclosed by one n-well and a closed n+ tap ring with a closed metal1 ring on vdd, the well net. Neither kit needs a substrate ring around a PMOS-only cell; the filter's top level draws the tap ring around the active area.
 
 ### 7.2 Guard-ring rule
 
@@ -282,17 +283,17 @@ The figures of the committed design points are listed below (design/KIT/sizes.js
 
 | pair | SKY130 | SG13G2 |
 |---|---|---|
-| cross-coupled, as drawn | 2.099 mV (threshold term alone 2.099 mV) | 1.389 mV (threshold term alone 1.025 mV) |
-| input, as the schematic simulates it | 2.121 mV | 3.281 mV |
-| ID/gm of the cross-coupled pair at its bench current | 0.137 V | 0.106 V |
+| cross-coupled, as drawn | 1.987 mV (threshold term alone 1.987 mV) | 1.381 mV (threshold term alone 1.022 mV) |
+| input, as the schematic simulates it | 1.977 mV | 3.245 mV |
+| ID/gm of the cross-coupled pair at its bench current | 0.122 V | 0.106 V |
 
-The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1406 uA on SKY130, 986 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 34 read 1.609 mV on SKY130 (0.766 times the figure) and run 32 read 1.521 mV on SG13G2 (1.095 times). The 20-sample sigma has a standard error of about 16 %; on the design point of commit a6371a0, 60 samples of the SKY130 bench (run 28) read 0.901 times the figure where 20 read 0.725 (run 26), a low draw rather than a bias of the figure. On the design point of commit c39b348, run 19 read 1.314 mV on SKY130 (1.007 times) and run 21 read 1.968 mV on SG13G2 (1.054 times).
+The bench xpair_offset holds the cross-coupled figure against 20 fixed-seed mismatch samples of the extracted cell. It sweeps both drains, and so both gates, from one source, so that both devices always see the same VSG and VSD, and takes the difference of the two drain currents over their transconductance where the mean current equals the pair's share of the side current at tt (1231 uA on SKY130, 976 uA on SG13G2). The row xpair_offset bounds the sigma of the 20 samples to 0.60 to 1.43 times the figure, the 99 % spread of a sigma taken from 20 samples, so a factor of 2 either way fails. Run 42 read 1.563 mV on SKY130 (0.787 times the figure) and 1.069 mV on SG13G2 (0.774 times). The 20-sample sigma has a standard error of about 16 %; on the design point of commit a6371a0, 60 samples of the SKY130 bench (run 28) read 0.901 times the figure where 20 read 0.725 (run 26), a low draw rather than a bias of the figure. On the design point of commit c39b348, run 19 read 1.314 mV on SKY130 (1.007 times) and run 21 read 1.968 mV on SG13G2 (1.054 times).
 
 Two first forms did not hold. A bench that sank a fixed current from each drain of the cross-connected pair read 1.83 mV in a `signoff sim` of the SKY130 schematic on the earlier design point (134 fingers a side), 1.40 times the figure, because each device's drain is the other's gate, which multiplies the threshold difference by 1 / (1 - gds/gm); the swept form reads the offset at equal VSD. And the threshold term alone, 1.293 mV on SG13G2, failed run 20 at 1.968 mV, because the kit's length step of 2 nm moves VGS by 2.96 mV an instance at L = 0.13 um (dVGS/dL = 1.48 V/um in the sizer's probe of the design point); with ten fingers it gives a length term of 1.32 mV in the pair's sigma.
 
 The SG13G2 schematic simulates each matched device as one instance, so its mismatch samples see the whole length step: on the design point of commit c39b348, 4.4 mV of offset on the cross-coupled pair, against 1.9 mV once it is drawn. The schematic mismatch rows of SG13G2 are therefore judged on more mismatch than the drawn filter will carry.
 
-The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.741 of the loss on SKY130 and 0.109 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
+The sizer's code-0 margin takes the same function for the input pair, whose offset moves the two sides' currents apart and so the mean negative conductance (by d^2/32 in strong inversion, d = gm/ID times 4 sigma). The search takes the threshold term alone; the final design point is checked again with the whole figure, as its schematic simulates the pair, and the sizer stops if code 0 then loses its stability margin (the worst code-0 negative conductance is 0.709 of the loss on SKY130 and 0.096 on SG13G2). The cross-coupled pair's own offset moves the tank's differential DC level and not its negative conductance, because the input pair forces each side's current.
 
 ## 8 Sizer
 
@@ -352,9 +353,9 @@ The Q bank's unit finger is narrower than the tables' width, so the bank's model
 
 ### 8.2 Model against ngspice
 
-Each design point's sizing report (design/KIT/sizing.md, section 4) gives the first round of the model against the sizer's ngspice check runs, before any correction, at each corner. The errors of the committed design points (run 30) are listed below against those of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left out the terms below. They are model over ngspice less one.
+Each design point's sizing report (design/KIT/sizing.md, section 4) gives the first round of the model against the sizer's ngspice check runs, before any correction, at each corner. The errors of the committed design points (run 41) are listed below against those of commit c39b348, whose tables were swept with 2 um fingers and whose bias model left out the terms below. They are model over ngspice less one.
 
-| kit, corner | supply, run 30 | supply, c39b348 | centre, run 30 | centre, c39b348 | code step, run 30 | code step, c39b348 |
+| kit, corner | supply, run 41 | supply, c39b348 | centre, run 41 | centre, c39b348 | code step, run 41 | code step, c39b348 |
 |---|---|---|---|---|---|---|
 | SG13G2, tt | -2.4 % | -18.3 % | -3.2 % | -0.6 % | +17.0 % | +5.0 % |
 | SG13G2, ss_hot | +1.5 % | -4.9 % | -2.7 % | -0.3 % | +23.9 % | +19.5 % |
@@ -365,15 +366,15 @@ Each design point's sizing report (design/KIT/sizing.md, section 4) gives the fi
 
 The tables at the drawn finger width moved the SG13G2 supply error only a little: the first sizer run of this change, on those tables with the earlier bias model, still read -18.6 % at tt and -28.3 % at ff_cold. The rest lay in the bias core (run 24). Its wide device's drain sits a PMOS diode's VSG under vdd (0.43 to 0.75 V over the SG13G2 corners), not at the 0.5 V that the model took, its narrow device carries the PMOS mirror's copy at a larger VSD plus the start-up device's trickle (0.83 uA at tt), 11 % more than the wide device on SG13G2 at tt, and the body-effect run had lowered the device's VDS with its source, which put the SG13G2 body coefficient at 0.169 instead of 0.129 V/V. The model now takes all three, and `tests/test_bias_model.py` holds its uncorrected core, side and supply currents within 5 % of an ngspice operating point of each committed design point at tt. The remaining error (-5.0 % at ff_cold on SG13G2) is shared by the core (about -2 %) and the input mirror, whose output and reference run at VDS about 10 mV apart at the extreme corners, which the model does not take. The net conductance at code 0, a small difference of two large ones, and the code step are corrected by the check runs, and NF by its noise run; their first-round errors are in the sizing reports.
 
-The sizing report's gain at Q_eff 25 (section 3) is the model's estimate, which the check runs do not correct. Section 5 gives beside it the gain of the sizer's noise check run, with the ac bench's definition (twice the differential output over a 1 V source EMF behind 50 ohm), at the run's peak and at the code whose predicted Q_eff lies nearest 25, so at a Q_eff of 20 to 26 rather than 25. The sign-off's ac bench takes the same definition at 2.44 GHz at its own Q_eff 25 setting. The three are listed below (dB; check runs of run 30, ac bench of runs 34 and 32). Where the check run's Q_eff lies near 25, as on SG13G2 at ss_hot (25.8), it agrees with the ac bench within 0.2 dB; the model lies 1.3 to 4.2 dB above the ac bench, most at ss_hot.
+The sizing report's gain at Q_eff 25 (section 3) is the model's estimate, which the check runs do not correct. Section 5 gives beside it the gain of the sizer's noise check run, with the ac bench's definition (twice the differential output over a 1 V source EMF behind 50 ohm), at the run's peak and at the code whose predicted Q_eff lies nearest 25, so at a Q_eff of 20 to 26 rather than 25. The sign-off's ac bench takes the same definition at 2.44 GHz at its own Q_eff 25 setting. The three are listed below (dB; check runs of run 41, ac bench of run 42). Where the check run's Q_eff lies near 25, as on SG13G2 at ss_hot (26.8), it agrees with the ac bench within 0.1 dB; the model lies 1.8 to 4.5 dB above the ac bench, most at ss_hot.
 
 | kit, corner | model's estimate | check run (its Q_eff) | ac bench |
 |---|---|---|---|
-| SKY130, tt | 30.1 | 27.6 (22.3) | 28.81 |
-| SKY130, ss_hot | 27.6 | 22.5 (22.1) | 24.09 |
-| SKY130, ff_cold | 32.3 | 31.3 (24.4) | 30.92 |
-| SG13G2, tt | 28.2 | 24.6 (20.0) | 26.48 |
-| SG13G2, ss_hot | 25.9 | 21.6 (25.8) | 21.75 |
-| SG13G2, ff_cold | 29.2 | 26.6 (20.1) | 27.91 |
+| SKY130, tt | 30.3 | 26.8 (20.9) | 28.48 |
+| SKY130, ss_hot | 28.2 | 23.2 (22.1) | 23.68 |
+| SKY130, ff_cold | 32.4 | 30.1 (22.1) | 30.48 |
+| SG13G2, tt | 28.8 | 24.4 (19.8) | 26.30 |
+| SG13G2, ss_hot | 26.9 | 22.8 (26.8) | 22.72 |
+| SG13G2, ff_cold | 29.7 | 26.1 (19.6) | 27.40 |
 
 Both sizers together took 3 min 22 s, side by side with 3 (SKY130) and 6 (SG13G2) search processes (run 30); with 4 a kit they had taken 3 min 4 s and 2 min 57 s on the design points of run 25.
